@@ -1,0 +1,42 @@
+PYTHON ?= python3
+CELLS := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+
+# xschem leaves the top cell's .subckt lines commented, and some runs fail without a ~/.xschem
+XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
+UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+
+.PHONY: all netlists lvs-netlists test signoff check clean
+
+all: netlists lvs-netlists
+
+netlists: $(NETLISTS)
+
+lvs-netlists: $(LVS_NETLISTS)
+
+build/home/.xschem:
+	mkdir -p $@ build/netlist build/lvs
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	$(UNCOMMENT) $@
+	grep -q '^\.subckt $* ' $@
+
+build/lvs/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs $< > build/lvs/$*.log 2>&1
+	$(UNCOMMENT) $@
+	grep -q '^\.subckt $* ' $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/hoats.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+* HOATS channel: core, start-up and unity-gain buffer
+.include hoats_core.spice
+
+.subckt hoats vdd vout vss
+xcore vdd v vs vo vogen pbias vss hoats_core
+xstartup vdd v vogen pbias vss hoats_startup
+xbuffer vdd pbias vo vout vout vss hoats_buffer
+.ends hoats
