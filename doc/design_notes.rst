@@ -1,0 +1,44 @@
+Design notes
+============
+
+These are the failures we met while building the first channel, each with its cause and fix. Figures come from schematic simulations with the kit's combined models. Scratch runs were not kept, and we say so where a figure comes from one.
+
+Start-up detector released too early
+------------------------------------
+
+The first start-up detector had its release device (MS2) gated by vs. At ss, -40 C and 2.97 V it released at V near 1.65 V, and vo 20 us after the ramp passed 2.97 V was 0.746 V against 0.890 V final, a 16% error (scratch run of core and start-up without the buffer).
+
+* Cause: the offset generator's mirror gate pgate rode up with vdd during the ramp. Q5 runs near 10 nA at that point (vo about 120 mV below VT0), so it took about 25 us to pull pgate down and let Q7 feed vogen.
+* Fix: MS2 is gated by vogen, the last node of the loop to come up, so injection holds until the offset generator conducts. hoats_core brings vogen out as a port for this.
+
+Buffer phase margin of 38 degrees
+---------------------------------
+
+The first buffer used one 2 um by 8 um nfet unit for the mirror and four for the second stage, with a 25 um square MIM capacitor and a 21 kOhm nulling resistor. Its loop gain by Tian's method at tt crossed unity at 660 kHz with 38 degrees of margin (scratch run).
+
+* Cause: the four second-stage units carried 3.2 uA at a gm/ID of only 7, so the load pole (22.7 uS into 2.1 pF, 1.7 MHz) sat next to the 1 MHz gain-bandwidth.
+* Fix: second-stage units of 4 um by 4 um, Cc of 25 um square (1.3 pF) and a 62 kOhm res_high_po zero on the load pole. The mirror moved to 3 um by 12 um, whose low gm keeps its offset small at the input. The stability bench now gives more than 70 degrees at every corner (results table in the README).
+
+Core loop rang at 650 kHz
+-------------------------
+
+A 50 mV supply step at tt made vo ring at about 650 kHz with a decay time near 2.4 us, at every corner (scratch transient). The core is stable but barely damped. Supply rejection at 1 MHz was 19.6 dB at tt (psrr bench, signoff sim).
+
+* Cause: the loop through vo, the offset generator, Q9 and the pbias mirror has its poles at pgate, vogen and pbias, all between 1 and 3 MHz, and none of them is dominant.
+* Fix: a 1 pF MIM capacitor on vogen makes that node dominant, and a second 1 pF on vo filters the supply path into the buffer. The core_step bench, added with the capacitors, prints the ring left 5 us after the step as a share of the first swing. It read 9.8% at tt without the capacitors and 0.06% with them, and the 1 MHz rejection at tt rose to 33 dB (signoff sim, schematic).
+
+Damping capacitor stalled the start-up
+--------------------------------------
+
+Our first damping capacitor was 2 pF on vogen alone. It met the 30 dB stretch rejection, but start-up at ss_cold missed by far, with a 25% error 20 us after the ramp (signoff sim, schematic). Start-up passed with 1.27 pF and failed with 1.48 pF.
+
+* Cause: the injector releases once vogen reaches about 0.65 V, while the final vogen is 1.09 V. After release V fell to 1.56 V, vo fell to 0.62 V and Q5 was nearly off at -40 C, so pgate stayed high and Q7 charged the large capacitor slowly. The core crawled back up over 20 us.
+* Fix: 1 pF on vogen and 1 pF on vo. With the vo capacitor in place, start-up at ss_cold also passes with 1.48 pF on vogen (scratch run), so the chosen value has margin.
+
+Bench traps
+-----------
+
+* ngspice drops `let` vectors when a new analysis starts. The start-up and supply benches keep operating-point values in `set` variables.
+* A `save` line also limits what the operating point keeps, so every node that a bench reads after `op` is saved.
+* Parameter names such as `a`, `b` and `ln` clash with parameters of the kit's models, so benches use whole words.
+* Our first loop-gain script inverted the current return ratio and printed -60 dB at low frequency. Checked against a controlled source of gain 1000 driving a 1 kOhm to 10 kOhm divider (expected 59.2 dB), the corrected form is T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(out)/v(inn) under voltage injection and Ti = -(1 + i)/i under current injection, where i is the current in the injection source.

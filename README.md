@@ -1,0 +1,69 @@
+# HOATS
+
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope of about -1.3 mV/K. Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws under 9 uA.
+
+## Design
+
+Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is four units wide with its gate at vs, so square law gives vo = 2 vs - VGS3 = VT0. Q1 and Q3 have their bodies at their sources (isolated p-wells on deep n-well in layout). The offset generator (Q5 to Q8, a = 2, b = 12) returns vogen = vo + n UT ln(ab) in weak inversion. Q9, five units with its gate at vogen, draws the current that the pfet mirror Q10/Q11 returns to node v. The loop settles where vs = vogen, so Q2 and Q4 run at an overdrive of about 10 UT.
+
+The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
+
+```
+ vdd ─┬─────────────────┬──────────────────────┬─────────────────────┐
+      │           hoats_feedback           hoats_startup         hoats_buffer
+      │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias)
+      │        ▲                    │      while v is low          │
+      │        Q9 ◄── vogen ────────┼─────► release on vogen      │
+      │                 ▲     hoats_extractor                      │
+      │           hoats_offset ◄── vo ── Q1..Q4 ── vs              │
+      │                        vo ───────────────────────► inp    out ──► vout ── switch ── 2 pF (ADC)
+ vss ─┴────────────────────────────────────────────────────────────┘
+```
+
+| Cell | Source | Ports | Contents |
+|---|---|---|---|
+| hoats_extractor | xschem/hoats_extractor.sch | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
+| hoats_offset | xschem/hoats_offset.sch | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
+| hoats_feedback | xschem/hoats_feedback.sch | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
+| hoats_startup | xschem/hoats_startup.sch | vdd v vogen pbias vss | detector on v, release on vogen, pull-down on pbias |
+| hoats_buffer | xschem/hoats_buffer.sch | vdd pbias inp inn out vss | two-stage Miller amplifier, 1.3 pF Cc, 62 kOhm zero resistor |
+| hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback, the cell to be drawn |
+| hoats | spice/hoats.spice | vdd vout vss | core, start-up and buffer with inn tied to out |
+| adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
+
+hoats_core and hoats_startup carry vogen as a port beyond the plan, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
+
+## Results
+
+<!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
+<!-- end: written by doc/results_table.py -->
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run, and judges each figure against the specification's limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet.
+
+Our own configuration signoff/hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step.
+
+## Use
+
+Set-up and a typical-corner run of the channel (the netlists come from xschem):
+
+    make netlists && signoff sim signoff/hoats.toml accuracy --corner tt
+
+Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
+
+    make check
+
+`make check` runs the unit tests of the reference extraction (tests/) and then `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest and matplotlib from PyPI), checks that ngspice, xschem and signoff are present, runs `make check` and prints signoff/pending.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file |
+| spice/ | hand-written upper levels |
+| benches/ | ngspice decks and the ADC input fixture |
+| hoats/ | reference threshold extraction and the accuracy command bench |
+| tests/ | unit tests of the reference extraction |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design notes, plan review, results table generator |
