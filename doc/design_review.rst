@@ -72,3 +72,12 @@ Second review
      - The model bench must extract threshold and gain factor of Q1, Q2, Q3 and Q4 separately in each sample, and the buffer offset at each temperature.
      - model_temp_error_mismatch, once the model is built.
      - Not built yet. The rule stands in the model's row of signoff/pending.
+
+Changes since the review
+------------------------
+
+Three changes to the architecture came out of simulation and have not had a review of their own yet. They stand in signoff/pending until one is held.
+
+* The start-up releases on vogen instead of vs, and hoats_core and hoats_startup carry vogen as a port.
+* Two 1 pF MIM capacitors on vogen and vo damp the core loop, which rang at 650 kHz without them.
+* Our configuration adds the core_damping row, held by the core_step bench.
