@@ -20,14 +20,14 @@ First review
      - Mismatch budget was half the real spread. vo = VT1 - VT2 - VT3 + 2 VT4 with Q4 averaging four units, so sigma(vo) is twice the unit's (8.2 mV at 4 um2), and ten samples would fail the 30 mV limit together with a probability of 0.2 to 0.6.
      - serious
      - Unit nfet of 1.5 um by 12 um (18 um2) in every core block, buffer input pfets of 10 um by 8 um (80 um2), and a budget line for each.
-     - extraction_mismatch row (10 fixed seeds at every corner). The 300-sample run at tt and ff_hot 125 C.
-     - Row met on the schematic. The 300-sample run is not run yet and stands in signoff/pending.
+     - extraction_mismatch row (10 fixed seeds at tt). The 300-sample run at tt and ff_hot 125 C.
+     - Row met on the schematic, 1.60% at worst in the signoff run of the README's results table. The 300-sample run is not run yet and stands in signoff/pending.
    * - R2
      - Accuracy budget was not worked with the loop closed, nor against the tangent reference. With Q5's gate at vo, ab = 14 gives 5.8 UT of overdrive and 16 mV of chord error at 125 C, against a 24 mV limit.
      - serious
      - ab = 24 (a = 2, b = 12). The accuracy bench prints the overdrive V(vs) - vo beside error_pct.
      - extraction row at -40, 27 and 125 C on every corner.
-     - Met on the schematic, below 1% at every corner and temperature.
+     - Met on the schematic, 0.91% at worst (ff_hot, 125 C) in the signoff run of the README's results table.
    * - R3
      - Start-up and supply-current rows pass on a dead core, because "final" was the end of the same run and a dead core draws only the start-up current.
      - serious

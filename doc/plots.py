@@ -1,0 +1,116 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+CORNERS = ("ss_cold", "tt", "ff_hot")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def fail(message):
+    sys.exit(f"plots: {message}")
+
+
+def rerun(run, vectors):
+    """Rerun a deck that the signoff run left, writing the named vectors at the end of its control section."""
+    if not (run / "run.sp").exists():
+        fail(f"{run} has no run.sp")
+    deck = (run / "run.sp").read_text()
+    if ".endc" not in deck:
+        fail(f"{run}/run.sp has no control section")
+    extra = f"set wr_singlescale\nset wr_vecnames\nwrdata plot.dat {' '.join(vectors)}\n.endc"
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        shutil.copy(run / "cells.spice", folder)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "run.sp").write_text(deck.replace(".endc", extra, 1))
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        if done.returncode != 0 or not (folder / "plot.dat").exists():
+            fail(f"rerun of {run} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        data = np.loadtxt(folder / "plot.dat", skiprows=1, ndmin=2)
+    if data.shape[1] != len(vectors) + 1:
+        fail(f"rerun of {run} wrote {data.shape[1]} columns")
+    return data.T
+
+
+def loop_gain(out, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    for corner in CORNERS:
+        frequency, gain_db, phase_deg = rerun(out / "stability" / corner, ["loop_db", "loop_deg"])
+        magnitude.semilogx(frequency, gain_db, label=corner)
+        phase.semilogx(frequency, phase_deg, label=corner)
+    magnitude.axhline(0, color="gray", linewidth=0.5)
+    phase.axhline(-180 + 55, color="gray", linewidth=0.5, linestyle="--")
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.legend()
+    magnitude.set_title("Buffer loop gain at inn, switch closed into 2 pF")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def startup(out, path):
+    time, supply, node_v, vout = rerun(out / "startup" / "ss_cold", ["v(supply)", "v(xdut.v)", "v(vout)"])
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(1e6 * time, supply, label="supply")
+    axes.plot(1e6 * time, node_v, label="v")
+    axes.plot(1e6 * time, vout, label="vout")
+    axes.axvline(1 + 10, color="gray", linewidth=0.5)
+    axes.axvline(1 + 10 + 20, color="gray", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("V")
+    axes.set_title("Start-up, 10 us ramp, ss_cold")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def accuracy(out, path):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        temps, outputs, references = [], [], []
+        for temp in (-40, 27, 125):
+            log = (out / "accuracy" / f"{corner}_temp_{temp}" / "command.log").read_text()
+            values = dict(re.findall(r"^(vout_v|vt_ref_v) = (\S+)", log, re.M))
+            if len(values) != 2:
+                fail(f"accuracy log of {corner} at {temp} C lacks vout_v or vt_ref_v")
+            temps.append(temp)
+            outputs.append(float(values["vout_v"]))
+            references.append(float(values["vt_ref_v"]))
+        line, = axes.plot(temps, outputs, marker="o", label=f"vout {corner}")
+        axes.plot(temps, references, marker="x", linestyle="--", color=line.get_color(), label=f"reference {corner}")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("V")
+    axes.set_title("Output against the reference threshold")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="root of the clone that ran signoff")
+    args = parser.parse_args()
+    out = args.run / "build" / "signoff" / "hoats" / "spec"
+    if not out.is_dir():
+        fail(f"{out} is missing")
+    loop_gain(out, HERE / "loop_gain.png")
+    startup(out, HERE / "startup.png")
+    accuracy(out, HERE / "accuracy.png")
+
+
+if __name__ == "__main__":
+    main()

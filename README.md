@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope of about -1.3 mV/K. Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws under 9 uA.
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope of about -1.3 mV/K. Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below).
 
 ## Design
 
@@ -36,11 +36,69 @@ hoats_core and hoats_startup carry vogen as a port beyond the plan, because the 
 ## Results
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
+
+These figures come from `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit b925c98, finished 2026-12-23 22:45 UTC on this machine, with the verdict SIGNOFF OPEN. Every figure is from the schematic netlists. None comes from an extracted layout or from the model, which are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| extraction_tt | at most 4 | 0.5998 | % | tt | met on the schematic |
+| extraction | at most 4 | 0.9056 | % | ff_hot temp=125 | met on the schematic |
+| extraction_mismatch | at most 4 | 1.6012 | % | tt sample 5 | met on the schematic |
+| extraction_2pct | at most 2 | 0.9056 | % | ff_hot temp=125 | met on the schematic (stretch) |
+| line_regulation | at most 3 | 0.2569 | mV | ss_cold | met on the schematic |
+| supply_current | at most 12 | 8.5385 | uA | tt | met on the schematic |
+| psrr_1mhz | at least 30 | 32.35 | dB | ff_hot | met on the schematic (stretch) |
+| startup | at most 1 | 5.1889e-05 | % | tt | met on the schematic |
+| startup_slow_cold | at most 1 | 0.026007 | % | ff_hot temp=-40 | met on the schematic |
+| buffer_phase_margin | at least 55 | 71.002 | deg | ff_hot | met on the schematic |
+| model_temp_error | at most 5 | - | C | - | not measured |
+| model_temp_error_mismatch | at most 5 | - | C | - | not measured |
+| model_match | at most 4 | - | mV | - | not measured |
+| core_damping | at most 5 | 0.14384 | % | ff_hot | met on the schematic |
+
+Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
+
+| Corner | Temp (C) | v (V) | vs (V) | vout (V) | Reference (V) | Error (%) | Overdrive (mV) | Buffer offset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | -40 | 2.172 | 1.086 | 0.8894 | 0.8856 | 0.4328 | 196.3 | -0.392 |
+| ss_cold | 27 | 2.095 | 1.048 | 0.795 | 0.7902 | 0.6001 | 252 | -0.525 |
+| ss_cold | 125 | 1.97 | 0.9848 | 0.6547 | 0.649 | 0.874 | 329.4 | -0.794 |
+| tt | -40 | 2.134 | 1.067 | 0.8671 | 0.8634 | 0.4288 | 199.3 | -0.41 |
+| tt | 27 | 2.057 | 1.028 | 0.7726 | 0.768 | 0.5998 | 255.2 | -0.55 |
+| tt | 125 | 1.932 | 0.9658 | 0.6322 | 0.6266 | 0.8864 | 332.8 | -0.838 |
+| ff_hot | -40 | 2.095 | 1.047 | 0.8448 | 0.8412 | 0.4267 | 202.2 | -0.43 |
+| ff_hot | 27 | 2.018 | 1.009 | 0.7502 | 0.7457 | 0.6022 | 258.2 | -0.575 |
+| ff_hot | 125 | 1.893 | 0.9467 | 0.6097 | 0.6042 | 0.9056 | 336.1 | -0.887 |
+
+Time of each bench in the same run, summed over its ngspice runs. The spec check took 41 s of wall time.
+
+| Bench | Runs | ngspice time (s) |
+|---|---|---|
+| accuracy | 20 | 124 |
+| core_step | 3 | 4 |
+| idd | 1 | 1 |
+| line | 3 | 2 |
+| psrr | 3 | 1 |
+| stability | 3 | 1 |
+| startup | 3 | 1 |
+| startup_slow | 3 | 1 |
+| all | | 135 |
+
 <!-- end: written by doc/results_table.py -->
+
+The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy logs. All three are schematic simulations.
+
+![Output and reference threshold against temperature at the three corners](doc/accuracy.png)
+
+![Buffer loop gain by Tian's method at the three corners](doc/loop_gain.png)
+
+![Start-up after a 10 us ramp at ss_cold. The lines mark the end of the ramp and 20 us later.](doc/startup.png)
+
+At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 9 us. vout is settled near 21 us, 10 us before the start-up row reads it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run, and judges each figure against the specification's limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run at tt, and judges each figure against the specification's limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet.
 
 Our own configuration signoff/hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step.
 
@@ -66,4 +124,4 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 | hoats/ | reference threshold extraction and the accuracy command bench |
 | tests/ | unit tests of the reference extraction |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design notes, plan review, results table generator |
+| doc/ | design notes, plan review, the generators of the results table and plots, and the plots |
