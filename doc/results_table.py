@@ -66,7 +66,7 @@ def operating_points(out):
 
 
 def bench_times(out):
-    table = ["| Bench | Runs | ngspice time (s) |", "|---|---|---|"]
+    table = ["| Bench | Runs | Time (s) |", "|---|---|---|"]
     total = 0.0
     for bench in sorted(path for path in (out / "spec").iterdir() if path.is_dir()):
         seconds, runs = 0.0, 0
@@ -111,7 +111,7 @@ def main():
     text += ["", "Operating points from the accuracy bench of the same run (the reference is the tangent threshold "
              "of a lone unit at the extractor's density):", ""]
     text += operating_points(out)
-    text += ["", f"Time of each bench in the same run, summed over its ngspice runs. The spec check took "
+    text += ["", f"Time of each bench in the same run, summed over its runs. The spec check took "
              f"{spec['seconds']:.0f} s of wall time.", ""]
     text += bench_times(out)
     text += ["", END]

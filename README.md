@@ -70,9 +70,9 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.7502 | 0.7457 | 0.6022 | 258.2 | -0.575 |
 | ff_hot | 125 | 1.893 | 0.9467 | 0.6097 | 0.6042 | 0.9056 | 336.1 | -0.887 |
 
-Time of each bench in the same run, summed over its ngspice runs. The spec check took 41 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 41 s of wall time.
 
-| Bench | Runs | ngspice time (s) |
+| Bench | Runs | Time (s) |
 |---|---|---|
 | accuracy | 20 | 124 |
 | core_step | 3 | 4 |
