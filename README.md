@@ -31,7 +31,7 @@ The all-off state is a second equilibrium. A static start-up pulls pbias low whi
 | hoats | spice/hoats.spice | vdd vout vss | core, start-up and buffer with inn tied to out |
 | adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
 
-hoats_core and hoats_startup carry vogen as a port beyond the plan, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
+hoats_core and hoats_startup carry vogen as a port, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
 
 ## Results
 
