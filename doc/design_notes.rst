@@ -17,7 +17,7 @@ Buffer phase margin of 38 degrees
 The first buffer used one 2 um by 8 um nfet unit for the mirror and four for the second stage, with a 25 um square MIM capacitor and a 21 kOhm nulling resistor. Its loop gain by Tian's method at tt crossed unity at 660 kHz with 38 degrees of margin (scratch run).
 
 * Cause: the four second-stage units carried 3.2 uA at a gm/ID of only 7, so the load pole (22.7 uS into 2.1 pF, 1.7 MHz) sat next to the 1 MHz gain-bandwidth.
-* Fix: second-stage units of 4 um by 4 um, Cc of 25 um square (1.3 pF) and a 62 kOhm res_high_po zero on the load pole. The mirror moved to 3 um by 12 um, whose low gm keeps its offset small at the input. The stability bench now gives more than 70 degrees at every corner (results table in the README).
+* Fix: second-stage units of 4 um by 4 um and a 62 kOhm res_high_po zero on the load pole, with Cc kept at 25 um square (1.3 pF). The mirror moved to 3 um by 12 um, whose low gm keeps its offset small at the input. The stability bench now gives more than 70 degrees at every corner (results table in the README).
 
 Core loop rang at 650 kHz
 -------------------------
