@@ -24,7 +24,7 @@ Core loop rang at 650 kHz
 
 A 50 mV supply step at tt made vo ring at about 650 kHz with a decay time near 2.4 us, at every corner (scratch transient). The core is stable but barely damped. Supply rejection at 1 MHz was 19.6 dB at tt (psrr bench, signoff sim).
 
-* Cause: the loop through vo, the offset generator, Q9 and the pbias mirror has its poles at pgate, vogen and pbias, all between 1 and 3 MHz, and none of them is dominant.
+* Cause: the loop through vo, the offset generator, Q9 and the pbias mirror has its poles at pgate, vogen and pbias. By hand estimate from the operating point they all lie between 1 and 3 MHz, and none of them is dominant. A 1 pF test capacitor on each node in turn showed vogen as the most effective place (scratch runs).
 * Fix: a 1 pF MIM capacitor on vogen makes that node dominant, and a second 1 pF on vo filters the supply path into the buffer. The core_step bench, added with the capacitors, prints the ring left 5 us after the step as a share of the first swing. It read 9.8% at tt without the capacitors and 0.06% with them, and the 1 MHz rejection at tt rose to 33 dB (signoff sim, schematic).
 
 Damping capacitor stalled the start-up

@@ -79,11 +79,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 620 250 0 0 {name=RZ L=60 model=res_high_p
 C {lab_pin.sym} 620 220 0 1 {name=l45 lab=first}
 C {lab_pin.sym} 620 280 0 1 {name=l46 lab=comp}
 C {lab_pin.sym} 600 250 0 0 {name=l47 lab=vss}
-T {62 kOhm at tt, near 1.5 / gm of MN5} 660 230 0 0 0.2 0.2 {}
+T {62 kOhm at tt, (1 + CL/Cc) / gm of MN5 with 42 uS and 2.1 pF} 660 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 250 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l48 lab=comp}
 C {lab_pin.sym} 820 280 0 1 {name=l49 lab=out}
-T {1.3 pF, unity gain near 0.8 MHz} 860 230 0 0 0.2 0.2 {}
+T {1.3 pF, unity gain near 0.9 MHz} 860 230 0 0 0.2 0.2 {}
 T {Estimated wire load, left out of LVS} 1150 -330 0 0 0.3 0.3 {}
 C {capa.sym} 1200 -250 0 0 {name=CWT m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1200 -280 0 0 {name=l50 lab=tail}
