@@ -106,7 +106,7 @@ T {Core loop damping} 700 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 200 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 170 0 1 {name=l69 lab=vogen}
 C {lab_pin.sym} 750 230 0 1 {name=l70 lab=vss}
-T {1 pF each on vogen and vo. The core loop rang at 650 kHz without them. More than 1.3 pF on vogen stalls start-up at ss_cold.} 790 180 0 0 0.2 0.2 {}
+T {1 pF each on vogen and vo. The core loop rang at 650 kHz without them. With nothing on vo, 1.5 pF on vogen stalled start-up at ss_cold.} 790 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 320 0 0 {name=CO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 290 0 1 {name=l71 lab=vo}
 C {lab_pin.sym} 750 350 0 1 {name=l72 lab=vss}

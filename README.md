@@ -37,7 +37,7 @@ hoats_core and hoats_startup carry vogen as a port, because the start-up release
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit b925c98, finished 2026-12-23 22:45 UTC on this machine, with the verdict SIGNOFF OPEN. Every figure is from the schematic netlists. None comes from an extracted layout or from the model, which are not built yet.
+These figures come from `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 0d56901, finished 2026-12-23 22:51 UTC on this machine, with the verdict SIGNOFF OPEN. Every figure is from the schematic netlists. None comes from an extracted layout or from the model, which are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -70,19 +70,19 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.7502 | 0.7457 | 0.6022 | 258.2 | -0.575 |
 | ff_hot | 125 | 1.893 | 0.9467 | 0.6097 | 0.6042 | 0.9056 | 336.1 | -0.887 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 41 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 44 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 124 |
-| core_step | 3 | 4 |
-| idd | 1 | 1 |
-| line | 3 | 2 |
+| accuracy | 20 | 146 |
+| core_step | 3 | 5 |
+| idd | 1 | 2 |
+| line | 3 | 3 |
 | psrr | 3 | 1 |
 | stability | 3 | 1 |
 | startup | 3 | 1 |
 | startup_slow | 3 | 1 |
-| all | | 135 |
+| all | | 159 |
 
 <!-- end: written by doc/results_table.py -->
 
