@@ -7,7 +7,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists test signoff check clean
+.PHONY: all netlists lvs-netlists test signoff check crossings mismatch-300 clean
 
 all: netlists lvs-netlists
 
@@ -37,6 +37,15 @@ signoff: netlists
 	signoff run signoff/hoats.toml
 
 check: test signoff
+
+# RECORDS OUTSIDE CI
+JOBS ?= 2
+
+crossings: netlists
+	$(PYTHON) runs/record.py crossings -j $(JOBS)
+
+mismatch-300: netlists
+	$(PYTHON) runs/record.py mismatch -j $(JOBS)
 
 clean:
 	rm -rf build

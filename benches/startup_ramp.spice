@@ -53,5 +53,12 @@ if ($vout_final > 0.4) & ($vout_final < 1.2) & ($v_final > 1.2) & ($v_final < 2.
   end
   let settle_error_pct = 100 * worst / $vout_final
   print settle_error_pct
+
+  * settle time from t0 into the 1% band, negative where vout settles before t0
+  let t0 = 1u + $ramp * share
+  let band = abs(v(vout) - $vout_final) - 0.01 * $vout_final
+  meas tran last_exit when band=0 fall=last
+  let settle_time_us = 1e6 * (last_exit - t0)
+  print settle_time_us
 end
 .endc
