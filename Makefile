@@ -1,15 +1,16 @@
 PYTHON ?= python3
 CELLS := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := hoats_extractor hoats_offset hoats_feedback
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
 # xschem leaves the top cell's .subckt lines commented, and some runs fail without a ~/.xschem
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists test signoff check crossings mismatch-300 clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 clean
 
-all: netlists lvs-netlists
+all: netlists lvs-netlists layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,18 @@ build/lvs/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs $< > build/lvs/$*.log 2>&1
 	$(UNCOMMENT) $@
 	grep -q '^\.subckt $* ' $@
+
+# One Magic run draws the three core cells. save must name the bare cell, so it runs from build/layout.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/drawn.stamp
+
+build/layout/drawn.stamp: layout/hoats_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/hoats_core.tcl > magic.log 2>&1
+	for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+	touch $@
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -61,10 +61,10 @@ def header(title, command, rows):
 
 def crossings(jobs):
     out = ROOT / "build" / "records" / "crossings"
-    command, status = simulate(["signoff/crossings.toml", *CROSSING_BENCHES], out, jobs)
+    command, status = simulate(["runs/crossings.toml", *CROSSING_BENCHES], out, jobs)
     rows = read_values(out)
     label = netlists(rows)
-    config = tomllib.loads((ROOT / "signoff" / "crossings.toml").read_text())
+    config = tomllib.loads((ROOT / "runs" / "crossings.toml").read_text())
     limits = {spec["name"]: ("max", spec["max"]) if "max" in spec else ("min", spec["min"]) for spec in config["spec"]}
     corners = [corner["name"] for corner in config["corner"]]
     table = {(row["row"], row["where"]): float(row["value"]) for row in rows}
@@ -96,7 +96,7 @@ def crossings(jobs):
 def printed(log):
     values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
     try:
-        return {name: float(values[name]) for name in ("error_pct", "vout_v", "offset_mv")}
+        return {name: float(values[name]) for name in ("vout_v", "vt_ref_v", "offset_mv")}
     except (KeyError, ValueError):
         sys.exit(f"record: {log} lacks a figure")
 
@@ -117,23 +117,24 @@ def mismatch(jobs):
         if len(logs) != SAMPLES:
             sys.exit(f"record: {len(logs)} of {SAMPLES} samples at {corner} printed a log")
         figures = [printed(log) for log in logs]
-        error = np.array([figure["error_pct"] for figure in figures])
         vout = np.array([figure["vout_v"] for figure in figures])
+        reference = np.array([figure["vt_ref_v"] for figure in figures])
         offset = np.array([figure["offset_mv"] for figure in figures])
+        error = 100 * (vout - reference) / reference
         results.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), error, vout, offset))
         if first_rows is None:
             first_rows = rows
     label = netlists(first_rows)
     text = header(f"Accuracy over {SAMPLES} mismatch samples, {label}", " and ".join(commands), first_rows)
-    text += ["| Point | Mean error (%) | Sigma error (%) | Worst error (%) | Mean + 3 sigma (%) | Against 4% |"
+    text += ["| Point | Mean error (%) | Sigma error (%) | Worst error (%) | abs(mean) + 3 sigma (%) | Against 4% |"
              " Sigma vout (mV) | Sigma buffer offset (mV) |", "|---|---|---|---|---|---|---|---|"]
     for point, error, vout, offset in results:
-        spread = error.mean() + 3 * error.std(ddof=1)
-        text.append(f"| {point} | {error.mean():.3f} | {error.std(ddof=1):.3f} | {error.max():.3f} | {spread:.3f} |"
-                    f" {'met' if spread <= LIMIT_PCT else 'missed'} | {1000 * vout.std(ddof=1):.2f} |"
+        spread = abs(error.mean()) + 3 * error.std(ddof=1)
+        text.append(f"| {point} | {error.mean():+.3f} | {error.std(ddof=1):.3f} | {np.abs(error).max():.3f} |"
+                    f" {spread:.3f} | {'met' if spread <= LIMIT_PCT else 'missed'} | {1000 * vout.std(ddof=1):.2f} |"
                     f" {offset.std(ddof=1):.2f} |")
-    text += ["", "The error is |vout - reference| over the reference, so its mean and sigma describe a folded"
-             " distribution. Sigma of vout and of the buffer offset are taken over the samples."]
+    text += ["", "The error is (vout - reference) / reference with its sign, and the worst error is its largest"
+             " magnitude. Sigma of vout and of the buffer offset are taken over the samples."]
     target = ROOT / "runs" / f"mismatch_300_{label}.md"
     target.write_text("\n".join(text) + "\n")
     print(f"wrote {target}")
