@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare clean
 
 all: netlists lvs-netlists layout
 
@@ -54,11 +54,14 @@ check: test signoff
 # RECORDS OUTSIDE CI
 JOBS ?= 2
 
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) runs/record.py crossings -j $(JOBS)
 
-mismatch-300: netlists
+mismatch-300: netlists layout
 	$(PYTHON) runs/record.py mismatch -j $(JOBS)
+
+compare: netlists layout
+	$(PYTHON) runs/record.py compare -j $(JOBS)
 
 clean:
 	rm -rf build

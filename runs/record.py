@@ -140,12 +140,38 @@ def mismatch(jobs):
     print(f"wrote {target}")
 
 
+# EXTRACTED AGAINST SCHEMATIC
+
+def compare(jobs):
+    benches = ["idd", "stability", "psrr", "core_step", "startup"]
+    runs = {}
+    commands = []
+    for netlist, flags in (("schematic", ["--schematic"]), ("extracted", [])):
+        out = ROOT / "build" / "records" / f"compare_{netlist}"
+        command, status = simulate(["signoff/hoats.toml", *benches, *flags], out, jobs)
+        commands.append(command + ("" if status == 0 else f" (exited with {status})"))
+        runs[netlist] = read_values(out)
+    label = netlists(runs["extracted"])
+    if label == "schematic":
+        sys.exit("record: the configuration gives no extracted netlist yet")
+    text = header("Extracted core against the schematic", " and ".join(commands), runs["schematic"] + runs["extracted"])
+    text += ["| Row | Where | Schematic | Extracted | Unit |", "|---|---|---|---|---|"]
+    schematic = {(row["row"], row["where"]): row for row in runs["schematic"]}
+    for row in runs["extracted"]:
+        before = schematic.get((row["row"], row["where"]))
+        first = f"{float(before['value']):.4g}" if before else "no figure"
+        text.append(f"| {row['row']} | {row['where']} | {first} | {float(row['value']):.4g} | {row['unit']} |")
+    target = ROOT / "runs" / "extracted_against_schematic.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "compare"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
-    {"crossings": crossings, "mismatch": mismatch}[options.record](options.jobs)
+    {"crossings": crossings, "mismatch": mismatch, "compare": compare}[options.record](options.jobs)
 
 
 if __name__ == "__main__":
