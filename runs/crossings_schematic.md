@@ -1,8 +1,8 @@
 # Crossing corners, schematic
 
-Made by runs/record.py on 2026-12-24 00:12 UTC from commit c5f7ac2 with uncommitted changes, netlist: schematic.
+Made by runs/record.py on 2026-12-24 00:22 UTC from commit c9eb9c1, netlist: schematic.
 
-Command: `signoff sim runs/crossings.toml accuracy line startup startup_slow stability core_step -j 3`
+Command: `signoff sim runs/crossings.toml accuracy line startup startup_slow stability core_step -j 6`
 
 | Corner | extraction | line_regulation | startup | startup_settle_time | startup_slow | startup_slow_settle_time | buffer_phase_margin | core_damping |
 |---|---|---|---|---|---|---|---|---|
