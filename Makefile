@@ -46,7 +46,8 @@ build/layout/drawn.stamp: layout/hoats_core.tcl
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists lvs-netlists layout
+	signoff run signoff/hoats_core.toml
 	signoff run signoff/hoats.toml
 
 check: test signoff

@@ -54,13 +54,3 @@ C {lab_pin.sym} 770 120 0 1 {name=l25 lab=vo}
 C {lab_pin.sym} 730 150 0 0 {name=l26 lab=vs}
 C {lab_pin.sym} 770 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 770 150 0 1 {name=l28 lab=vss}
-T {Estimated wire loads, left out of LVS} 950 -100 0 0 0.3 0.3 {}
-C {capa.sym} 1000 0 0 0 {name=CWV m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1000 -30 0 0 {name=l29 lab=v}
-C {lab_pin.sym} 1000 30 0 0 {name=l30 lab=vss}
-C {capa.sym} 1100 0 0 0 {name=CWVS m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1100 -30 0 0 {name=l31 lab=vs}
-C {lab_pin.sym} 1100 30 0 0 {name=l32 lab=vss}
-C {capa.sym} 1200 0 0 0 {name=CWVO m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1200 -30 0 0 {name=l33 lab=vo}
-C {lab_pin.sym} 1200 30 0 0 {name=l34 lab=vss}

@@ -49,7 +49,3 @@ C {lab_pin.sym} 620 220 0 1 {name=l25 lab=pbias}
 C {lab_pin.sym} 580 250 0 0 {name=l26 lab=vogen}
 C {lab_pin.sym} 620 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l28 lab=vss}
-T {Estimated wire load, left out of LVS} 950 -150 0 0 0.3 0.3 {}
-C {capa.sym} 1000 -50 0 0 {name=CWPB m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1000 -80 0 0 {name=l29 lab=pbias}
-C {lab_pin.sym} 1000 -20 0 0 {name=l30 lab=vss}

@@ -95,13 +95,6 @@ C {lab_pin.sym} 770 420 0 1 {name=l61 lab=pgate}
 C {lab_pin.sym} 730 450 0 0 {name=l62 lab=vo}
 C {lab_pin.sym} 770 480 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 770 450 0 1 {name=l64 lab=vss}
-T {Estimated wire loads, left out of LVS} 950 -200 0 0 0.3 0.3 {}
-C {capa.sym} 1000 -100 0 0 {name=CWPG m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1000 -130 0 0 {name=l65 lab=pgate}
-C {lab_pin.sym} 1000 -70 0 0 {name=l66 lab=vss}
-C {capa.sym} 1100 -100 0 0 {name=CWOG m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1100 -130 0 0 {name=l67 lab=vogen}
-C {lab_pin.sym} 1100 -70 0 0 {name=l68 lab=vss}
 T {Core loop damping} 700 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 200 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 170 0 1 {name=l69 lab=vogen}
