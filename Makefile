@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions clean
 
 all: netlists lvs-netlists layout
 
@@ -63,6 +63,9 @@ mismatch-300: netlists layout
 
 compare: netlists layout
 	$(PYTHON) runs/record.py compare -j $(JOBS)
+
+junctions: netlists layout
+	$(PYTHON) runs/record.py junctions -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,17 +3,22 @@ import argparse
 import csv
 import datetime
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+DRAWN = ("hoats_extractor", "hoats_offset", "hoats_feedback")
 CROSSING_BENCHES = ["accuracy", "line", "startup", "startup_slow", "stability", "core_step"]
 MISMATCH_POINTS = [("tt", None), ("ff_hot", "temp=125")]
 SAMPLES = 300
+DEEP_NWELL = (64, 18)  # GDS layer and datatype
 LIMIT_PCT = 4.0
 
 
@@ -43,32 +48,41 @@ def read_values(out):
         return list(csv.DictReader(handle))
 
 
-def netlists(rows):
-    kinds = sorted({row["netlist"] for row in rows})
-    if not kinds:
-        sys.exit("record: the run gave no values")
-    return "_".join(kinds)
+def netlists(out):
+    """extracted where the drawn cells were simulated from their layout, else schematic."""
+    names = {path.name for path in (out / "netlists").glob("*.spice")}
+    extracted = {cell for cell in DRAWN if f"{cell}.spice" in names}
+    schematic = {cell for cell in DRAWN if f"{cell}.schematic.spice" in names}
+    if extracted == set(DRAWN):
+        return "extracted"
+    if schematic == set(DRAWN):
+        return "schematic"
+    sys.exit(f"record: {out / 'netlists'} holds neither every drawn cell extracted nor every one as schematic")
 
 
-def header(title, command, rows):
+def header(title, command, label, source):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return [f"# {title}", "",
-            f"Made by runs/record.py on {stamp} from commit {commit()}, netlist: {netlists(rows)}.", "",
+    cells = {"extracted": "the drawn core cells extracted from their layout (capacitance only), start-up and buffer"
+                          " as schematics", "schematic": "every cell as its schematic",
+             "both": "each bench once with every cell as its schematic and once with the drawn core cells extracted"
+                     " from their layout (capacitance only)"}[label]
+    return [f"# {title}", "", f"Made by runs/record.py on {stamp} from commit {source}. Netlists: {cells}.", "",
             f"Command: `{command}`", ""]
 
 
 # CROSSINGS
 
 def crossings(jobs):
+    source = commit()
     out = ROOT / "build" / "records" / "crossings"
     command, status = simulate(["runs/crossings.toml", *CROSSING_BENCHES], out, jobs)
     rows = read_values(out)
-    label = netlists(rows)
+    label = netlists(out)
     config = tomllib.loads((ROOT / "runs" / "crossings.toml").read_text())
     limits = {spec["name"]: ("max", spec["max"]) if "max" in spec else ("min", spec["min"]) for spec in config["spec"]}
     corners = [corner["name"] for corner in config["corner"]]
     table = {(row["row"], row["where"]): float(row["value"]) for row in rows}
-    lines = header(f"Crossing corners, {label}", command, rows)
+    lines = header(f"Crossing corners, {label}", command, label, source)
     lines += ["| Corner | " + " | ".join(limits) + " |", "|---" * (len(limits) + 1) + "|"]
     lines += ["| limit | " + " | ".join(f"{kind} {bound:g}" for kind, bound in limits.values()) + " |"]
     misses = []
@@ -102,7 +116,8 @@ def printed(log):
 
 
 def mismatch(jobs):
-    first_rows = None
+    source = commit()
+    labels = set()
     commands = []
     results = []
     for corner, at in MISMATCH_POINTS:
@@ -112,7 +127,7 @@ def mismatch(jobs):
             arguments += ["--at", at]
         command, status = simulate(arguments, out, jobs)
         commands.append(command + ("" if status == 0 else f" (exited with {status})"))
-        rows = read_values(out)
+        labels.add(netlists(out))
         logs = sorted((out / "spec" / "accuracy").glob("*_sample_*/command.log"))
         if len(logs) != SAMPLES:
             sys.exit(f"record: {len(logs)} of {SAMPLES} samples at {corner} printed a log")
@@ -122,10 +137,10 @@ def mismatch(jobs):
         offset = np.array([figure["offset_mv"] for figure in figures])
         error = 100 * (vout - reference) / reference
         results.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), error, vout, offset))
-        if first_rows is None:
-            first_rows = rows
-    label = netlists(first_rows)
-    text = header(f"Accuracy over {SAMPLES} mismatch samples, {label}", " and ".join(commands), first_rows)
+    if len(labels) != 1:
+        sys.exit("record: the two points ran on different netlists")
+    label = labels.pop()
+    text = header(f"Accuracy over {SAMPLES} mismatch samples, {label}", " and ".join(commands), label, source)
     text += ["| Point | Mean error (%) | Sigma error (%) | Worst error (%) | abs(mean) + 3 sigma (%) | Against 4% |"
              " Sigma vout (mV) | Sigma buffer offset (mV) |", "|---|---|---|---|---|---|---|---|"]
     for point, error, vout, offset in results:
@@ -140,9 +155,70 @@ def mismatch(jobs):
     print(f"wrote {target}")
 
 
+# DEEP N-WELL JUNCTIONS
+
+def deep_nwell_tubs():
+    """Area (um2) and perimeter (um) of the extractor's two deep n-wells, Q1's (vs) left of Q3's (vo)."""
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "layout" / "hoats_extractor.gds"))
+    layer = layout.layer(*DEEP_NWELL)
+    tubs = sorted(db.Region(layout.top_cell().begin_shapes_rec(layer)).merged().each(),
+                  key=lambda polygon: polygon.bbox().center().x)
+    if len(tubs) != 2:
+        sys.exit(f"record: hoats_extractor has {len(tubs)} deep n-wells, 2 expected")
+    return {net: (tub.area() * layout.dbu ** 2, tub.perimeter() * layout.dbu) for net, tub in zip(("vs", "vo"), tubs)}
+
+
+def with_junctions(run, tubs):
+    """psrr_db of a psrr run again, with the kit's deep n-well to substrate diodes in the extractor."""
+    cells = (run / "cells.spice").read_text()
+    start = cells.find(".subckt hoats_extractor ")
+    end = cells.find(".ends", start)
+    if start < 0 or end < 0:
+        sys.exit(f"record: {run}/cells.spice has no hoats_extractor")
+    diodes = "".join(f"xjunction_{net} vss {net} sky130_fd_pr__model__parasitic__diode_ps2dn area={area:.3f} "
+                     f"perim={perimeter:.3f}\n" for net, (area, perimeter) in tubs.items())
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "cells.spice").write_text(cells[:end] + diodes + cells[end:])
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        shutil.copy(run / "run.sp", folder)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    found = re.findall(r"^psrr_db\s*=\s*(\S+)", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        sys.exit(f"record: psrr rerun of {run} with junctions failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return float(found[-1])
+
+
+def junctions(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "junctions"
+    command, status = simulate(["signoff/hoats.toml", "psrr"], out, jobs)
+    rows = read_values(out)
+    if netlists(out) != "extracted":
+        sys.exit("record: the configuration gives no extracted netlist yet")
+    tubs = deep_nwell_tubs()
+    text = header("Supply rejection with the deep n-well junctions",
+                  command + (f" (exited with {status})" if status else ""), "extracted", source)
+    text += ["Each deep n-well of hoats_extractor gets the kit's diode to the substrate "
+             "(sky130_fd_pr__model__parasitic__diode_ps2dn), sized from the drawn layout, in a copy of the extracted "
+             "netlist: " + ", ".join(f"{net} {area:.1f} um2 and {perimeter:.1f} um" for net, (area, perimeter) in tubs.items())
+             + ". The p-well to deep n-well junctions sit at zero bias, so they add nothing.", "",
+             "| Corner | Extracted (dB) | With junctions (dB) |", "|---|---|---|"]
+    for row in rows:
+        if row["row"] != "psrr_1mhz":
+            continue
+        run = out / "spec" / "psrr" / row["where"]
+        text.append(f"| {row['where']} | {float(row['value']):.2f} | {with_junctions(run, tubs):.2f} |")
+    target = ROOT / "runs" / "psrr_junctions.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 # EXTRACTED AGAINST SCHEMATIC
 
 def compare(jobs):
+    source = commit()
     benches = ["idd", "stability", "psrr", "core_step", "startup"]
     runs = {}
     commands = []
@@ -151,10 +227,9 @@ def compare(jobs):
         command, status = simulate(["signoff/hoats.toml", *benches, *flags], out, jobs)
         commands.append(command + ("" if status == 0 else f" (exited with {status})"))
         runs[netlist] = read_values(out)
-    label = netlists(runs["extracted"])
-    if label == "schematic":
+    if netlists(ROOT / "build" / "records" / "compare_extracted") != "extracted":
         sys.exit("record: the configuration gives no extracted netlist yet")
-    text = header("Extracted core against the schematic", " and ".join(commands), runs["schematic"] + runs["extracted"])
+    text = header("Extracted core against the schematic", " and ".join(commands), "both", source)
     text += ["| Row | Where | Schematic | Extracted | Unit |", "|---|---|---|---|---|"]
     schematic = {(row["row"], row["where"]): row for row in runs["schematic"]}
     for row in runs["extracted"]:
@@ -168,10 +243,10 @@ def compare(jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch", "compare"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
-    {"crossings": crossings, "mismatch": mismatch, "compare": compare}[options.record](options.jobs)
+    {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions}[options.record](options.jobs)
 
 
 if __name__ == "__main__":
