@@ -42,3 +42,21 @@ Bench traps
 * A `save` line also limits what the operating point keeps, so every node that a bench reads after `op` is saved.
 * Parameter names such as `a`, `b` and `ln` clash with parameters of the kit's models, so benches use whole words.
 * Our first loop-gain script inverted the current return ratio and printed -60 dB at low frequency. Checked against a controlled source of gain 1000 driving a 1 kOhm to 10 kOhm divider (expected 59.2 dB), the corrected form is T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(out)/v(inn) under voltage injection and Ti = -(1 + i)/i under current injection, where i is the current in the injection source.
+
+Drawing the core
+----------------
+
+These came up while the three core cells were drawn in layout/hoats_core.tcl. Each was found by `signoff run signoff/hoats_core.toml --only drc,lvs` or by Magic itself, and none is left open.
+
+* Via enclosure. The first hoats_feedback draw failed via.5a and via.4a in Magic and m2.5 and via2.5 in KLayout, because via1 and via2 were drawn with no metal pad beyond the cut. Fix: every via is drawn with square metal pads on both sides (0.5 um by default).
+* MIM capacitors. The first hoats_offset draw failed capm.11, capm.2b_a and metal spacing around the two 1 pF capacitors. Fix: the metal3 pads that reach the top plates stay 1.5 um from the plates (capm.11 asks 1.34 um from a MIM to other metal3), the top plates are reached on metal4, and each bottom plate reaches the vss ring through its own metal3 tab.
+* Device generators and units. The kit's generators draw devices with no metal1 or contacts, shifted, when Magic is set to `units microns`, which the extractor's draw had set for the centroid print. Merged naively, the offset and feedback units would have had no metal. Fix: the script returns to internal units around every generator call.
+* Generated cell names. The kit names a generated device cell from a hash of its parameter values only, so two cells could be given one name for different devices. Fix: each parameter set is made once and reused, and the script stops if a name comes back for another set.
+* Stale cells. A second run of the script loaded the .mag left by the first and drew over it. Fix: each cell's old .mag is deleted before it is loaded, and `make layout` starts from an empty build/layout.
+
+Records outside CI
+------------------
+
+* The settle time of the 1 ms ramp is negative, because vout settles before the slow supply passes 2.97 V. signoff refuses a figure that meets a maximum by its sign alone, so the start-up benches list settle_time_us under as_printed.
+* signoff's values.csv calls every row "schematic" while any cell is a schematic, and the start-up and buffer still are. Our first record on the extracted core was therefore filed under the schematic's name and overwrote it. Fix: runs/record.py names the netlist from the cells that signoff actually simulated (build/records/*/netlists), and the schematic record was made again.
+* Once the drawn cells lost their estimated wire loads, the schematic alone gives 38 to 41 dB of rejection at 1 MHz, where the extracted core gives 32.6 to 34.3 dB (runs/extracted_against_schematic.md). The estimates had stood in for the layout's coupling well (32.4 dB at ff_hot with them in the first channel's CI run). The extracted figure is the one that counts.

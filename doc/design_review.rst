@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below was a failing case worked by hand. We fixed the plan for each, and the table says which test or run now covers it and where it stands. A second set of cases, found by reading the plan later, is at the end.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan. Each finding below was a failing case worked by hand. We fixed the plan for each, and the table says which test or run now covers it and where it stands. A second set of cases, found by reading the plan later, follows, and the review of the changes, the layout and the model comes last.
 
 First review
 ------------
@@ -21,19 +21,19 @@ First review
      - serious
      - Unit nfet of 1.5 um by 12 um (18 um2) in every core block, buffer input pfets of 10 um by 8 um (80 um2), and a budget line for each.
      - extraction_mismatch row (10 fixed seeds at tt). The 300-sample run at tt and ff_hot 125 C.
-     - Row met on the schematic, 1.60% at worst in the signoff run of the README's results table. The 300-sample run is not run yet and stands in signoff/pending.
+     - Row met on the extracted core in the signoff run of the README's results table. The 300-sample runs on the schematic and on the extracted core are in runs/mismatch_300_schematic.md and runs/mismatch_300_extracted.md.
    * - R2
      - Accuracy budget was not worked with the loop closed, nor against the tangent reference. With Q5's gate at vo, ab = 14 gives 5.8 UT of overdrive and 16 mV of chord error at 125 C, against a 24 mV limit.
      - serious
      - ab = 24 (a = 2, b = 12). The accuracy bench prints the overdrive V(vs) - vo beside error_pct.
      - extraction row at -40, 27 and 125 C on every corner.
-     - Met on the schematic, 0.91% at worst (ff_hot, 125 C) in the signoff run of the README's results table.
+     - Met on the extracted core, 0.91% at worst (ff_hot, 125 C) in the signoff run of the README's results table.
    * - R3
      - Start-up and supply-current rows pass on a dead core, because "final" was the end of the same run and a dead core draws only the start-up current.
      - serious
      - "Final" is the operating point of the same deck at full supply. The printed error is the larger of the errors at t0 + 20 us and at the end. A deck whose core is not alive (vout outside 0.4 to 1.2 V or v outside 1.2 to 2.8 V) prints no figure, and the accuracy command exits with an error.
      - startup, startup_slow, idd, line, psrr, stability and core_step benches.
-     - Fixed in every bench. The planted fault that disables the injector is not written yet and stands in signoff/pending.
+     - Fixed in every bench. The planted fault tests/faults/startup_gate_at_vdd.patch (MS1's gate labelled vdd, so the injector never fires) is caught by the startup row at every corner.
    * - R4
      - At ss_cold the ramp ends at 2.97 V and the pin stays 80 uV lower behind the source resistance, so a crossing measure never fires.
      - moderate
@@ -73,11 +73,48 @@ Second review
      - model_temp_error_mismatch, once the model is built.
      - Not built yet. The rule stands in the model's row of signoff/pending.
 
-Changes since the review
-------------------------
+Review of the changes, the layout and the model
+-----------------------------------------------
 
-Three changes to the architecture came out of simulation and have not had a review of their own yet. They stand in signoff/pending until one is held.
+After the first channel was built, the changes since the first review (the start-up released by vogen, the damping capacitors), the layout plan and the model plan were reviewed by hand calculation against the kit's model cards. R8 was then checked with a plain deck of the unit nfet. The release on vogen, the damping capacitors, start-up at ss_cold with a 1 ms ramp and the port-level characterisation of Q1 to Q4 were found sound. R8 and R9 concern the model, which is not built yet.
 
-* The start-up releases on vogen instead of vs, and hoats_core and hoats_startup carry vogen as a port.
-* Two 1 pF MIM capacitors on vogen and vo damp the core loop, which rang at 650 kHz without them.
-* Our configuration adds the core_damping row, held by the core_step bench.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R7
+     - Q1 and Q3 at the two ends of the row double a thermal gradient instead of cancelling it, because vo = VT1 - VT2 - VT3 + 2 VT4 weighs them with opposite signs. About 115 um apart, a PA 120 um away moves the output by 2 K.
+     - serious
+     - Q1 and Q3 side by side above the row, mirrored about Q2's axis, with the line between them parallel to the edge facing the heat source (the top edge). layout/hoats_core.tcl prints the weighted centroid of Q1 to Q4.
+     - The centroid print of make layout. A model run with each device's threshold shifted by a gradient times its placed coordinate.
+     - Layout done. The centroid is 0.000 um along the axis facing the heat and 10.54 um (the Q1 to Q3 spacing) along the edge. The model run waits for the model.
+   * - R8
+     - Q4 characterised with its drain at v runs 1.24% more current at ff_hot 125 C than with its drain at vo, which puts about 4 mV on the model.
+     - serious
+     - The model bench forces v and vo together at the loop's own vo and sweeps vs from its own source.
+     - model_match on the extracted core.
+     - Open with the model (signoff/pending).
+   * - R9
+     - With the switch closed, the fully-on switch's negative thermal noise reaches vout above the buffer's unity gain, so integrated noise reads low or nan.
+     - moderate
+     - The .noise run puts the 2 pF directly on vout with no switch, and kT/C is added.
+     - The model bench's noise figure.
+     - Open with the model (signoff/pending).
+   * - R10
+     - Split pfet units leave their model bin and shift pbias, so the extracted buffer runs about 9% less current.
+     - moderate
+     - Every unit keeps its schematic width and length. No unit is split.
+     - idd and stability on the extracted core against the schematic, runs/extracted_against_schematic.md.
+     - Met. The extracted core draws 8.543 uA at tt, as the schematic does, and the phase margin moves by less than 0.1 degree at each corner.
+   * - R11
+     - The deep n-well at vdd couples supply ripple into vs through the p-well junction (about 29 fF), which costs the 1 MHz rejection several dB.
+     - moderate
+     - Each deep n-well and its ring are tied to the p-well's own net (vs for Q1, vo for Q3), so that junction sits at zero bias.
+     - psrr, core_step and the start-up rows on the extracted core in every CI run. runs/psrr_junctions.md adds the kit's deep n-well diodes to a copy of the extracted netlist.
+     - Met. The worst rejection on the extracted core is 32.56 dB (ff_hot), and 32.58 dB with the junction diodes added. core_damping and both start-up rows are met on the extracted core.

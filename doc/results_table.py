@@ -65,6 +65,54 @@ def operating_points(out):
     return table
 
 
+def slope(out):
+    """Output slope at tt over the whole range, in mV/K."""
+    cold = printed((out / "spec" / "accuracy" / "tt_temp_-40" / "command.log").read_text(), "vout_v")
+    hot = printed((out / "spec" / "accuracy" / "tt_temp_125" / "command.log").read_text(), "vout_v")
+    return 1000 * (hot - cold) / (125 - -40), cold, hot
+
+
+def settle_times(out):
+    times = []
+    for bench in ("startup", "startup_slow"):
+        for run in sorted((out / "spec" / bench).iterdir()):
+            settle = printed((run / "run.log").read_text(), "settle_time_us")
+            times.append(f"{bench} {run.name.replace('_temp_', ' at ')} {settle:.1f} us")
+    return ", ".join(times)
+
+
+def core_table(core):
+    report_path = core / "report.json"
+    if not report_path.exists():
+        fail(f"{report_path} is missing")
+    report = json.loads(report_path.read_text())
+    checks = report["checks"]
+    for name in ("drc", "lvs", "pex", "spec", "faults"):
+        if name not in checks:
+            fail(f"the core report has no {name} check")
+    status = {(check, item["name"]): item["status"] for check in ("drc", "lvs") for item in checks[check]["items"]}
+    rows = {item["name"]: item for item in checks["spec"]["items"]}
+    figures = report["figures"]
+    table = ["| Cell | DRC | LVS | Area (um2) | Wiring (fF) | Own row | Worst | Limit |", "|---|---|---|---|---|---|---|---|"]
+    for cell, row in (("hoats_extractor", "extractor_vo_shift"), ("hoats_offset", "offset_shift"),
+                      ("hoats_feedback", "feedback_mirror")):
+        if row not in rows or f"{cell}.area_um2" not in figures:
+            fail(f"the core report lacks {cell} or its row {row}")
+        text = rows[row]["text"]
+        worst, limit = re.match(r"(\S+ \S+) \((.*?)\)", text).groups()
+        table.append(f"| {cell} | {status.get(('drc', cell), 'missing')} | {status.get(('lvs', cell), 'missing')} |"
+                     f" {figures[f'{cell}.area_um2']:.0f} | {figures[f'{cell}.wiring_fF']:.0f} | {row} | {worst} |"
+                     f" {limit} |")
+    area = sum(figures[f"{cell}.area_um2"] for cell in ("hoats_extractor", "hoats_offset", "hoats_feedback"))
+    table += ["", f"The drawn core covers {area:.0f} um2 in all, from signoff's area figures."]
+    return report["verdict"], table, caught(checks["faults"])
+
+
+def caught(check):
+    return "; ".join(f"{item['name']} {'caught' if item['status'] == 'pass' else 'not caught'}"
+                     for item in check["items"])
+
+
 def bench_times(out):
     table = ["| Bench | Runs | Time (s) |", "|---|---|---|"]
     total = 0.0
@@ -102,12 +150,28 @@ def main():
                             capture_output=True, text=True, check=True).stdout.strip()
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
+    verdict, core, faults = core_table(args.run / "build" / "signoff" / "hoats_core")
+    per_kelvin, cold, hot = slope(out)
     text = [BEGIN, "",
-            f"These figures come from `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit {commit}, "
-            f"finished {stamp} on this machine, with the verdict SIGNOFF {report['verdict']}. "
-            "Every figure is from the schematic netlists. None comes from an extracted layout or from the model, "
-            "which are not built yet.", ""]
+            f"These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run "
+            f"by .ci/run in a fresh clone of commit {commit}, finished {stamp} on this machine, with the verdicts "
+            f"SIGNOFF {verdict} and SIGNOFF {report['verdict']}.", "",
+            "The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their "
+            "layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so "
+            "signoff reports each channel row as met on the schematic. No figure comes from the model, which is not "
+            "built yet.", "",
+            f"The output falls by {-per_kelvin:.3f} mV/K at tt, from {cold:.4f} V at -40 C to {hot:.4f} V at 125 C "
+            "(accuracy bench, extracted core).", "",
+            "Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted "
+            f"layout fault ({faults}):", ""]
+    text += core
+    text += ["", "Channel rows (signoff/hoats.toml):", ""]
     text += spec_table(out, row_names(args.run))
+    if "faults" not in report["checks"]:
+        fail("the report has no faults check")
+    text += ["", f"Planted circuit fault: {caught(report['checks']['faults'])}.", "",
+             "Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles "
+             f"before the supply passes 2.97 V): {settle_times(out)}."]
     text += ["", "Operating points from the accuracy bench of the same run (the reference is the tangent threshold "
              "of a lone unit at the extractor's density):", ""]
     text += operating_points(out)

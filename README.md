@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope of about -1.3 mV/K. Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below).
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below).
 
 ## Design
 
@@ -22,16 +22,34 @@ The all-off state is a second equilibrium. A static start-up pulls pbias low whi
 
 | Cell | Source | Ports | Contents |
 |---|---|---|---|
-| hoats_extractor | xschem/hoats_extractor.sch | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
-| hoats_offset | xschem/hoats_offset.sch | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
-| hoats_feedback | xschem/hoats_feedback.sch | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
+| hoats_extractor | xschem/hoats_extractor.sch, drawn | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
+| hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
+| hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
 | hoats_startup | xschem/hoats_startup.sch | vdd v vogen pbias vss | detector on v, release on vogen, pull-down on pbias |
 | hoats_buffer | xschem/hoats_buffer.sch | vdd pbias inp inn out vss | two-stage Miller amplifier, 1.3 pF Cc, 62 kOhm zero resistor |
-| hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback, the cell to be drawn |
+| hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback |
 | hoats | spice/hoats.spice | vdd vout vss | core, start-up and buffer with inn tied to out |
 | adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
 
 hoats_core and hoats_startup carry vogen as a port, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
+
+## Layout
+
+The three core cells are drawn by one Magic script, layout/hoats_core.tcl, from the kit's device generators with straight metal. `make layout` writes their GDS into build/layout. Every unit keeps its schematic width and length, because the kit's model bins change at 1 and 3 um (nfet) and at 3 and 7 um (pfet). Each row of units has a dummy at each end, and every unit of a row has the same orientation.
+
+| Cell | Arrangement |
+|---|---|
+| hoats_extractor | Q4A Q4B Q2 Q4C Q4D in one row between dummies, in a p+ ring. Q1 and Q3 sit side by side above the row, mirrored about Q2's axis, each in its own p-well on its own deep n-well. |
+| hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies. The two 1 pF MIM capacitors sit below the rows. |
+| hoats_feedback | Q9's five units in one row between dummies. Q10 and Q11 side by side between dummies in an n-well. |
+
+The output is vo = VT1 - VT2 - VT3 + 2 VT4, so Q1 and Q3 carry opposite weights and must share one position along a thermal gradient. The line from Q1 to Q3 runs parallel to the row and to the cell's top edge, which is the edge to face the heat source. The script prints the weighted centroid of Q1 to Q4 (+1 for Q1, -1 for Q2 and Q3, +0.5 for each Q4 unit, relative to Q2's gate). It reads 0.000 um along the axis facing the heat and -10.54 um along the edge, which is the Q1 to Q3 spacing that the deep n-well rules allow.
+
+Each deep n-well and its n-well ring are tied to the p-well's own net, vs under Q1 and vo under Q3. The p-well junction then sits at zero bias and carries no supply ripple into those high-impedance nodes. vss is the only net that taps the substrate. The extractor's vdd port is a metal3 strap that no device uses.
+
+![The three drawn core cells](doc/layout.png)
+
+doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 ## Results
 
@@ -86,7 +104,7 @@ Time of each bench in the same run, summed over its runs. The spec check took 44
 
 <!-- end: written by doc/results_table.py -->
 
-The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy logs. All three are schematic simulations.
+The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy logs. All three simulate the extracted core with the start-up and buffer as schematics.
 
 ![Output and reference threshold against temperature at the three corners](doc/accuracy.png)
 
@@ -98,9 +116,34 @@ At ss_cold the injector releases at about 12 us, before vogen has reached its fi
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs every bench at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run at tt, and judges each figure against the specification's limits. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet. Two configurations are run by CI.
 
-Our own configuration signoff/hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the three drawn cells, one row on each cell alone at the three corners, and the planted layout fault |
+| signoff/hoats.toml | models | every row of the specification on the whole channel, with the drawn cells extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run at tt, and the planted start-up fault |
+
+signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step. The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
+
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd labels the gate of the start-up pull-up vdd, so the injector never fires and the startup row must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
+
+## Records outside CI
+
+Longer runs are make targets whose results are committed in runs/ by runs/record.py, misses included. Each record names its commit, its netlists and its command.
+
+| Target | Record | What it runs |
+|---|---|---|
+| make crossings | runs/crossings_schematic.md, runs/crossings_extracted.md | accuracy, line, startup, startup_slow, stability and core_step at the eight crossings of runs/crossings.toml (ss cold at high supply, ff hot at low supply, ss hot at low supply, ff cold at high supply, each process with the other passives, sf cold at low supply, fs hot at high supply) |
+| make mismatch-300 | runs/mismatch_300_schematic.md, runs/mismatch_300_extracted.md | the accuracy bench over 300 fixed-seed samples at tt and at ff_hot 125 C |
+| make compare | runs/extracted_against_schematic.md | idd, stability, psrr, core_step and startup with every cell as schematic and with the drawn cells extracted |
+| make junctions | runs/psrr_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist |
+
+The records of this state of the design say the following. Each figure names its record.
+
+* Every row is met at the eight crossings, on the schematic and on the extracted core. On the extracted core the worst extraction error is 0.96% (ff at 125 C and 2.97 V), the longest start-up settle time is 13.5 us after t0 (sf at -40 C and 2.97 V, so 6.5 us of margin to the 20 us window), the least phase margin is 70.6 degrees and the largest core ring is 0.61% (runs/crossings_extracted.md).
+* Over 300 samples on the extracted core the error is +0.63% +/- 0.60% (one sigma) at tt and +0.94% +/- 0.76% at ff_hot 125 C, with a worst sample of 3.13% and a mean plus three sigma of 3.21% against the 4% limit. The output's sigma is 5.4 mV, of which the buffer offset is 2.5 mV (runs/mismatch_300_extracted.md, beside runs/mismatch_300_schematic.md).
+* The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.1 degree. Its 1 MHz rejection is 32.6 to 34.3 dB, against 38 to 41 dB for the schematics once their wire estimates were removed (runs/extracted_against_schematic.md).
+* The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.03 dB (runs/psrr_junctions.md), because the p-well junctions sit at zero bias and the deep n-wells load vs and vo only to ground.
 
 ## Use
 
@@ -112,7 +155,7 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 
     make check
 
-`make check` runs the unit tests of the reference extraction (tests/) and then `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest and matplotlib from PyPI), checks that ngspice, xschem and signoff are present, runs `make check` and prints signoff/pending.
+`make check` runs the unit tests of the reference extraction (tests/), draws the core (`make layout`), and then runs `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest, matplotlib and klayout from PyPI), checks that ngspice, xschem, magic, netgen, klayout and signoff are present, runs `make check` and prints signoff/pending.
 
 ## Files
 
@@ -120,8 +163,10 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 |---|---|
 | xschem/ | leaf schematics, one block a file |
 | spice/ | hand-written upper levels |
+| layout/ | the Magic script of the three core cells |
 | benches/ | ngspice decks and the ADC input fixture |
 | hoats/ | reference threshold extraction and the accuracy command bench |
-| tests/ | unit tests of the reference extraction |
-| signoff/ | configuration, locked limits and the pending list |
+| tests/ | unit tests of the reference extraction, and the planted faults in tests/faults/ |
+| signoff/ | configurations, locked limits and the pending list |
+| runs/ | records outside CI, their generator and the crossing configuration |
 | doc/ | design notes, plan review, the generators of the results table and plots, and the plots |
