@@ -55,52 +55,72 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 0d56901, finished 2026-12-23 22:51 UTC on this machine, with the verdict SIGNOFF OPEN. Every figure is from the schematic netlists. None comes from an extracted layout or from the model, which are not built yet.
+These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit da4a3ac, finished 2026-12-24 00:55 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF OPEN.
+
+The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. No figure comes from the model, which is not built yet.
+
+The output falls by 1.424 mV/K at tt, from 0.8671 V at -40 C to 0.6322 V at 125 C (accuracy bench, extracted core).
+
+Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted layout fault (q4_drain_open caught):
+
+| Cell | DRC | LVS | Area (um2) | Wiring (fF) | Own row | Worst | Limit |
+|---|---|---|---|---|---|---|---|
+| hoats_extractor | pass | pass | 644 | 51 | extractor_vo_shift | 2.7027 mV | at most 5 |
+| hoats_offset | pass | pass | 2690 | 204 | offset_shift | 9.723544 UT | at least 8, at most 12 |
+| hoats_feedback | pass | pass | 1533 | 119 | feedback_mirror | -1.151391 % | at least -2, at most 2 |
+
+The drawn core covers 4867 um2 in all, from signoff's area figures.
+
+Channel rows (signoff/hoats.toml):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| extraction_tt | at most 4 | 0.5998 | % | tt | met on the schematic |
-| extraction | at most 4 | 0.9056 | % | ff_hot temp=125 | met on the schematic |
-| extraction_mismatch | at most 4 | 1.6012 | % | tt sample 5 | met on the schematic |
-| extraction_2pct | at most 2 | 0.9056 | % | ff_hot temp=125 | met on the schematic (stretch) |
-| line_regulation | at most 3 | 0.2569 | mV | ss_cold | met on the schematic |
-| supply_current | at most 12 | 8.5385 | uA | tt | met on the schematic |
-| psrr_1mhz | at least 30 | 32.35 | dB | ff_hot | met on the schematic (stretch) |
-| startup | at most 1 | 5.1889e-05 | % | tt | met on the schematic |
-| startup_slow_cold | at most 1 | 0.026007 | % | ff_hot temp=-40 | met on the schematic |
-| buffer_phase_margin | at least 55 | 71.002 | deg | ff_hot | met on the schematic |
+| extraction_tt | at most 4 | 0.6051 | % | tt | met on the schematic |
+| extraction | at most 4 | 0.913 | % | ff_hot temp=125 | met on the schematic |
+| extraction_mismatch | at most 4 | 1.3087 | % | tt sample 1 | met on the schematic |
+| extraction_2pct | at most 2 | 0.913 | % | ff_hot temp=125 | met on the schematic (stretch) |
+| line_regulation | at most 3 | 0.2588 | mV | ss_cold | met on the schematic |
+| supply_current | at most 12 | 8.5431 | uA | tt | met on the schematic |
+| psrr_1mhz | at least 30 | 32.563 | dB | ff_hot | met on the schematic (stretch) |
+| startup | at most 1 | 4.9347e-05 | % | ss_cold | met on the schematic |
+| startup_slow_cold | at most 1 | 0.021709 | % | ff_hot temp=-40 | met on the schematic |
+| buffer_phase_margin | at least 55 | 71 | deg | ff_hot | met on the schematic |
 | model_temp_error | at most 5 | - | C | - | not measured |
 | model_temp_error_mismatch | at most 5 | - | C | - | not measured |
 | model_match | at most 4 | - | mV | - | not measured |
-| core_damping | at most 5 | 0.14384 | % | ff_hot | met on the schematic |
+| core_damping | at most 5 | 0.25587 | % | ff_hot | met on the schematic |
+
+Planted circuit fault: startup_gate_at_vdd caught.
+
+Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles before the supply passes 2.97 V): startup ff_hot 6.6 us, startup ss_cold 11.6 us, startup tt 7.8 us, startup_slow ff_hot at -40 -265.0 us, startup_slow ss_cold at -40 -298.4 us, startup_slow tt at -40 -279.4 us.
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
 | Corner | Temp (C) | v (V) | vs (V) | vout (V) | Reference (V) | Error (%) | Overdrive (mV) | Buffer offset (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | -40 | 2.172 | 1.086 | 0.8894 | 0.8856 | 0.4328 | 196.3 | -0.392 |
-| ss_cold | 27 | 2.095 | 1.048 | 0.795 | 0.7902 | 0.6001 | 252 | -0.525 |
-| ss_cold | 125 | 1.97 | 0.9848 | 0.6547 | 0.649 | 0.874 | 329.4 | -0.794 |
-| tt | -40 | 2.134 | 1.067 | 0.8671 | 0.8634 | 0.4288 | 199.3 | -0.41 |
-| tt | 27 | 2.057 | 1.028 | 0.7726 | 0.768 | 0.5998 | 255.2 | -0.55 |
-| tt | 125 | 1.932 | 0.9658 | 0.6322 | 0.6266 | 0.8864 | 332.8 | -0.838 |
-| ff_hot | -40 | 2.095 | 1.047 | 0.8448 | 0.8412 | 0.4267 | 202.2 | -0.43 |
-| ff_hot | 27 | 2.018 | 1.009 | 0.7502 | 0.7457 | 0.6022 | 258.2 | -0.575 |
-| ff_hot | 125 | 1.893 | 0.9467 | 0.6097 | 0.6042 | 0.9056 | 336.1 | -0.887 |
+| ss_cold | -40 | 2.172 | 1.086 | 0.8894 | 0.8856 | 0.4368 | 196.3 | -0.391 |
+| ss_cold | 27 | 2.095 | 1.048 | 0.795 | 0.7902 | 0.605 | 252.1 | -0.525 |
+| ss_cold | 125 | 1.97 | 0.9849 | 0.6547 | 0.649 | 0.8801 | 329.4 | -0.795 |
+| tt | -40 | 2.134 | 1.067 | 0.8671 | 0.8634 | 0.4331 | 199.3 | -0.41 |
+| tt | 27 | 2.057 | 1.028 | 0.7726 | 0.768 | 0.6051 | 255.2 | -0.549 |
+| tt | 125 | 1.932 | 0.9659 | 0.6322 | 0.6266 | 0.8932 | 332.8 | -0.838 |
+| ff_hot | -40 | 2.095 | 1.047 | 0.8448 | 0.8412 | 0.4314 | 202.2 | -0.43 |
+| ff_hot | 27 | 2.018 | 1.009 | 0.7503 | 0.7457 | 0.6079 | 258.3 | -0.575 |
+| ff_hot | 125 | 1.894 | 0.9468 | 0.6097 | 0.6042 | 0.913 | 336.2 | -0.888 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 44 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 63 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 146 |
+| accuracy | 20 | 314 |
 | core_step | 3 | 5 |
 | idd | 1 | 2 |
-| line | 3 | 3 |
+| line | 3 | 5 |
 | psrr | 3 | 1 |
 | stability | 3 | 1 |
-| startup | 3 | 1 |
+| startup | 3 | 2 |
 | startup_slow | 3 | 1 |
-| all | | 159 |
+| all | | 331 |
 
 <!-- end: written by doc/results_table.py -->
 
@@ -112,7 +132,7 @@ The plots below are drawn by doc/plots.py, which reruns the decks that the same 
 
 ![Start-up after a 10 us ramp at ss_cold. The lines mark the end of the ramp and 20 us later.](doc/startup.png)
 
-At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 9 us. vout is settled near 21 us, 10 us before the start-up row reads it.
+At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 10 us. On the extracted core vout enters the 1% band 11.6 us after t0 (11 us), so 8.4 us before the start-up row reads it (startup bench of the same run).
 
 ## Sign-off
 
