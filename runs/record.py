@@ -241,12 +241,97 @@ def compare(jobs):
     print(f"wrote {target}")
 
 
+# DECK FIGURES AT THE SPECIFICATION'S CORNERS
+
+def spec_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "hoats.limits.toml").read_text())
+    return limits["corner"]
+
+
+def deck_figures(out, bench, names):
+    """The last value of each name printed by every corner's run of a deck."""
+    figures = {}
+    for corner in spec_corners():
+        log = out / "spec" / bench / corner["name"] / "run.log"
+        if not log.exists():
+            sys.exit(f"record: {log} is missing")
+        text = log.read_text()
+        found = {}
+        for name in names:
+            values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+            try:
+                found[name] = float(values[-1])
+            except (IndexError, ValueError):
+                sys.exit(f"record: {log} lacks {name}")
+        figures[corner["name"]] = (corner, found, text)
+    return figures
+
+
+def corner_cells(corner):
+    return f"| {corner['name']} | {corner['vdd']:g} | {corner['temp']:g} |"
+
+
+# ADC TRACKING TIME
+
+def tracking(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "tracking"
+    command, status = simulate(["signoff/hoats.toml", "tracking"], out, jobs)
+    label = netlists(out)
+    figures = deck_figures(out, "tracking", ["track_from_0v_us", "track_from_vdd_us", "end_offset_uv"])
+    text = header("ADC tracking time", command + (f" (exited with {status})" if status else ""), label, source)
+    text += ["The channel settles with the ADC switch open and the hold capacitor at 0 V or at vdd (benches/tracking.sp)."
+             " The clock then closes the switch through 1 kOhm with a 5 ns edge. The tracking time runs from the start"
+             " of that edge until the hold node stays within 0.1 mV of vout's operating point with the switch closed."
+             " The end offset is the larger distance of the two hold nodes from that value 50 us after the edge.", "",
+             "| Corner | Supply (V) | Temp (C) | From 0 V (us) | From vdd (us) | End offset (uV) |",
+             "|---|---|---|---|---|---|"]
+    for corner, found, _ in figures.values():
+        text.append(corner_cells(corner) + f" {found['track_from_0v_us']:.3f} | {found['track_from_vdd_us']:.3f} |"
+                    f" {found['end_offset_uv']:.2f} |")
+    worst = max(max(found["track_from_0v_us"], found["track_from_vdd_us"]) for _, found, _ in figures.values())
+    text += ["", f"The switch must stay closed for at least {worst:.2f} us at every corner."]
+    target = ROOT / "runs" / "tracking.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
+# NOISE WITH THE SWITCH CLOSED
+
+def noise(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "noise_switch"
+    command, status = simulate(["signoff/hoats.toml", "noise_switch"], out, jobs)
+    label = netlists(out)
+    figures = deck_figures(out, "noise_switch", ["switch_vout_uv", "switch_hold_uv", "direct_vout_uv"])
+    for name, (_, _, log) in figures.items():
+        if "Using SPARSE" not in log or "KLU" in log:
+            sys.exit(f"record: the noise run at {name} did not use ngspice's default sparse solver")
+    text = header("Output noise with the ADC switch closed", command + (f" (exited with {status})" if status else ""),
+                  label, source)
+    text += ["Integrated rms noise from 1 Hz to 1 GHz at 10 points per decade (onoise_total of benches/noise_switch.sp)."
+             " The first two columns drive the 2 pF hold capacitor of benches/adc_input.spice through the closed"
+             " switch. The last column is a second channel with the same cap_mim_m3_1 directly on vout.", "",
+             "| Corner | Supply (V) | Temp (C) | Through switch, vout (uV) | Through switch, hold (uV) |"
+             " Direct on vout (uV) |", "|---|---|---|---|---|---|"]
+    for corner, found, _ in figures.values():
+        text.append(corner_cells(corner) + f" {found['switch_vout_uv']:.1f} | {found['switch_hold_uv']:.1f} |"
+                    f" {found['direct_vout_uv']:.1f} |")
+    text += ["", "The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the switch's own share of the"
+             " figures through it is too low to trust. The model's noise estimate therefore takes the direct figure."]
+    target = ROOT / "runs" / "noise_switch_closed.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions", "tracking", "noise"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
-    {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions}[options.record](options.jobs)
+    records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions,
+               "tracking": tracking, "noise": noise}
+    records[options.record](options.jobs)
 
 
 if __name__ == "__main__":
