@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch clean
 
 all: netlists lvs-netlists layout
 
@@ -55,17 +55,23 @@ check: test signoff
 # RECORDS OUTSIDE CI
 JOBS ?= 2
 
-crossings: netlists layout
+crossings: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py crossings -j $(JOBS)
 
-mismatch-300: netlists layout
+mismatch-300: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py mismatch -j $(JOBS)
 
-compare: netlists layout
+compare: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py compare -j $(JOBS)
 
-junctions: netlists layout
+junctions: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py junctions -j $(JOBS)
+
+tracking: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py tracking -j $(JOBS)
+
+noise-switch: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py noise -j $(JOBS)
 
 clean:
 	rm -rf build
