@@ -310,8 +310,8 @@ def noise(jobs):
     text = header("Output noise with the ADC switch closed", command + (f" (exited with {status})" if status else ""),
                   label, source)
     text += ["Integrated rms noise from 1 Hz to 1 GHz at 10 points per decade (onoise_total of benches/noise_switch.sp)."
-             " The first two columns drive the 2 pF hold capacitor of benches/adc_input.spice through the closed"
-             " switch. The last column is a second channel with the same cap_mim_m3_1 directly on vout.", "",
+             " The channel drives the 2 pF hold capacitor of benches/adc_input.spice through the closed switch, and a"
+             " second channel in the same deck drives the same cap_mim_m3_1 directly on vout.", "",
              "| Corner | Supply (V) | Temp (C) | Through switch, vout (uV) | Through switch, hold (uV) |"
              " Direct on vout (uV) |", "|---|---|---|---|---|---|"]
     for corner, found, _ in figures.values():
