@@ -157,6 +157,8 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 | make mismatch-300 | runs/mismatch_300_schematic.md, runs/mismatch_300_extracted.md | the accuracy bench over 300 fixed-seed samples at tt and at ff_hot 125 C |
 | make compare | runs/extracted_against_schematic.md | idd, stability, psrr, core_step and startup with every cell as schematic and with the drawn cells extracted |
 | make junctions | runs/psrr_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist |
+| make tracking | runs/tracking.md | tracking at the three corners of signoff/hoats.limits.toml, with the hold capacitor starting at 0 V and at vdd |
+| make noise-switch | runs/noise_switch_closed.md | noise_switch at the same corners, through the closed ADC switch and with the 2 pF directly on vout |
 
 The records of this state of the design say the following. Each figure names its record.
 
@@ -164,6 +166,8 @@ The records of this state of the design say the following. Each figure names its
 * Over 300 samples on the extracted core the error is +0.63% +/- 0.60% (one sigma) at tt and +0.94% +/- 0.76% at ff_hot 125 C, with a worst sample of 3.13% and a mean plus three sigma of 3.21% against the 4% limit. The output's sigma is 5.4 mV, of which the buffer offset is 2.5 mV (runs/mismatch_300_extracted.md, beside runs/mismatch_300_schematic.md).
 * The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.1 degree. Its 1 MHz rejection is 32.6 to 34.3 dB, against 38 to 41 dB for the schematics once their wire estimates were removed (runs/extracted_against_schematic.md).
 * The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.03 dB (runs/psrr_junctions.md), because the p-well junctions sit at zero bias and the deep n-wells load vs and vo only to ground.
+* The hold capacitor settles within 0.1 mV of vout at most 5.41 us after the switch closes when it starts at 0 V (ss_cold), and at most 1.95 us after when it starts at vdd (ff_hot). The ADC must therefore track for at least 5.41 us (runs/tracking.md, extracted core).
+* With the 2 pF directly on vout, the integrated noise from 1 Hz to 1 GHz is 252.2 uV rms at tt, 213.5 uV at ss_cold and 304.2 uV at ff_hot. The model's noise estimate uses these figures, because the kit gives the fully-on switch negative thermal noise and the figures through it are too low to trust (runs/noise_switch_closed.md, extracted core).
 
 ## Use
 
