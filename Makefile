@@ -41,6 +41,7 @@ build/layout/drawn.stamp: layout/hoats_core.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/hoats_core.tcl > magic.log 2>&1
 	for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+	test -s build/layout/hoats_extractor.units || { echo "no unit centres for hoats_extractor, see build/layout/magic.log" >&2; exit 1; }
 	touch $@
 
 test: netlists

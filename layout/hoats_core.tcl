@@ -203,15 +203,21 @@ proc draw_hoats_extractor {} {
     port_label vo metal2 {*}$vo_strap 4
     port_label vss metal1 {*}$vss_strap 5
 
-    # CENTROID
+    # CENTROID AND UNIT CENTRES
     lassign [device_centre 0 0] x0 y0
     lassign {0.0 0.0} cx cy
-    foreach {x y weight} [list [expr {-$tub_x}] $tub_y 1 0 0 -1 $tub_x $tub_y -1 \
-            [expr {-2 * $pitch}] 0 0.5 [expr {-$pitch}] 0 0.5 $pitch 0 0.5 [expr {2 * $pitch}] 0 0.5] {
+    set units [open hoats_extractor.units w]
+    foreach {name x y weight} [list Q1 [expr {-$tub_x}] $tub_y 1 Q2 0 0 -1 Q3 $tub_x $tub_y -1 \
+            Q4A [expr {-2 * $pitch}] 0 0.5 Q4B [expr {-$pitch}] 0 0.5 \
+            Q4C $pitch 0 0.5 Q4D [expr {2 * $pitch}] 0 0.5] {
         lassign [device_centre $x $y] gx gy
-        set cx [expr {$cx + $weight * ($gx - $x0)}]
-        set cy [expr {$cy + $weight * ($gy - $y0)}]
+        set dx [expr {$gx - $x0}]
+        set dy [expr {$gy - $y0}]
+        puts $units [format "%s %.3f %.3f" $name $dx $dy]
+        set cx [expr {$cx + $weight * $dx}]
+        set cy [expr {$cy + $weight * $dy}]
     }
+    close $units
     puts [format "centroid_um = %.3f %.3f" $cx $cy]
 }
 

@@ -45,6 +45,8 @@ The three core cells are drawn by one Magic script, layout/hoats_core.tcl, from 
 
 The output is vo = VT1 - VT2 - VT3 + 2 VT4, so Q1 and Q3 carry opposite weights and must share one position along a thermal gradient. The line from Q1 to Q3 runs parallel to the row and to the cell's top edge, which is the edge to face the heat source. The script prints the weighted centroid of Q1 to Q4 (+1 for Q1, -1 for Q2 and Q3, +0.5 for each Q4 unit, relative to Q2's gate). It reads 0.000 um along the axis facing the heat and -10.54 um along the edge, which is the Q1 to Q3 spacing that the deep n-well rules allow.
 
+The same run writes the channel centre of every extractor unit, from the same origin, to build/layout/hoats_extractor.units. Each line holds a unit's name (Q1, Q2, Q3, Q4A to Q4D) and its x and y in um, with x along the top edge and y towards the heat source.
+
 Each deep n-well and its n-well ring are tied to the p-well's own net, vs under Q1 and vo under Q3. The p-well junction then sits at zero bias and carries no supply ripple into those high-impedance nodes. vss is the only net that taps the substrate. The extractor's vdd port is a metal3 strap that no device uses.
 
 ![The three drawn core cells](doc/layout.png)
