@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch curve model-sweep model-mismatch-300 clean
 
 all: netlists lvs-netlists layout
 
@@ -44,8 +44,9 @@ build/layout/drawn.stamp: layout/hoats_core.tcl
 	test -s build/layout/hoats_extractor.units || { echo "no unit centres for hoats_extractor, see build/layout/magic.log" >&2; exit 1; }
 	touch $@
 
-test: netlists
-	$(PYTHON) -m pytest -q tests
+# The model's gradient test reads the unit centres that make layout writes
+test: netlists layout
+	$(PYTHON) -m pytest -q -rP tests
 
 signoff: netlists lvs-netlists layout
 	signoff run signoff/hoats_core.toml
@@ -73,6 +74,18 @@ tracking: netlists lvs-netlists layout
 
 noise-switch: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py noise -j $(JOBS)
+
+model-sweep: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py model-sweep -j $(JOBS)
+
+model-mismatch-300: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py model-mismatch -j $(JOBS)
+
+# NOMINAL CURVE
+# hoats/nominal_curve.csv is generated here from the whole channel at tt, and committed.
+curve: netlists lvs-netlists layout
+	signoff sim signoff/hoats.toml curve --corner tt --out build/curve
+	$(PYTHON) -m hoats.nominal_curve --install build/curve
 
 clean:
 	rm -rf build

@@ -324,13 +324,115 @@ def noise(jobs):
     print(f"wrote {target}")
 
 
+# MODEL AGAINST THE TRANSISTORS IN 5 C STEPS
+
+def model_table(path):
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"record: {path} holds no rows")
+    return rows
+
+
+def model_sweep(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "model_sweep"
+    command, status = simulate(["signoff/hoats.toml", "model", "-D", "model_grid=fine", "--samples", "0"], out, jobs)
+    label = netlists(out)
+    corners = [corner["name"] for corner in spec_corners()]
+    tables = {}
+    for corner in corners:
+        path = out / "spec" / "model" / corner / "model.csv"
+        if not path.exists():
+            sys.exit(f"record: {path} is missing")
+        tables[corner] = model_table(path)
+    temps = [row["temp_c"] for row in tables[corners[0]]]
+    if any([row["temp_c"] for row in tables[corner]] != temps for corner in corners):
+        sys.exit("record: the corners ran at different temperatures")
+    text = header("Model against the transistors in 5 C steps", command + (f" (exited with {status})" if status else ""),
+                  label, source)
+    text += ["The model bench on its fine grid (hoats/model_bench.py --grid fine). At each temperature the whole channel"
+             " runs on transistors, and the model solves the loop from the block sweeps made at the same temperature."
+             " The error is the temperature read after the one-point trim at 27 C, without noise.", "",
+             "| Temp (C) | " + " | ".join(f"{corner} vout (V) | {corner} model - transistors (uV) | {corner} error (C)"
+                                          for corner in corners) + " |",
+             "|---" * (1 + 3 * len(corners)) + "|"]
+    for index, temp_c in enumerate(temps):
+        cells = []
+        for corner in corners:
+            row = tables[corner][index]
+            difference = 1e6 * (float(row["vout_model_v"]) - float(row["vout_channel_v"]))
+            cells += [f"{float(row['vout_channel_v']):.5f}", f"{difference:+.1f}", f"{float(row['error_c']):+.3f}"]
+        text.append(f"| {float(temp_c):g} | " + " | ".join(cells) + " |")
+    text += [""]
+    for corner in corners:
+        difference = [1e3 * abs(float(row["vout_model_v"]) - float(row["vout_channel_v"])) for row in tables[corner]]
+        errors = [abs(float(row["error_c"])) for row in tables[corner]]
+        text.append(f"- {corner}: worst model error {max(difference):.4f} mV against 4 mV"
+                    f" ({'met' if max(difference) <= 4 else 'missed'}), worst temperature error without noise"
+                    f" {max(errors):.3f} C.")
+    target = ROOT / "runs" / "model_sweep.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
+# MODEL OVER 300 MISMATCH SAMPLES
+
+def model_figures(log):
+    values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
+    try:
+        return {name: float(values[name]) for name in ("temp_error_c", "trim_error_c", "match_mv", "noise_3sigma_c")}
+    except (KeyError, ValueError):
+        sys.exit(f"record: {log} lacks a figure")
+
+
+def model_mismatch(jobs):
+    source = commit()
+    labels = set()
+    commands = []
+    results = []
+    for corner in ("tt", "ff_hot"):
+        out = ROOT / "build" / "records" / f"model_mismatch_{corner}"
+        command, status = simulate(["signoff/hoats.toml", "model", "--corner", corner, "--samples", str(SAMPLES)],
+                                   out, jobs)
+        commands.append(command + ("" if status == 0 else f" (exited with {status})"))
+        labels.add(netlists(out))
+        logs = sorted((out / "spec" / "model").glob("*_sample_*/command.log"))
+        figures = [model_figures(log) for log in logs]
+        results.append((corner, len(logs), figures))
+    if len(labels) != 1:
+        sys.exit("record: the two corners ran on different netlists")
+    label = labels.pop()
+    text = header(f"Model temperature error over {SAMPLES} mismatch samples, {label}", " and ".join(commands), label,
+                  source)
+    text += ["Each sample runs the model bench once: the blocks are swept at eight temperatures from -40 to 125 C with"
+             " that sample's mismatch, the model solves the loop, and the output is read as a temperature after the"
+             " one-point trim at 27 C. The temperature error adds 3 sigma of the noise of the reading and of the trim"
+             " reading.", "",
+             "| Corner | Samples | Mean error (C) | Sigma (C) | Worst error (C) | Over 5 C | Worst trim error without noise (C) |"
+             " Worst model - transistors (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for corner, count, figures in results:
+        error = np.array([figure["temp_error_c"] for figure in figures])
+        trim = np.array([figure["trim_error_c"] for figure in figures])
+        match = np.array([figure["match_mv"] for figure in figures])
+        text.append(f"| {corner} | {count} of {SAMPLES} | {error.mean():.3f} | {error.std(ddof=1):.3f} |"
+                    f" {error.max():.3f} | {int((error > 5).sum())} | {trim[np.argmax(np.abs(trim))]:+.3f} |"
+                    f" {match.max():.4f} |")
+    missing = [f"{corner}: {SAMPLES - count} samples gave no figure" for corner, count, _ in results if count < SAMPLES]
+    text += ["", "Missing: " + ("; ".join(missing) if missing else "none") + "."]
+    target = ROOT / "runs" / f"model_mismatch_300_{label}.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions", "tracking", "noise"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions", "tracking", "noise",
+                                           "model-sweep", "model-mismatch"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args()
     records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions,
-               "tracking": tracking, "noise": noise}
+               "tracking": tracking, "noise": noise, "model-sweep": model_sweep, "model-mismatch": model_mismatch}
     records[options.record](options.jobs)
 
 
