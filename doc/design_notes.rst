@@ -60,3 +60,15 @@ Records outside CI
 * The settle time of the 1 ms ramp is negative, because vout settles before the slow supply passes 2.97 V. signoff refuses a figure that meets a maximum by its sign alone, so the start-up benches list settle_time_us under as_printed.
 * signoff's values.csv calls every row "schematic" while any cell is a schematic, and the start-up and buffer still are. Our first record on the extracted core was therefore filed under the schematic's name and overwrote it. Fix: runs/record.py names the netlist from the cells that signoff actually simulated (build/records/*/netlists), and the schematic record was made again.
 * Once the drawn cells lost their estimated wire loads, the schematic alone gives 38 to 41 dB of rejection at 1 MHz, where the extracted core gives 32.6 to 34.3 dB (runs/extracted_against_schematic.md). The estimates had stood in for the layout's coupling well (32.4 dB at ff_hot with them in the first channel's CI run). The extracted figure is the one that counts.
+* The record targets did not build the LVS netlists, which signoff needs for every drawn cell. On a clean tree `signoff sim` printed "there is no file build/lvs/hoats_extractor.spice", exited 0, and the record would have been a table of missing figures. Fix: every record target now depends on lvs-netlists.
+
+The error model
+---------------
+
+These came up while the model bench (hoats/model_bench.py) was built, on the extracted core at tt with `signoff sim signoff/hoats.toml model --corner tt`.
+
+* Block decks and mismatch. Each block is characterised in a deck of its own, read into the same ngspice session with `source`. With signoff's `.option seed`, every deck read starts the draws again, so a deck that places the five blocks in the channel's own instance order gives each device the draw it has in the channel (checked on the delvto of Q4A, MP1 and Q9E by hand first). The bench now prints every transistor's delvto in every deck and stops if one differs from the channel deck.
+* A run took 7.5 minutes. signoff runs ngspice in HSPICE compatibility mode (`ngbehavior=hsa`), and there the unity-gain buffer, held at its own operating point at some temperatures, sent every point of an unrelated sweep into dynamic gmin stepping (4106 times in one run). The same decks ran in 9 s without that mode. Cause, found by dropping one block at a time: the buffer alone, in a deck with a 1 kOhm resistor swept beside it, repeats the gmin stepping at 75, 100 and 125 C. Fix: the buffer is last in the channel's instance order, so the sweep decks leave it out and a deck of its own takes only an operating point per temperature. Sweeps were also cut to 0.15 V either side of the loop's own port voltage. A run now takes about 12 s.
+* Device fits stopped on their evaluation limit for Q3, which runs at four times the others' density. There n and the gain factor trade against each other, and n settles on its lower bound of 1.0 above 75 C, while the gate-voltage residual stays below 0.04 mV. Fix: a fit is judged by its worst residual (0.5 mV at most) instead of the solver's convergence flag.
+* The planted fault first tried was Q4 with three units (K4 = 3 K1), alike in schematic and layout. It does not move the model's figure, because the core leaves its operating range: at tt vs rose from 1.028 V to 1.457 V and v to 2.915 V, as the offset generator's shift grows with vo (0.255 V to 0.499 V), and the benches report a dead core. The planted fault is Q4 with five units (tests/faults/q4_five_units.patch), which keeps the loop alive and moves the temperature error after trim to 10 C at tt (model bench on the patched copy, 3.2% extraction error at 27 C).
+* Noise. The channel's output noise is 256 uV rms at tt, 27 C (1 Hz to 1 GHz, hold capacitor on vout). It is mostly white, about 250 nV per root hertz up to the buffer's bandwidth near 1 MHz, from the sub-microampere core. With the trim reading counted, 3 sigma is 0.8 K, the largest part of the model's temperature error. Averaging readings in the ADC's firmware lowers it.

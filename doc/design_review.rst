@@ -51,7 +51,7 @@ First review
      - moderate
      - One ngspice start per command run, models through $SIGNOFF_HEADER, reference swept in the same session.
      - Bench times in the README, from the CI run.
-     - Fixed for the accuracy command. The model bench is not built yet.
+     - Fixed for both command benches. The model bench starts ngspice once per run, reads the channel deck and then its five block decks with `source`, and steps the temperature inside each deck. A run takes about 12 s.
 
 Second review
 -------------
@@ -69,14 +69,14 @@ Second review
    * - S1
      - The model's mismatch row does not see mismatch between the extractor's devices. A single VT0 and gain factor per sample moves the whole curve, which the 27 C trim removes. A 2% high gain factor in Q4 alone leaves 1.6 mV (1.2 C) after the trim, and the model would print no change. The buffer pair's drift had no source either.
      - moderate
-     - The model bench must extract threshold and gain factor of Q1, Q2, Q3 and Q4 separately in each sample, and the buffer offset at each temperature.
-     - model_temp_error_mismatch, once the model is built.
-     - Not built yet. The rule stands in the model's row of signoff/pending.
+     - The model bench extracts threshold, gain factor and slope factor of Q1, Q2, Q3 and Q4 separately in each sample, and the buffer offset at each temperature.
+     - model_temp_error_mismatch. test_q4_gain_two_percent_high_after_trim in tests/test_model.py.
+     - Met. The test holds the model to the worked value of 1.23 C at 125 C for a 2% high Q4 gain factor. The mismatch row is met on the extracted core in the signoff run of the README's results table.
 
 Review of the changes, the layout and the model
 -----------------------------------------------
 
-After the first channel was built, the changes since the first review (the start-up released by vogen, the damping capacitors), the layout plan and the model plan were reviewed by hand calculation against the kit's model cards. R8 was then checked with a plain deck of the unit nfet. The release on vogen, the damping capacitors, start-up at ss_cold with a 1 ms ramp and the port-level characterisation of Q1 to Q4 were found sound. R8 and R9 concern the model, which is not built yet.
+After the first channel was built, the changes since the first review (the start-up released by vogen, the damping capacitors), the layout plan and the model plan were reviewed by hand calculation against the kit's model cards. R8 was then checked with a plain deck of the unit nfet. The release on vogen, the damping capacitors, start-up at ss_cold with a 1 ms ramp and the port-level characterisation of Q1 to Q4 were found sound.
 
 .. list-table::
    :header-rows: 1
@@ -92,20 +92,20 @@ After the first channel was built, the changes since the first review (the start
      - Q1 and Q3 at the two ends of the row double a thermal gradient instead of cancelling it, because vo = VT1 - VT2 - VT3 + 2 VT4 weighs them with opposite signs. About 115 um apart, a PA 120 um away moves the output by 2 K.
      - serious
      - Q1 and Q3 side by side above the row, mirrored about Q2's axis, with the line between them parallel to the edge facing the heat source (the top edge). layout/hoats_core.tcl prints the weighted centroid of Q1 to Q4.
-     - The centroid print of make layout. A model run with each device's threshold shifted by a gradient times its placed coordinate.
-     - Layout done. The centroid is 0.000 um along the axis facing the heat and 10.54 um (the Q1 to Q3 spacing) along the edge. The model run waits for the model.
+     - The centroid print of make layout. test_gradient_across_the_placed_extractor in tests/test_model.py shifts each device's threshold by the gradient times its centre from build/layout/hoats_extractor.units.
+     - Met. The centroid is 0.000 um along the axis facing the heat and 10.54 um (the Q1 to Q3 spacing) along the edge. With 0.017 K/um the model moves vout by 0 uV towards the heat and by 233 uV along the edge, where the channel reads 0.18 K off the temperature at Q2 (square-law devices, printed by make test).
    * - R8
      - Q4 characterised with its drain at v runs 1.24% more current at ff_hot 125 C than with its drain at vo, which puts about 4 mV on the model.
      - serious
      - The model bench forces v and vo together at the loop's own vo and sweeps vs from its own source.
-     - model_match on the extracted core.
-     - Open with the model (signoff/pending).
+     - model_match on the extracted core. The model bench prints q4_drain_at_v_pct, Q4's current with its drain at the loop's v against at its vo, at 125 C.
+     - Met. model_match is met at every corner in the signoff run of the README's results table, and q4_drain_at_v_pct reads 1.33% at ff_hot, close to the 1.24% found by hand.
    * - R9
      - With the switch closed, the fully-on switch's negative thermal noise reaches vout above the buffer's unity gain, so integrated noise reads low or nan.
      - moderate
      - The .noise run puts the 2 pF directly on vout with no switch, and kT/C is added.
-     - The model bench's noise figure.
-     - Open with the model (signoff/pending).
+     - The model bench's noise figure (noise_uv). runs/noise_switch_closed.md holds one run with the switch closed.
+     - Met. The model bench's .noise run has the 2 pF on vout and no switch, and gives 228 to 309 uV from 1 Hz to 1 GHz with kT/C, positive and finite at every corner.
    * - R10
      - Split pfet units leave their model bin and shift pbias, so the extracted buffer runs about 9% less current.
      - moderate
