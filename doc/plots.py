@@ -100,6 +100,38 @@ def accuracy(out, path):
     plt.close(figure)
 
 
+def model_rows(path):
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    if table.size < 6 or not {"temp_c", "error_c", "noise_3sigma_k"} <= set(table.dtype.names):
+        fail(f"{path} is not a model table")
+    return table
+
+
+def temperature_error(out, path):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    samples = sorted((out / "model").glob("*_sample_*/model.csv"))
+    if not samples:
+        fail("the run has no model samples")
+    for index, sample in enumerate(samples):
+        table = model_rows(sample)
+        axes.plot(table["temp_c"], table["error_c"], color="gray", linewidth=0.6,
+                  label="mismatch samples" if index == 0 else None)
+    for corner in CORNERS:
+        table = model_rows(out / "model" / corner / "model.csv")
+        axes.plot(table["temp_c"], table["error_c"], marker="o", label=corner)
+        if corner == "tt":
+            axes.fill_between(table["temp_c"], -table["noise_3sigma_k"], table["noise_3sigma_k"], color="gray",
+                              alpha=0.2, label="3 sigma noise, tt")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("error after trim (K)")
+    axes.set_title("Model temperature error after the trim at 27 C")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="root of the clone that ran signoff")
@@ -110,6 +142,7 @@ def main():
     loop_gain(out, HERE / "loop_gain.png")
     startup(out, HERE / "startup.png")
     accuracy(out, HERE / "accuracy.png")
+    temperature_error(out, HERE / "temp_error.png")
 
 
 if __name__ == "__main__":

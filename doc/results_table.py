@@ -10,6 +10,31 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 BEGIN = "<!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->"
 END = "<!-- end: written by doc/results_table.py -->"
+SHEET_BEGIN = ".. begin: written by doc/results_table.py from a signoff run; do not edit by hand"
+SHEET_END = ".. end: written by doc/results_table.py"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL_FIGURES = ("temp_error_c", "trim_error_c", "noise_uv", "noise_3sigma_c", "match_mv", "model_slope_mv_k",
+                 "q4_drain_at_v_pct")
+SHEET_ROWS = {  # row: parameter, condition, source
+    "extraction_tt": ("Output against the reference threshold", "tt, 27 C, before trim", "extracted"),
+    "extraction": ("Output against the reference threshold", "every corner, -40, 27 and 125 C, before trim",
+                   "extracted"),
+    "extraction_mismatch": ("Output against the reference threshold", "tt, 10 mismatch samples", "extracted"),
+    "extraction_2pct": ("Output against the reference threshold, tight target", "every corner and temperature",
+                        "extracted"),
+    "line_regulation": ("Output change", "2.97 to 3.63 V, every corner", "extracted"),
+    "supply_current": ("Supply current", "tt, 3.3 V, 27 C, switch clocked", "extracted"),
+    "psrr_1mhz": ("Supply rejection", "1 MHz, every corner", "extracted"),
+    "startup": ("Output error 20 us after a 10 us ramp passes 2.97 V", "every corner", "extracted"),
+    "startup_slow_cold": ("Output error 20 us after a 1 ms ramp passes 2.97 V", "-40 C, every corner", "extracted"),
+    "buffer_phase_margin": ("Buffer phase margin", "switch and 2 pF, every corner", "schematic buffer, extracted core"),
+    "core_damping": ("Core ring 5 us after a 50 mV supply step", "every corner", "extracted"),
+    "model_temp_error": ("Temperature error after the trim, with noise", "-40 to 125 C, every corner", "model"),
+    "model_temp_error_mismatch": ("Temperature error after the trim, with noise",
+                                  "-40 to 125 C, 5 mismatch samples at each corner", "model"),
+    "model_match": ("Model against the transistors", "vout, -40 to 125 C, every corner",
+                    "model against extracted"),
+}
 ACCURACY_RUNS = {  # folder: corner, temperature
     "ss_cold_temp_-40": ("ss_cold", -40), "ss_cold_temp_27": ("ss_cold", 27), "ss_cold_temp_125": ("ss_cold", 125),
     "tt_temp_-40": ("tt", -40), "tt_temp_27": ("tt", 27), "tt_temp_125": ("tt", 125),
@@ -81,6 +106,55 @@ def settle_times(out):
     return ", ".join(times)
 
 
+def model_figures(out):
+    figures = {}
+    for corner in CORNERS:
+        log = out / "spec" / "model" / corner / "command.log"
+        if not log.exists():
+            fail(f"{log} is missing")
+        text = log.read_text()
+        figures[corner] = {name: printed(text, name) for name in MODEL_FIGURES}
+    return figures
+
+
+def model_table(figures):
+    table = ["| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise with trim, 3 sigma (K) |"
+             " Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |", "|---|---|---|---|---|---|---|---|"]
+    for corner, values in figures.items():
+        table.append(f"| {corner} | " + " | ".join(f"{values[name]:.4g}" for name in MODEL_FIGURES) + " |")
+    return table
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def sheet(out, names, per_kelvin, cold, hot, models, area, commit, stamp):
+    lines = (out / "spec" / "table.md").read_text().splitlines()
+    rows = []
+    for line in lines[2:]:
+        about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
+        name = names[about]
+        if name not in SHEET_ROWS:
+            fail(f"row {name} has no datasheet line")
+        parameter, condition, source = SHEET_ROWS[name]
+        rows.append([parameter, condition, f"{worst or '-'} {unit}".strip() + (f" ({where})" if where else ""),
+                     limit, source, status])
+    worst_noise = max(models.values(), key=lambda values: values["noise_uv"])
+    rows += [["Output slope", "tt, -40 to 125 C", f"{per_kelvin:.3f} mV/K", "-", "extracted", "printed"],
+             ["Output", "tt, -40 C and 125 C", f"{cold:.4f} V and {hot:.4f} V", "-", "extracted", "printed"],
+             ["Output noise, one reading", "1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C and corners",
+              f"{worst_noise['noise_uv']:.0f} uV rms", "-", ".noise estimate", "printed"],
+             ["Drawn core area", "three cells", f"{area:.0f} um2", "-", "layout", "printed"]]
+    text = [f"From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh "
+            f"clone of commit {commit}, finished {stamp}. The worst value of each row is given with where it "
+            "occurred.", ""]
+    return text + rst_table(["Parameter", "Condition", "Worst", "Limit", "Source", "Status"], rows)
+
+
 def core_table(core):
     report_path = core / "report.json"
     if not report_path.exists():
@@ -105,7 +179,7 @@ def core_table(core):
                      f" {limit} |")
     area = sum(figures[f"{cell}.area_um2"] for cell in ("hoats_extractor", "hoats_offset", "hoats_feedback"))
     table += ["", f"The drawn core covers {area:.0f} um2 in all, from signoff's area figures."]
-    return report["verdict"], table, caught(checks["faults"])
+    return report["verdict"], table, caught(checks["faults"]), area
 
 
 def caught(check):
@@ -136,6 +210,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="root of the clone that ran signoff")
     parser.add_argument("--readme", type=Path, default=HERE.parent / "README.md")
+    parser.add_argument("--datasheet", type=Path, default=HERE / "datasheet.rst")
     args = parser.parse_args()
 
     out = args.run / "build" / "signoff" / "hoats"
@@ -150,7 +225,7 @@ def main():
                             capture_output=True, text=True, check=True).stdout.strip()
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
-    verdict, core, faults = core_table(args.run / "build" / "signoff" / "hoats_core")
+    verdict, core, faults, area = core_table(args.run / "build" / "signoff" / "hoats_core")
     per_kelvin, cold, hot = slope(out)
     text = [BEGIN, "",
             f"These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run "
@@ -158,8 +233,8 @@ def main():
             f"SIGNOFF {verdict} and SIGNOFF {report['verdict']}.", "",
             "The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their "
             "layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so "
-            "signoff reports each channel row as met on the schematic. No figure comes from the model, which is not "
-            "built yet.", "",
+            "signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built "
+            "in each run from block sweeps of that same extracted core.", "",
             f"The output falls by {-per_kelvin:.3f} mV/K at tt, from {cold:.4f} V at -40 C to {hot:.4f} V at 125 C "
             "(accuracy bench, extracted core).", "",
             "Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted "
@@ -172,6 +247,11 @@ def main():
     text += ["", f"Planted circuit fault: {caught(report['checks']['faults'])}.", "",
              "Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles "
              f"before the supply passes 2.97 V): {settle_times(out)}."]
+    models = model_figures(out)
+    text += ["", "Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with "
+             "3 sigma of the reading's and the trim's noise, the same without noise, the noise of one reading, and "
+             "the model against the whole channel on transistors):", ""]
+    text += model_table(models)
     text += ["", "Operating points from the accuracy bench of the same run (the reference is the tangent threshold "
              "of a lone unit at the extractor's density):", ""]
     text += operating_points(out)
@@ -186,6 +266,14 @@ def main():
     head, rest = readme.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     args.readme.write_text(head + "\n".join(text) + tail)
+
+    datasheet = args.datasheet.read_text()
+    if SHEET_BEGIN not in datasheet or SHEET_END not in datasheet:
+        fail("the datasheet has no markers for the results")
+    head, rest = datasheet.split(SHEET_BEGIN, 1)
+    _, tail = rest.split(SHEET_END, 1)
+    lines = sheet(out, row_names(args.run), per_kelvin, cold, hot, models, area, commit, stamp)
+    args.datasheet.write_text(head + SHEET_BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + SHEET_END + tail)
 
 
 if __name__ == "__main__":

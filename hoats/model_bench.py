@@ -322,7 +322,7 @@ def main():
             for deck in ("q1", "q2", "q3", "q4"):
                 device = row["fits"][deck]
                 values += [device.vt0, 1e6 * device.beta, device.n]
-            table.write(",".join(f"{value:.6g}" for value in values) + "\n")
+            table.write(",".join(f"{value:.8g}" for value in values) + "\n")
 
     combined = np.abs(errors) + noise_k
     slope = (vout_model[-1] - vout_model[0]) / (temp_c[-1] - temp_c[0])

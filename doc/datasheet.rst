@@ -1,0 +1,141 @@
+HOATS hot-spot temperature sensor
+=================================
+
+HOATS reads the local temperature of a SKY130 transceiver through the threshold voltage of its own nfet_g5v0d10v5 devices. A self-biased extractor of four unit devices settles at the zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. One channel sits beside each PA and synthesizer. The output falls by about 1.42 mV/K, and process spread moves it by an offset only, so the ADC's firmware needs one trim point at 27 C. The channel runs from the 3.3 V rail and draws about 8.5 uA.
+
+The extractor's Q1 and Q2 carry one current, so vs = v/2. Q3 sits on Q4, which is four units wide with its gate at vs, and square law then gives vo = 2 vs - VGS3 = VT0 for any v between 2 VT0 and 4 VT0. The offset generator returns vogen = vo + n UT ln(24) in weak inversion, and the current feedback moves v until vs = vogen. Q2 and Q4 therefore run at an overdrive that grows with absolute temperature, from about 196 mV at -40 C to 336 mV at 125 C. A static start-up circuit removes the all-off state, and the buffer is a two-stage Miller amplifier biased from the core's own pbias.
+
+Block diagram
+-------------
+
+::
+
+    vdd ─┬─────────────────┬──────────────────────┬─────────────────────┐
+         │           hoats_feedback           hoats_startup         hoats_buffer
+         │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias)
+         │        ▲                    │      while v is low          │
+         │        Q9 ◄── vogen ────────┼─────► release on vogen      │
+         │                 ▲     hoats_extractor                      │
+         │           hoats_offset ◄── vo ── Q1..Q4 ── vs              │
+         │                        vo ───────────────────────► inp    out ──► vout ── switch ── 2 pF (ADC)
+    vss ─┴────────────────────────────────────────────────────────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 3.3 V rail, 2.97 to 3.63 V
+   * - vss
+     - ground
+     - ground, the only net that taps the substrate
+   * - vout
+     - output
+     - buffered threshold voltage, about 0.63 to 0.87 V at tt, for the ADC's sampling input
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 2.97
+     - 3.3
+     - 3.63
+     - V
+   * - Junction temperature
+     - -40
+     -
+     - 125
+     - C
+   * - Load on vout
+     -
+     - ADC transmission gate and 2 pF
+     -
+     -
+
+The load is the ADC's sampling input, a transmission gate of g5v0d10v5 devices (nfet 2 um, pfet 4 um, both 0.5 um long) into a 2 pF cap_mim_m3_1. vout needs no other load and must not be loaded with a resistor.
+
+Electrical characteristics
+--------------------------
+
+Every figure below says where it comes from. "Extracted" means the three drawn core cells are simulated from their extracted layout (capacitance only), with the start-up and the buffer as schematics. "Model" means the error model of hoats/model.py, built in the same run from block sweeps of that extracted core. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.97 V, -40 C) and ff_hot (ff, 3.63 V, 125 C), with the resistors and capacitors moving with the transistors. The model rows sweep -40 to 125 C at each corner's process and supply.
+
+.. begin: written by doc/results_table.py from a signoff run; do not edit by hand
+.. end: written by doc/results_table.py
+
+Conversion and one-point trim
+-----------------------------
+
+The firmware converts vout with the product's nominal curve, hoats/nominal_curve.csv, which gives vout at tt and 3.3 V from -55 to 145 C in 5 C steps. The table is made by `make curve` from the whole channel with the drawn core extracted, and it is committed.
+
+1. At test, with the die at 27 C, read vout and store the trim offset = vout - 0.77265 V (the table's value at 27 C).
+2. In operation, read vout from the ADC code, V = code x full scale / 2^N, and subtract the trim offset.
+3. Find the temperature by linear interpolation between the two table rows that bracket the result.
+
+The table is monotonic, so the interpolation is unique. A straight line, T = 27 C + (V - offset - 0.77265 V) / (-1.4238 mV/K), can stand in for the table, but the curve's bow then adds up to 0.64 C at -40 and 125 C. The model rows below use the table.
+
+The trim removes the offset of process, supply and mismatch. What remains is the spread of the slope and curvature between parts, and the noise of the reading and of the trim reading.
+
+Noise
+-----
+
+The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF (45.5 uV at 27 C) is added. The noise is mostly white, near 250 nV per root hertz up to the buffer's bandwidth near 1 MHz. One reading has about 256 uV rms at tt and 27 C, or 0.54 K at 3 sigma. The model counts the trim reading's noise as well, which gives the 0.8 K at 3 sigma in the table. Averaging 16 readings, both at trim and in operation, lowers the white part of this share by a factor of four.
+
+ADC tracking time
+-----------------
+
+The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit 7b31ab3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From 0 V (us)
+     - From vdd (us)
+   * - tt, 3.3 V, 27 C
+     - 4.93
+     - 1.43
+   * - ss_cold, 2.97 V, -40 C
+     - 5.41
+     - 1.40
+   * - ff_hot, 3.63 V, 125 C
+     - 3.49
+     - 1.95
+
+A tracking time of 6 us covers every corner. A rising start is slower, because the buffer's output stage charges the capacitor from its pfet current source, while its nfet discharges it quickly.
+
+Curves
+------
+
+.. figure:: accuracy.png
+
+   Output and reference threshold against temperature at the three corners, accuracy bench, extracted core. doc/plots.py draws it from the signoff run of the results table.
+
+.. figure:: temp_error.png
+
+   Temperature error after the one-point trim against temperature, from the model at the three corners and at each mismatch sample of the signoff run of the results table, without noise. The grey band is the 3 sigma noise of one reading and the trim reading at tt. doc/plots.py draws it.
+
+.. figure:: startup.png
+
+   Start-up after a 10 us supply ramp at ss_cold, extracted core, from the same run (doc/plots.py).
+
+.. figure:: loop_gain.png
+
+   Buffer loop gain into the closed switch and 2 pF at the three corners, from the same run (doc/plots.py).
+
+.. figure:: layout.png
+
+   The three drawn core cells, from the GDS of `make layout` (doc/layout_plot.py).

@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below).
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise and the ADC's tracking time.
 
 ## Design
 
@@ -126,13 +126,15 @@ Time of each bench in the same run, summed over its runs. The spec check took 63
 
 <!-- end: written by doc/results_table.py -->
 
-The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy logs. All three simulate the extracted core with the start-up and buffer as schematics.
+The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy and model logs. All of them simulate the extracted core with the start-up and buffer as schematics, and the temperature error comes from the model built on it.
 
 ![Output and reference threshold against temperature at the three corners](doc/accuracy.png)
 
 ![Buffer loop gain by Tian's method at the three corners](doc/loop_gain.png)
 
 ![Start-up after a 10 us ramp at ss_cold. The lines mark the end of the ramp and 20 us later.](doc/startup.png)
+
+![Model temperature error after the one-point trim, at the three corners and the mismatch samples, with the 3 sigma noise band at tt](doc/temp_error.png)
 
 At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 10 us. On the extracted core vout enters the 1% band 11.6 us after t0 (11 us), so 8.4 us before the start-up row reads it (startup bench of the same run).
 
@@ -143,11 +145,13 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the three drawn cells, one row on each cell alone at the three corners, and the planted layout fault |
-| signoff/hoats.toml | models | every row of the specification on the whole channel, with the drawn cells extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors) and a ten-sample fixed-seed mismatch run at tt, and the planted start-up fault |
+| signoff/hoats.toml | models | every row of the specification on the whole channel, with the drawn cells extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors), a ten-sample fixed-seed mismatch run at tt, five model samples at each corner, and the two planted circuit faults |
 
 signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step. The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd labels the gate of the start-up pull-up vdd, so the injector never fires and the startup row must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd labels the gate of the start-up pull-up vdd, so the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
+
+The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
 
 ## Records outside CI
 
@@ -161,6 +165,8 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 | make junctions | runs/psrr_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist |
 | make tracking | runs/tracking.md | tracking at the three corners of signoff/hoats.limits.toml, with the hold capacitor starting at 0 V and at vdd |
 | make noise-switch | runs/noise_switch_closed.md | noise_switch at the same corners, through the closed ADC switch and with the 2 pF directly on vout |
+| make model-sweep | runs/model_sweep.md | the model bench in 5 C steps from -40 to 125 C at the three corners, model against the transistors |
+| make model-mismatch-300 | runs/model_mismatch_300_extracted.md | the model bench over 300 fixed-seed samples at tt and at ff_hot |
 
 The records of this state of the design say the following. Each figure names its record.
 
@@ -169,7 +175,7 @@ The records of this state of the design say the following. Each figure names its
 * The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.1 degree. Its 1 MHz rejection is 32.6 to 34.3 dB, against 38 to 41 dB for the schematics once their wire estimates were removed (runs/extracted_against_schematic.md).
 * The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.03 dB (runs/psrr_junctions.md), because the p-well junctions sit at zero bias and the deep n-wells load vs and vo only to ground.
 * The hold capacitor settles within 0.1 mV of vout at most 5.41 us after the switch closes when it starts at 0 V (ss_cold), and at most 1.95 us after when it starts at vdd (ff_hot). The ADC must therefore track for at least 5.41 us (runs/tracking.md, extracted core).
-* With the 2 pF directly on vout, the integrated noise from 1 Hz to 1 GHz is 252.2 uV rms at tt, 213.5 uV at ss_cold and 304.2 uV at ff_hot. The model's noise estimate uses these figures, because the kit gives the fully-on switch negative thermal noise and the figures through it are too low to trust (runs/noise_switch_closed.md, extracted core).
+* With the 2 pF directly on vout, the integrated noise from 1 Hz to 1 GHz is 252.2 uV rms at tt, 213.5 uV at ss_cold and 304.2 uV at ff_hot. The model bench makes its own .noise estimate the same way, because the kit gives the fully-on switch negative thermal noise and the figures through it are too low to trust (runs/noise_switch_closed.md, extracted core).
 
 ## Use
 
@@ -181,7 +187,7 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 
     make check
 
-`make check` runs the unit tests of the reference extraction (tests/), draws the core (`make layout`), and then runs `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest, matplotlib and klayout from PyPI), checks that ngspice, xschem, magic, netgen, klayout and signoff are present, runs `make check` and prints signoff/pending.
+`make check` draws the core (`make layout`), runs the unit tests of the reference extraction and the model (tests/) with the gradient case printed, then runs `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest, matplotlib and klayout from PyPI), checks that ngspice, xschem, magic, netgen, klayout and signoff are present, runs `make check` and prints signoff/pending.
 
 ## Files
 
@@ -191,8 +197,8 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 | spice/ | hand-written upper levels |
 | layout/ | the Magic script of the three core cells |
 | benches/ | ngspice decks and the ADC input fixture |
-| hoats/ | reference threshold extraction and the accuracy command bench |
-| tests/ | unit tests of the reference extraction, and the planted faults in tests/faults/ |
+| hoats/ | reference threshold extraction, the error model, the accuracy, model and curve command benches, and the nominal curve (generated by `make curve`) |
+| tests/ | unit tests of the reference extraction and the model, and the planted faults in tests/faults/ |
 | signoff/ | configurations, locked limits and the pending list |
 | runs/ | records outside CI, their generator and the crossing configuration |
-| doc/ | design notes, plan review, the generators of the results table and plots, and the plots |
+| doc/ | datasheet, design notes, plan review, the generators of the results table and plots, and the plots |
