@@ -176,6 +176,8 @@ The records of this state of the design say the following. Each figure names its
 * The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.03 dB (runs/psrr_junctions.md), because the p-well junctions sit at zero bias and the deep n-wells load vs and vo only to ground.
 * The hold capacitor settles within 0.1 mV of vout at most 5.41 us after the switch closes when it starts at 0 V (ss_cold), and at most 1.95 us after when it starts at vdd (ff_hot). The ADC must therefore track for at least 5.41 us (runs/tracking.md, extracted core).
 * With the 2 pF directly on vout, the integrated noise from 1 Hz to 1 GHz is 252.2 uV rms at tt, 213.5 uV at ss_cold and 304.2 uV at ff_hot. The model bench makes its own .noise estimate the same way, because the kit gives the fully-on switch negative thermal noise and the figures through it are too low to trust (runs/noise_switch_closed.md, extracted core).
+* The model follows the whole channel on transistors within 19 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.09 C without noise (runs/model_sweep.md, extracted core).
+* Over 300 samples the model's temperature error after the trim, with 3 sigma of noise, is 0.89 +/- 0.06 C at tt and 0.95 +/- 0.07 C at ff_hot, with a worst sample of 1.23 C against 5 C. Without noise the worst sample reads 0.37 C off (runs/model_mismatch_300_extracted.md).
 
 ## Use
 
