@@ -217,31 +217,16 @@ def test_missing_data_fails(tmp_path):
         model.read_columns(tmp_path / "q4_0.dat", 3)
 
 
-def test_garbled_data_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("0.9 0.9 1e-7\n0.902 0.902 x1e-7\n", "line 2: not a number"),
+    ("0.9 0.9 1e-7\n0.902 0.902\n", "expected 3 columns"),
+    ("0.9 0.9 nan\n", "non-finite"),
+    ("# nothing\n", "no data"),
+])
+def test_bad_data_fails(tmp_path, text, message):
     path = tmp_path / "q4_0.dat"
-    path.write_text("0.9 0.9 1e-7\n0.902 0.902 x1e-7\n")
-    with pytest.raises(ModelError, match="line 2: not a number"):
-        model.read_columns(path, 3)
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "q4_0.dat"
-    path.write_text("0.9 0.9 1e-7\n0.902 0.902\n")
-    with pytest.raises(ModelError, match="expected 3 columns"):
-        model.read_columns(path, 3)
-
-
-def test_non_finite_data_fails(tmp_path):
-    path = tmp_path / "q4_0.dat"
-    path.write_text("0.9 0.9 nan\n")
-    with pytest.raises(ModelError, match="non-finite"):
-        model.read_columns(path, 3)
-
-
-def test_empty_data_fails(tmp_path):
-    path = tmp_path / "q4_0.dat"
-    path.write_text("# nothing\n")
-    with pytest.raises(ModelError, match="no data"):
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
         model.read_columns(path, 3)
 
 
