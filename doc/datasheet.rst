@@ -74,6 +74,127 @@ Electrical characteristics
 Every figure below says where it comes from. "Extracted" means the three drawn core cells are simulated from their extracted layout (capacitance only), with the start-up and the buffer as schematics. "Model" means the error model of hoats/model.py, built in the same run from block sweeps of that extracted core. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.97 V, -40 C) and ff_hot (ff, 3.63 V, 125 C), with the resistors and capacitors moving with the transistors. The model rows sweep -40 to 125 C at each corner's process and supply.
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
+
+From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh clone of commit 9cbc5aa, finished 2026-12-24 02:44 UTC. The worst value of each row is given with where it occurred. The status is signoff's own, which says "on the schematic" for every row while the start-up and the buffer are still schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Worst
+     - Limit
+     - Source
+     - Status
+   * - Output against the reference threshold
+     - tt, 27 C, before trim
+     - 0.6051 % (tt)
+     - at most 4
+     - extracted
+     - met on the schematic
+   * - Output against the reference threshold
+     - every corner, -40, 27 and 125 C, before trim
+     - 0.913 % (ff_hot temp=125)
+     - at most 4
+     - extracted
+     - met on the schematic
+   * - Output against the reference threshold
+     - tt, 10 mismatch samples
+     - 1.3087 % (tt sample 1)
+     - at most 4
+     - extracted
+     - met on the schematic
+   * - Output against the reference threshold, tight target
+     - every corner and temperature
+     - 0.913 % (ff_hot temp=125)
+     - at most 2
+     - extracted
+     - met on the schematic (stretch)
+   * - Output change
+     - 2.97 to 3.63 V, every corner
+     - 0.2588 mV (ss_cold)
+     - at most 3
+     - extracted
+     - met on the schematic
+   * - Supply current
+     - tt, 3.3 V, 27 C, switch clocked
+     - 8.5431 uA (tt)
+     - at most 12
+     - extracted
+     - met on the schematic
+   * - Supply rejection
+     - 1 MHz, every corner
+     - 32.563 dB (ff_hot)
+     - at least 30
+     - extracted
+     - met on the schematic (stretch)
+   * - Output error 20 us after a 10 us ramp passes 2.97 V
+     - every corner
+     - 4.9347e-05 % (ss_cold)
+     - at most 1
+     - extracted
+     - met on the schematic
+   * - Output error 20 us after a 1 ms ramp passes 2.97 V
+     - -40 C, every corner
+     - 0.021709 % (ff_hot temp=-40)
+     - at most 1
+     - extracted
+     - met on the schematic
+   * - Buffer phase margin
+     - switch and 2 pF, every corner
+     - 71 deg (ff_hot)
+     - at least 55
+     - schematic buffer, extracted core
+     - met on the schematic
+   * - Temperature error after the trim, with noise
+     - -40 to 125 C, every corner
+     - 0.9376 C (ff_hot)
+     - at most 5
+     - model
+     - met on the schematic
+   * - Temperature error after the trim, with noise
+     - -40 to 125 C, 5 mismatch samples at each corner
+     - 0.9781 C (ff_hot sample 1)
+     - at most 5
+     - model
+     - met on the schematic
+   * - Model against the transistors
+     - vout, -40 to 125 C, every corner
+     - 0.019 mV (tt)
+     - at most 4
+     - model against extracted
+     - met on the schematic
+   * - Core ring 5 us after a 50 mV supply step
+     - every corner
+     - 0.25587 % (ff_hot)
+     - at most 5
+     - extracted
+     - met on the schematic
+   * - Output slope
+     - tt, -40 to 125 C
+     - -1.424 mV/K
+     - -
+     - extracted
+     - printed
+   * - Output
+     - tt, -40 C and 125 C
+     - 0.8671 V and 0.6322 V
+     - -
+     - extracted
+     - printed
+   * - Output noise, one reading
+     - 1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C and corners
+     - 309 uV rms
+     - -
+     - .noise estimate
+     - printed
+   * - Drawn core area
+     - three cells
+     - 4867 um2
+     - -
+     - layout
+     - printed
+
 .. end: written by doc/results_table.py
 
 Conversion and one-point trim

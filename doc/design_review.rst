@@ -105,7 +105,7 @@ After the first channel was built, the changes since the first review (the start
      - moderate
      - The .noise run puts the 2 pF directly on vout with no switch, and kT/C is added.
      - The model bench's noise figure (noise_uv). runs/noise_switch_closed.md holds one run with the switch closed.
-     - Met. The model bench's .noise run has the 2 pF on vout and no switch, and gives 228 to 309 uV from 1 Hz to 1 GHz with kT/C, positive and finite at every corner.
+     - Met. The model bench's .noise run has the 2 pF on vout and no switch, and gives 217 to 309 uV from 1 Hz to 1 GHz with kT/C over -40 to 125 C, positive and finite at every corner and temperature (CI run of the README's results table).
    * - R10
      - Split pfet units leave their model bin and shift pbias, so the extracted buffer runs about 9% less current.
      - moderate

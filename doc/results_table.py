@@ -151,7 +151,8 @@ def sheet(out, names, per_kelvin, cold, hot, models, area, commit, stamp):
              ["Drawn core area", "three cells", f"{area:.0f} um2", "-", "layout", "printed"]]
     text = [f"From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh "
             f"clone of commit {commit}, finished {stamp}. The worst value of each row is given with where it "
-            "occurred.", ""]
+            "occurred. The status is signoff's own, which says \"on the schematic\" for every row while the start-up "
+            "and the buffer are still schematics.", ""]
     return text + rst_table(["Parameter", "Condition", "Worst", "Limit", "Source", "Status"], rows)
 
 

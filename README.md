@@ -57,9 +57,9 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit da4a3ac, finished 2026-12-24 00:55 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF OPEN.
+These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 9cbc5aa, finished 2026-12-24 02:44 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
 
-The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. No figure comes from the model, which is not built yet.
+The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted core.
 
 The output falls by 1.424 mV/K at tt, from 0.8671 V at -40 C to 0.6322 V at 125 C (accuracy bench, extracted core).
 
@@ -87,14 +87,22 @@ Channel rows (signoff/hoats.toml):
 | startup | at most 1 | 4.9347e-05 | % | ss_cold | met on the schematic |
 | startup_slow_cold | at most 1 | 0.021709 | % | ff_hot temp=-40 | met on the schematic |
 | buffer_phase_margin | at least 55 | 71 | deg | ff_hot | met on the schematic |
-| model_temp_error | at most 5 | - | C | - | not measured |
-| model_temp_error_mismatch | at most 5 | - | C | - | not measured |
-| model_match | at most 4 | - | mV | - | not measured |
+| model_temp_error | at most 5 | 0.9376 | C | ff_hot | met on the schematic |
+| model_temp_error_mismatch | at most 5 | 0.9781 | C | ff_hot sample 1 | met on the schematic |
+| model_match | at most 4 | 0.019 | mV | tt | met on the schematic |
 | core_damping | at most 5 | 0.25587 | % | ff_hot | met on the schematic |
 
-Planted circuit fault: startup_gate_at_vdd caught.
+Planted circuit fault: startup_gate_at_vdd caught; q4_five_units caught.
 
 Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles before the supply passes 2.97 V): startup ff_hot 6.6 us, startup ss_cold 11.6 us, startup tt 7.8 us, startup_slow ff_hot at -40 -265.0 us, startup_slow ss_cold at -40 -298.4 us, startup_slow tt at -40 -279.4 us.
+
+Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with 3 sigma of the reading's and the trim's noise, the same without noise, the noise of one reading, and the model against the whole channel on transistors):
+
+| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.8213 | 0.0148 | 293.4 | 0.8065 | 0.019 | -1.424 | 1.271 |
+| ss_cold | 0.8467 | -0.0777 | 279.7 | 0.769 | 0.0188 | -1.423 | 1.221 |
+| ff_hot | 0.9376 | 0.0895 | 308.7 | 0.8481 | 0.0176 | -1.425 | 1.329 |
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
@@ -110,19 +118,20 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.7503 | 0.7457 | 0.6079 | 258.3 | -0.575 |
 | ff_hot | 125 | 1.894 | 0.9468 | 0.6097 | 0.6042 | 0.913 | 336.2 | -0.888 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 63 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 87 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 314 |
-| core_step | 3 | 5 |
+| accuracy | 20 | 363 |
+| core_step | 3 | 7 |
 | idd | 1 | 2 |
-| line | 3 | 5 |
+| line | 3 | 6 |
+| model | 18 | 258 |
 | psrr | 3 | 1 |
 | stability | 3 | 1 |
 | startup | 3 | 2 |
-| startup_slow | 3 | 1 |
-| all | | 331 |
+| startup_slow | 3 | 2 |
+| all | | 643 |
 
 <!-- end: written by doc/results_table.py -->
 
