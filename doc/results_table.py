@@ -245,7 +245,7 @@ def main():
     text += spec_table(out, row_names(args.run))
     if "faults" not in report["checks"]:
         fail("the report has no faults check")
-    text += ["", f"Planted circuit fault: {caught(report['checks']['faults'])}.", "",
+    text += ["", f"Planted circuit faults: {caught(report['checks']['faults'])}.", "",
              "Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles "
              f"before the supply passes 2.97 V): {settle_times(out)}."]
     models = model_figures(out)

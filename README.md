@@ -92,7 +92,7 @@ Channel rows (signoff/hoats.toml):
 | model_match | at most 4 | 0.019 | mV | tt | met on the schematic |
 | core_damping | at most 5 | 0.25587 | % | ff_hot | met on the schematic |
 
-Planted circuit fault: startup_gate_at_vdd caught; q4_five_units caught.
+Planted circuit faults: startup_gate_at_vdd caught; q4_five_units caught.
 
 Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles before the supply passes 2.97 V): startup ff_hot 6.6 us, startup ss_cold 11.6 us, startup tt 7.8 us, startup_slow ff_hot at -40 -265.0 us, startup_slow ss_cold at -40 -298.4 us, startup_slow tt at -40 -279.4 us.
 
