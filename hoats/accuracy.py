@@ -1,14 +1,12 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from hoats.ngspice import SimulationError, alive, run
 from hoats.reference import SweepError, read_sweep, tangent_threshold
 
 ROOT = Path(__file__).resolve().parent.parent
-VOUT_WINDOW = (0.4, 1.2)  # alive core, volts
-V_WINDOW = (1.2, 2.8)
 
 # The reference is swept after the circuit's own values are read. Its mismatch is switched off
 # with MC_MM_SWITCH, which makes every device nominal, so nothing of the channel is read after it.
@@ -74,14 +72,13 @@ def main():
     deck = folder / "accuracy.sp"
     deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER", "?"), header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "accuracy.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log, re.M):
-        fail(f"ngspice failed, see {folder / 'accuracy.log'}")
+    try:
+        log = run(folder, deck.name, "accuracy.log")
+    except SimulationError as error:
+        fail(str(error))
 
     channel = channel_values(log)
-    if not (VOUT_WINDOW[0] < channel["vout"] < VOUT_WINDOW[1] and V_WINDOW[0] < channel["v"] < V_WINDOW[1]):
+    if not alive(channel["vout"], channel["v"]):
         fail(f"core not alive: vout = {channel['vout']:.4f} V, v = {channel['v']:.4f} V")
 
     try:

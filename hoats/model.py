@@ -48,9 +48,6 @@ class Device:
         root = np.sqrt(current / self.specific_current)
         return self.vt0 + 2 * self.n * ut * np.log(np.expm1(root))
 
-    def shifted(self, delta_vt):
-        return Device(self.vt0 + delta_vt, self.beta, self.n, self.temp_c)
-
 
 def fit_device(vgs, current, temp_c, at_vgs, half_window=FIT_HALF_WINDOW):
     """Device fitted to a gate sweep near at_vgs, and the worst gate-voltage residual in volts."""

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 
 from hoats import model
 from hoats.model import Channel, Feedback, ModelError, Transfer
+from hoats.ngspice import SimulationError, alive, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CURVE = ROOT / "hoats" / "nominal_curve.csv"
@@ -20,8 +20,6 @@ STEP = 0.002  # V, every sweep
 SWEEP_HALF = 0.15  # V either side of the loop's own port voltage
 LOOP_HALF = 0.05  # vs window of the loop solution
 NOISE_BAND = ("1", "1g")
-VOUT_WINDOW = (0.4, 1.2)  # alive core, volts
-V_WINDOW = (1.2, 2.8)
 
 # Instance paths of each cell in the channel deck and in the block decks
 PLACES = {
@@ -109,7 +107,7 @@ def fail(message):
 # DECKS
 
 def devices(netlist):
-    """Transistor instances of each cell, as (cell, instance) in netlist order."""
+    """Transistors of the channel's cells, as (cell, instance, model) in netlist order."""
     found = []
     cell = None
     for line in Path(netlist).read_text().splitlines():
@@ -248,7 +246,7 @@ def sweep(folder, name):
 
 def characterise(folder, index, temp_c, loop):
     """Channel of the model at one temperature from the block sweeps."""
-    v, vs, vo, vogen, pbias = loop
+    v, vs, vo = loop[:3]
     fits = {}
     residual = 0.0
     for deck, at_vgs in (("q1", v - vs), ("q2", vs), ("q3", v - vo), ("q4", vs)):
@@ -278,12 +276,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = write_decks(folder, temps, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                         os.environ.get("SIGNOFF_CORNER", "?"))
-    done = subprocess.run(["ngspice", "-b", "channel.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "model.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|"
-                                         r"not available or has zero length", log, re.M):
-        fail(f"ngspice failed, see {folder / 'model.log'}")
+    try:
+        log = run(folder, "channel.sp", "model.log", timeout=1800)
+    except SimulationError as error:
+        fail(str(error))
     channel, noise, buffer = parse_log(log, temps, found)
 
     try:
@@ -291,13 +287,13 @@ def main():
         rows = []
         for index, temp_c in enumerate(temps):
             vout, *loop = channel[index]
-            v, vs, vo, vogen, pbias = loop
-            if not (VOUT_WINDOW[0] < vout < VOUT_WINDOW[1] and V_WINDOW[0] < v < V_WINDOW[1]):
+            v, vs, vo = loop[:3]
+            if not alive(vout, v):
                 fail(f"core not alive at {temp_c} C: vout = {vout:.4f} V, v = {v:.4f} V")
             fits, offset, feedback, residual = characterise(folder, index, temp_c, loop)
             blocks = Channel(fits["q1"], fits["q2"], fits["q3"], fits["q4"], offset, feedback, buffer[index] - vo)
             point = model.solve_loop(blocks, vs - LOOP_HALF, vs + LOOP_HALF)
-            rows.append(dict(temp_c=temp_c, vout=vout, model=point.vout, vo=point.vo, vs=point.vs, fits=fits,
+            rows.append(dict(temp_c=temp_c, vout=vout, model=point.vout, vo=point.vo, fits=fits,
                              buffer_offset=blocks.buffer_offset, residual=residual,
                              noise=model.sampled_noise(noise[index], temp_c),
                              drain_effect=drain_effect_pct(folder, index, vs)))

@@ -1,6 +1,4 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,11 +6,10 @@ import numpy as np
 
 from hoats import model
 from hoats.model import ModelError
+from hoats.ngspice import SimulationError, alive, run
 
 ROOT = Path(__file__).resolve().parent.parent
 SPAN = (-55, 145, 5)  # C, past -40 and 125 so that a reading a few kelvin off still converts
-VOUT_WINDOW = (0.4, 1.2)
-V_WINDOW = (1.2, 2.8)
 
 DECK = """* nominal curve at {corner}
 .include {header}
@@ -67,20 +64,19 @@ def main():
     (folder / "curve.sp").write_text(DECK.format(corner=corner, header=os.environ["SIGNOFF_HEADER"],
                                                  netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                                                  start=start, stop=stop, step=step))
-    done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "curve.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", log, re.M):
-        fail(f"ngspice failed, see {folder / 'curve.log'}")
+    try:
+        run(folder, "curve.sp", "curve.log")
+    except SimulationError as error:
+        fail(str(error))
 
     try:
         temp_c, vout, v = model.read_columns(folder / "curve.dat", 3)
         expected = np.arange(start, stop + step / 2, step)
         if temp_c.size != expected.size or not np.allclose(temp_c, expected):
             fail(f"curve.dat holds {temp_c.size} temperatures, expected {expected.size}")
-        alive = (vout > VOUT_WINDOW[0]) & (vout < VOUT_WINDOW[1]) & (v > V_WINDOW[0]) & (v < V_WINDOW[1])
-        if not alive.all():
-            fail(f"core not alive at {temp_c[~alive][0]:g} C")
+        running = alive(vout, v)
+        if not running.all():
+            fail(f"core not alive at {temp_c[~running][0]:g} C")
         curve = model.NominalCurve(np.round(temp_c, 6), vout)
     except ModelError as error:
         fail(str(error))

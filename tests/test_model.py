@@ -30,9 +30,6 @@ class SquareLaw:
     def vgs(self, current):
         return self.vt0 + math.sqrt(2 * N * current / self.beta)
 
-    def shifted(self, delta_vt):
-        return SquareLaw(self.vt0 + delta_vt, self.beta)
-
 
 def threshold(temp_c):
     return VT_27 + VT_SLOPE * (temp_c - 27)
