@@ -57,7 +57,7 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 9cbc5aa, finished 2026-12-24 02:44 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 9a9bf2c, finished 2026-12-24 02:53 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
 
 The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted core.
 
@@ -118,20 +118,20 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.7503 | 0.7457 | 0.6079 | 258.3 | -0.575 |
 | ff_hot | 125 | 1.894 | 0.9468 | 0.6097 | 0.6042 | 0.913 | 336.2 | -0.888 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 87 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 61 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 363 |
-| core_step | 3 | 7 |
-| idd | 1 | 2 |
-| line | 3 | 6 |
-| model | 18 | 258 |
+| accuracy | 20 | 256 |
+| core_step | 3 | 4 |
+| idd | 1 | 1 |
+| line | 3 | 4 |
+| model | 18 | 171 |
 | psrr | 3 | 1 |
 | stability | 3 | 1 |
-| startup | 3 | 2 |
-| startup_slow | 3 | 2 |
-| all | | 643 |
+| startup | 3 | 1 |
+| startup_slow | 3 | 1 |
+| all | | 440 |
 
 <!-- end: written by doc/results_table.py -->
 
