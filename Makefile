@@ -8,7 +8,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch curve model-sweep model-mismatch-300 clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch noise-terms curve model-sweep model-mismatch-300 clean
 
 all: netlists lvs-netlists layout
 
@@ -74,6 +74,9 @@ tracking: netlists lvs-netlists layout
 
 noise-switch: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py noise -j $(JOBS)
+
+noise-terms: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py noise-terms -j $(JOBS)
 
 model-sweep: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py model-sweep -j $(JOBS)

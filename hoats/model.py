@@ -10,6 +10,10 @@ CHARGE = 1.602176634e-19
 ZERO_C = 273.15
 TRIM_C = 27.0
 HOLD_F = 2e-12  # ADC sampling capacitor
+TRIM_READINGS = 16  # mean taken at the trim
+READING_PERIOD = 10e-6  # s, between readings of one channel
+COMB_RATES = 256  # multiples of the reading rate integrated lobe by lobe
+LOBE_POINTS = 32
 FIT_HALF_WINDOW = 0.06  # volts of gate voltage either side of the loop's
 MIN_FIT_POINTS = 8
 FIT_TOLERANCE = 0.5e-3  # V, worst gate-voltage residual of a device fit
@@ -49,8 +53,14 @@ class Device:
         return self.vt0 + 2 * self.n * ut * np.log(np.expm1(root))
 
 
+FIT_PARAMETERS = ("vt0", "beta", "n")
+FIT_BOUNDS = ([0, -40, 1.0], [2, 0, 3.0])  # vt0 in V, log of beta in A/V^2, n
+BOUND_TOLERANCE = 1e-5  # share of a parameter's range that counts as on its bound
+
+
 def fit_device(vgs, current, temp_c, at_vgs, half_window=FIT_HALF_WINDOW):
-    """Device fitted to a gate sweep near at_vgs, and the worst gate-voltage residual in volts."""
+    """Device fitted to a gate sweep near at_vgs, its worst gate-voltage residual in volts, and the names of
+    the parameters that ended on a bound."""
     vgs = _vector(vgs, "gate voltage")
     current = _vector(current, "drain current")
     if vgs.size != current.size:
@@ -76,13 +86,16 @@ def fit_device(vgs, current, temp_c, at_vgs, half_window=FIT_HALF_WINDOW):
 
     # In strong inversion n and beta trade against each other, so the fit is judged by its residual
     # rather than by the solver's convergence flag.
-    result = least_squares(residual, start, bounds=([0, -40, 1.0], [2, 0, 3.0]), x_scale=[0.1, 1, 0.1],
-                           max_nfev=400)
+    result = least_squares(residual, start, bounds=FIT_BOUNDS, x_scale=[0.1, 1, 0.1], max_nfev=400)
     worst_residual = float(np.max(np.abs(result.fun)))
     if not worst_residual <= FIT_TOLERANCE:
         raise ModelError(f"device fit near {at_vgs:.4f} V leaves {1e3 * worst_residual:.3f} mV of gate voltage")
     vt0, log_beta, n = result.x
-    return Device(vt0, math.exp(log_beta), n, temp_c), worst_residual
+    low, high = np.array(FIT_BOUNDS)
+    near = BOUND_TOLERANCE * (high - low)
+    on_bound = tuple(name for name, value, lower, upper, margin in zip(FIT_PARAMETERS, result.x, low, high, near)
+                     if value - lower <= margin or upper - value <= margin)
+    return Device(vt0, math.exp(log_beta), n, temp_c), worst_residual, on_bound
 
 
 # BLOCKS SEEN THROUGH THEIR PORTS
@@ -221,21 +234,76 @@ def temperature_errors(temp_c, vout, curve, trim_c=TRIM_C):
     return estimated - temp_c
 
 
-def noise_kelvin(noise_v, curve, temp_c, trim_c=TRIM_C):
-    """3 sigma of one reading and of the trim reading, in kelvin at each temperature."""
+def noise_kelvin(noise_v, trim_noise_v, curve, temp_c):
+    """3 sigma of one reading and of the trim's mean, in kelvin at each temperature."""
     noise_v = _vector(noise_v, "noise")
     temp_c = _vector(temp_c, "temperatures")
-    at_trim = np.flatnonzero(np.isclose(temp_c, trim_c))
-    if at_trim.size != 1 or noise_v.size != temp_c.size:
-        raise ModelError("noise needs one value at each temperature, the trim's included")
-    sigma = np.sqrt(noise_v ** 2 + noise_v[at_trim[0]] ** 2)
+    if noise_v.size != temp_c.size:
+        raise ModelError("noise needs one value at each temperature")
+    if not (math.isfinite(trim_noise_v) and trim_noise_v >= 0):
+        raise ModelError("trim noise is not a finite, non-negative value")
+    sigma = np.sqrt(noise_v ** 2 + trim_noise_v ** 2)
     slope = np.array([abs(curve.slope_at(value)) for value in temp_c])
     return 3 * sigma / slope
 
 
+def average_gain(frequency, count=TRIM_READINGS, period=READING_PERIOD):
+    """Power gain |H(f)|^2 of the mean of count readings taken period apart."""
+    phase = np.pi * np.asarray(frequency, dtype=float) * period
+    numerator = np.sin(count * phase)
+    denominator = count * np.sin(phase)
+    # at multiples of the reading rate every reading sees the same phase
+    aliased = np.abs(denominator) < 1e-12 * count
+    ratio = np.divide(numerator, denominator, out=np.ones_like(phase), where=~aliased)
+    return ratio ** 2
+
+
+def mean_noise(frequency, density, count=TRIM_READINGS, period=READING_PERIOD):
+    """rms of the mean of count readings taken period apart, from the one-sided output noise density
+    in V/rtHz, integrated between the spectrum's ends.
+
+    sigma^2 = integral of S(f) |H(f)|^2 df. Up to COMB_RATES reading rates |H|^2 is resolved lobe by lobe,
+    and above it is replaced by its mean over a reading rate, 1/count.
+    """
+    frequency = _vector(frequency, "noise frequencies")
+    density = _vector(density, "noise density")
+    if frequency.size != density.size or frequency.size < 2:
+        raise ModelError(f"noise spectrum has {frequency.size} frequencies and {density.size} densities")
+    if np.all(np.diff(frequency) < 0):
+        frequency, density = frequency[::-1], density[::-1]
+    elif not np.all(np.diff(frequency) > 0):
+        raise ModelError("noise frequencies are not monotonic")
+    if frequency[0] <= 0 or np.any(density <= 0):
+        raise ModelError("noise spectrum holds a frequency or density that is not positive")
+
+    def power(at):
+        return np.exp(np.interp(np.log(at), np.log(frequency), 2 * np.log(density)))
+
+    low, high = frequency[0], frequency[-1]
+    split = min(high, COMB_RATES / period)
+    lobe = 1 / (count * period)
+    grid = np.union1d(np.geomspace(low, split, 2000), np.arange(low, split, lobe / LOBE_POINTS))
+    variance = np.trapezoid(power(grid) * average_gain(grid, count, period), grid)
+    if high > split:
+        above = np.geomspace(split, high, 2000)
+        variance += np.trapezoid(power(above), above) / count
+    return math.sqrt(variance)
+
+
+def hold_noise(temp_c, capacitance=HOLD_F, count=1):
+    """kT/C of the sampling capacitor, for one reading or the mean of count readings."""
+    return np.sqrt(BOLTZMANN * (np.asarray(temp_c) + ZERO_C) / (capacitance * count))
+
+
 def sampled_noise(output_rms, temp_c, capacitance=HOLD_F):
     """Output noise with the kT/C of the sampling capacitor added."""
-    return np.sqrt(np.asarray(output_rms) ** 2 + BOLTZMANN * (np.asarray(temp_c) + ZERO_C) / capacitance)
+    return np.hypot(output_rms, hold_noise(temp_c, capacitance))
+
+
+def trim_noise(frequency, density, temp_c=TRIM_C, count=TRIM_READINGS, period=READING_PERIOD):
+    """rms of the trim's mean of count readings: the output spectrum through the average, and the
+    sampling capacitor's kT/C, which is independent from one reading to the next."""
+    return math.hypot(mean_noise(frequency, density, count, period), hold_noise(temp_c, count=count))
 
 
 def worst(values):

@@ -20,6 +20,16 @@ STEP = 0.002  # V, every sweep
 SWEEP_HALF = 0.15  # V either side of the loop's own port voltage
 LOOP_HALF = 0.05  # vs window of the loop solution
 NOISE_BAND = ("1", "1g")
+NOISE_TERMS = "noise_terms.txt"
+TRIM_SPECTRUM = "trim_spectrum.dat"
+
+# Noise terms by instance path; the filter resistor's units are named RF in the buffer
+NOISE_GROUPS = (("filter", r"^xdut\.xbuffer\.xrf"), ("buffer", r"^xdut\.xbuffer\."),
+                ("core", r"^xdut\.(xcore|xstartup)\."), ("bench", r""))
+TERM_KINDS = r"(?P<kind>1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)"
+DEVICE_TERMS = (re.compile(r"^onoise_total\.m\.(?P<path>.+)\.m\w+\." + TERM_KINDS + "$"),  # transistors
+                re.compile(r"^onoise_total_r\.(?P<path>.+)_" + TERM_KINDS + "$"),  # kit resistors
+                re.compile(r"^onoise_total_(?P<path>[^.]+)_" + TERM_KINDS + "$"))  # bench elements
 
 # Instance paths of each cell in the channel deck and in the block decks
 PLACES = {
@@ -172,16 +182,23 @@ def steps(deck, index):
             "op", f'echo "buffer {index} $&v(b_out)"']
 
 
-def control(temps, found):
+def control(temps, found, corner_c):
     lines = ["set num_threads=1", "set wr_singlescale", "", "* CHANNEL AND ITS NOISE"]
     for index, temp_c in enumerate(temps):
         lines += [f"option temp={temp_c}", "op"]
         for node in ("v", "vs", "vo", "vogen", "pbias"):
             lines += [f"let level = v(xdut.{node})", f"set loop_{node}_{index} = $&level"]
         lines += [f'echo "channel {index} $&v(vout) $loop_v_{index} $loop_vs_{index} $loop_vo_{index}'
-                  f' $loop_vogen_{index} $loop_pbias_{index}"',
-                  f"noise v(vout) vsupply dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}",
-                  f'echo "noise {index} $&onoise_total"']
+                  f' $loop_vogen_{index} $loop_pbias_{index}"']
+        if temp_c == corner_c:
+            lines += ["* every device's share at the corner's own temperature",
+                      f"noise v(vout) vsupply dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]} 1",
+                      f"print all > {NOISE_TERMS}"]
+        else:
+            lines += [f"noise v(vout) vsupply dec 10 {NOISE_BAND[0]} {NOISE_BAND[1]}"]
+        lines += [f'echo "noise {index} $&onoise_total"']
+        if temp_c == model.TRIM_C:
+            lines += ["setplot previous", f"wrdata {TRIM_SPECTRUM} onoise_spectrum"]
     lines += ["", "* MISMATCH DRAWS", 'echo "draws channel"'] + draw_lines(found, 0)
 
     for deck, (title, _) in BLOCK_DECKS.items():
@@ -192,10 +209,10 @@ def control(temps, found):
     return "\n".join(lines)
 
 
-def write_decks(folder, temps, header, netlist, corner):
+def write_decks(folder, temps, header, netlist, corner, corner_c):
     found = devices(netlist)
     (folder / "channel.sp").write_text(CHANNEL_DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT,
-                                                           control=control(temps, found)))
+                                                           control=control(temps, found, corner_c)))
     for deck, (title, ports) in BLOCK_DECKS.items():
         (folder / f"{deck}.sp").write_text(BLOCK_DECK.format(title=title, header=header, netlist=netlist,
                                                              extractor=ports, buffer=BUFFER if deck == "buffer" else ""))
@@ -244,20 +261,57 @@ def sweep(folder, name):
     return x, y
 
 
-def characterise(folder, index, temp_c, loop):
-    """Channel of the model at one temperature from the block sweeps."""
+def characterise(folder, index, temp_c, loop, bounds):
+    """Channel of the model at one temperature from the block sweeps; fit parameters that ended on a bound
+    are added to bounds."""
     v, vs, vo = loop[:3]
     fits = {}
     residual = 0.0
     for deck, at_vgs in (("q1", v - vs), ("q2", vs), ("q3", v - vo), ("q4", vs)):
-        device, error = model.fit_device(*sweep(folder, f"{deck}_{index}.dat"), temp_c, at_vgs)
+        device, error, on_bound = model.fit_device(*sweep(folder, f"{deck}_{index}.dat"), temp_c, at_vgs)
         fits[deck] = device
         residual = max(residual, error)
+        for name in on_bound:
+            print(f"model: {deck} fit at {temp_c} C ends with {name} on its bound", file=sys.stderr)
+            bounds.append((deck, temp_c, name))
     offset = Transfer.from_sweep(*sweep(folder, f"offset_{index}.dat"), "offset generator")
     returned = Transfer.from_sweep(*sweep(folder, f"feedback_{index}.dat"), "feedback")
     levels, currents = sweep(folder, f"feedback_v_{index}.dat")
     conductance = np.polyfit(levels, currents, 1)[0]
     return fits, offset, Feedback(returned, v, conductance), residual
+
+
+def noise_terms(folder, total):
+    """Output noise at the corner's temperature by group of devices, thermal and flicker apart, in V rms.
+    The terms must add up to ngspice's own total."""
+    path = folder / NOISE_TERMS
+    try:
+        text = path.read_text()
+    except OSError:
+        fail(f"ngspice wrote no {path}")
+    squares = {name: 0.0 for name, _ in NOISE_GROUPS}
+    squares["flicker"] = 0.0
+    for name, value in re.findall(r"^(onoise_total\S+) = (\S+)\s*$", text, re.M):
+        term = None
+        for pattern in DEVICE_TERMS:
+            term = pattern.match(name)
+            if term:
+                break
+        if not term:
+            continue  # a device's own total
+        try:
+            share = float(value) ** 2
+        except ValueError:
+            fail(f"garbled noise term {name} = {value}")
+        if term["kind"] == "1overf":
+            squares["flicker"] += share
+        else:
+            group = next(group for group, where in NOISE_GROUPS if re.search(where, term["path"]))
+            squares[group] += share
+    found = sum(squares.values())
+    if not abs(found - total ** 2) <= 0.01 * total ** 2:
+        fail(f"noise terms add up to {1e6 * found ** 0.5:.2f} uV, ngspice's total is {1e6 * total:.2f} uV")
+    return {name: value ** 0.5 for name, value in squares.items()}
 
 
 def drain_effect_pct(folder, index, vs):
@@ -271,11 +325,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", choices=sorted(GRIDS), default="coarse")
     arguments = parser.parse_args()
-    temps = GRIDS[arguments.grid]
+    try:
+        corner_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_TEMP is not set to a temperature")
+    temps = tuple(sorted(set(GRIDS[arguments.grid]) | {corner_c}))
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = write_decks(folder, temps, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        os.environ.get("SIGNOFF_CORNER", "?"))
+                        os.environ.get("SIGNOFF_CORNER", "?"), corner_c)
     try:
         log = run(folder, "channel.sp", "model.log", timeout=1800)
     except SimulationError as error:
@@ -285,12 +343,13 @@ def main():
     try:
         curve = model.read_curve(CURVE)
         rows = []
+        bounds = []
         for index, temp_c in enumerate(temps):
             vout, *loop = channel[index]
             v, vs, vo = loop[:3]
             if not alive(vout, v):
                 fail(f"core not alive at {temp_c} C: vout = {vout:.4f} V, v = {v:.4f} V")
-            fits, offset, feedback, residual = characterise(folder, index, temp_c, loop)
+            fits, offset, feedback, residual = characterise(folder, index, temp_c, loop, bounds)
             blocks = Channel(fits["q1"], fits["q2"], fits["q3"], fits["q4"], offset, feedback, buffer[index] - vo)
             point = model.solve_loop(blocks, vs - LOOP_HALF, vs + LOOP_HALF)
             rows.append(dict(temp_c=temp_c, vout=vout, model=point.vout, vo=point.vo, fits=fits,
@@ -302,9 +361,11 @@ def main():
         vout_model = np.array([row["model"] for row in rows])
         vout_channel = np.array([row["vout"] for row in rows])
         errors = model.temperature_errors(temp_c, vout_model, curve)
-        noise_k = model.noise_kelvin(np.array([row["noise"] for row in rows]), curve, temp_c)
+        trim_noise = model.trim_noise(*model.read_columns(folder / TRIM_SPECTRUM, 2))
+        noise_k = model.noise_kelvin(np.array([row["noise"] for row in rows]), trim_noise, curve, temp_c)
     except ModelError as error:
         fail(str(error))
+    terms = noise_terms(folder, noise[temps.index(corner_c)])
 
     # TABLE OF THE RUN
     names = ["temp_c", "vout_channel_v", "vout_model_v", "vo_model_v", "buffer_offset_mv", "error_c",
@@ -327,10 +388,15 @@ def main():
     print(f"trim_error_c = {model.worst(errors):.4f}")
     print(f"noise_3sigma_c = {noise_k.max():.4f}")
     print(f"noise_uv = {1e6 * max(row['noise'] for row in rows):.2f}")
+    print(f"trim_noise_uv = {1e6 * trim_noise:.2f}")
+    for name in ("core", "buffer", "filter", "flicker"):
+        print(f"noise_{name}_uv = {1e6 * terms[name]:.2f}")
+    print(f"noise_hold_uv = {1e6 * model.hold_noise(corner_c):.2f}")
     print(f"match_mv = {1e3 * np.abs(vout_model - vout_channel).max():.4f}")
     print(f"model_slope_mv_k = {1e3 * slope:.4f}")
     print(f"fit_residual_mv = {1e3 * max(row['residual'] for row in rows):.4f}")
     print(f"q4_drain_at_v_pct = {rows[hottest]['drain_effect']:.3f}")
+    print(f"bound_fits = {len(bounds)}")
 
 
 if __name__ == "__main__":

@@ -324,6 +324,54 @@ def noise(jobs):
     print(f"wrote {target}")
 
 
+# NOISE OF ONE READING BY TERM
+
+NOISE_TERMS = ["noise_core_uv", "noise_buffer_uv", "noise_filter_uv", "noise_flicker_uv", "noise_hold_uv"]
+
+
+def command_figures(out, bench, names):
+    """The figures printed by every corner's run of a command bench."""
+    figures = {}
+    for corner in spec_corners():
+        log = out / "spec" / bench / corner["name"] / "command.log"
+        if not log.exists():
+            sys.exit(f"record: {log} is missing")
+        values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
+        try:
+            figures[corner["name"]] = (corner, {name: float(values[name]) for name in names})
+        except (KeyError, ValueError):
+            sys.exit(f"record: {log} lacks a figure")
+    return figures
+
+
+def noise_terms(jobs, name):
+    source = commit()
+    out = ROOT / "build" / "records" / name
+    command, status = simulate(["signoff/hoats.toml", "model", "--samples", "0"], out, jobs)
+    label = netlists(out)
+    names = NOISE_TERMS + ["noise_uv", "trim_noise_uv", "noise_3sigma_c", "temp_error_c"]
+    figures = command_figures(out, "model", names)
+    text = header("Noise of one reading by term", command + (f" (exited with {status})" if status else ""), label,
+                  source)
+    text += ["The model bench's .noise run of the whole channel, 1 Hz to 1 GHz at vout with the 2 pF hold capacitor"
+             " directly on vout (hoats/model_bench.py). The terms are taken at the corner's own temperature and add in"
+             " quadrature: the thermal noise of the core and start-up devices, of the buffer's devices, of the input"
+             " filter's resistor, the flicker noise of every device, and the kT/C of the 2 pF. The worst reading is the"
+             " largest total over -40 to 125 C at the corner's process and supply, kT/C included. The trim noise is"
+             " the mean of 16 readings 10 us apart at 27 C.", "",
+             "| Corner | Supply (V) | Temp (C) | Core (uV) | Buffer (uV) | Filter (uV) | Flicker (uV) | Hold kT/C (uV) |"
+             " Sum (uV) | Worst reading, -40 to 125 C (uV) | Trim mean (uV) | Noise, 3 sigma (C) | Temp error (C) |",
+             "|---" * 13 + "|"]
+    for corner, found in figures.values():
+        total = float(np.sqrt(sum(found[term] ** 2 for term in NOISE_TERMS)))
+        text.append(corner_cells(corner) + " " + " | ".join(f"{found[term]:.1f}" for term in NOISE_TERMS) +
+                    f" | {total:.1f} | {found['noise_uv']:.1f} | {found['trim_noise_uv']:.1f} |"
+                    f" {found['noise_3sigma_c']:.3f} | {found['temp_error_c']:.3f} |")
+    target = ROOT / "runs" / f"{name}.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 # MODEL AGAINST THE TRANSISTORS IN 5 C STEPS
 
 def model_table(path):
@@ -428,9 +476,13 @@ def model_mismatch(jobs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions", "tracking", "noise",
-                                           "model-sweep", "model-mismatch"])
+                                           "noise-terms", "model-sweep", "model-mismatch"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--name", default="noise_terms", help="file name of the noise-terms record in runs/")
     options = parser.parse_args()
+    if options.record == "noise-terms":
+        noise_terms(options.jobs, options.name)
+        return
     records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions,
                "tracking": tracking, "noise": noise, "model-sweep": model_sweep, "model-mismatch": model_mismatch}
     records[options.record](options.jobs)

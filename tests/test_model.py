@@ -79,11 +79,20 @@ def test_device_reaches_square_law_in_strong_inversion():
 def test_fit_recovers_an_ekv_device():
     truth = Device(0.7412, 9.3e-6, 1.27, 50.0)
     vgs = np.round(np.arange(0.85, 1.25, 0.002), 6)
-    fitted, residual = model.fit_device(vgs, truth.current(vgs), 50.0, 1.05)
+    fitted, residual, on_bound = model.fit_device(vgs, truth.current(vgs), 50.0, 1.05)
     assert fitted.vt0 == pytest.approx(truth.vt0, abs=1e-4)
     assert fitted.beta == pytest.approx(truth.beta, rel=1e-3)
     assert fitted.n == pytest.approx(truth.n, rel=1e-3)
     assert residual < 1e-6
+    assert on_bound == ()
+
+
+def test_fit_reports_a_slope_factor_on_its_bound():
+    # A square-law device has no weak-inversion bend, so n can only run to its lower bound.
+    vgs = np.round(np.arange(0.95, 1.25, 0.002), 6)
+    current = 12e-6 / 2 * (vgs - 0.78) ** 2
+    _, _, on_bound = model.fit_device(vgs, current, 27.0, 1.1)
+    assert on_bound == ("n",)
 
 
 def test_fit_refuses_a_window_outside_the_sweep():
@@ -201,10 +210,84 @@ def test_sampled_noise_adds_kt_over_c():
     assert model.sampled_noise(100e-6, 27.0) == pytest.approx(math.hypot(100e-6, 45.5e-6), rel=0.01)
 
 
-def test_noise_in_kelvin_counts_the_trim_reading():
-    kelvin = model.noise_kelvin([200e-6, 200e-6, 300e-6], linear_curve(), [-40.0, 27.0, 125.0])
-    assert kelvin[1] == pytest.approx(3 * math.sqrt(2) * 200e-6 / 1.3e-3, rel=1e-6)
-    assert kelvin[2] == pytest.approx(3 * math.hypot(300e-6, 200e-6) / 1.3e-3, rel=1e-6)
+def test_noise_in_kelvin_counts_the_trim_mean():
+    kelvin = model.noise_kelvin([200e-6, 200e-6, 300e-6], 50e-6, linear_curve(), [-40.0, 27.0, 125.0])
+    assert kelvin[1] == pytest.approx(3 * math.hypot(200e-6, 50e-6) / 1.3e-3, rel=1e-6)
+    assert kelvin[2] == pytest.approx(3 * math.hypot(300e-6, 50e-6) / 1.3e-3, rel=1e-6)
+
+
+# AVERAGED TRIM READING
+
+PERIOD = model.READING_PERIOD
+
+
+def white(top, density=100e-9):
+    """Flat density from far below the reading rate up to top, and its one-reading rms."""
+    frequency = np.geomspace(1e-3, top, 400)
+    return frequency, np.full(frequency.size, density), density * math.sqrt(top - 1e-3)
+
+
+def test_mean_of_sixteen_readings_quarters_white_noise():
+    frequency, density, sigma = white(100 / PERIOD)
+    assert model.mean_noise(frequency, density, 16, PERIOD) == pytest.approx(sigma / 4, rel=0.01)
+
+
+def test_mean_of_four_readings_halves_white_noise():
+    frequency, density, sigma = white(40 / PERIOD)
+    assert model.mean_noise(frequency, density, 4, PERIOD) == pytest.approx(sigma / 2, rel=0.01)
+
+
+def test_white_noise_above_the_resolved_lobes():
+    frequency, density, sigma = white(1e4 / PERIOD)
+    assert model.mean_noise(frequency, density, 16, PERIOD) == pytest.approx(sigma / 4, rel=0.01)
+
+
+def test_flicker_noise_is_common_to_the_readings():
+    frequency = np.geomspace(1, 1e6, 200)
+    density = 1e-6 / np.sqrt(frequency)
+    sigma = 1e-6 * math.sqrt(math.log(1e6))
+    ratio = model.mean_noise(frequency, density, 16, PERIOD) / sigma
+    assert 0.7 < ratio < 0.85  # about 0.78 by hand, against 0.25 for white noise
+
+
+def test_noise_at_the_reading_rate_is_not_averaged():
+    # a narrow band at the reading rate aliases to the same value in every reading
+    frequency = np.linspace(0.999 / PERIOD, 1.001 / PERIOD, 50)
+    density = np.full(frequency.size, 1e-6)
+    sigma = 1e-6 * math.sqrt(frequency[-1] - frequency[0])
+    assert model.mean_noise(frequency, density, 16, PERIOD) == pytest.approx(sigma, rel=0.01)
+
+
+def test_noise_at_half_the_reading_rate_cancels():
+    frequency = np.linspace(0.4999 / PERIOD, 0.5001 / PERIOD, 50)
+    density = np.full(frequency.size, 1e-6)
+    sigma = 1e-6 * math.sqrt(frequency[-1] - frequency[0])
+    assert model.mean_noise(frequency, density, 16, PERIOD) < 0.01 * sigma
+
+
+def test_spectrum_in_either_order():
+    frequency = np.geomspace(1, 1e8, 81)
+    density = 200e-9 / np.sqrt(1 + (frequency / 150e3) ** 4) + 1e-6 / np.sqrt(frequency)
+    rising = model.mean_noise(frequency, density)
+    assert model.mean_noise(frequency[::-1], density[::-1]) == pytest.approx(rising, rel=1e-12)
+
+
+def test_trim_noise_adds_the_mean_kt_over_c():
+    frequency, density, _ = white(100 / PERIOD, density=1e-15)
+    assert model.trim_noise(frequency, density) == pytest.approx(45.5e-6 / 4, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    (None, [1e-7, 1e-7], "missing"),
+    ([1.0, 10.0], None, "missing"),
+    ([1.0, 10.0, 100.0], [1e-7, 1e-7], "frequencies and"),
+    ([1.0, 100.0, 10.0], [1e-7, 1e-7, 1e-7], "not monotonic"),
+    ([1.0, 10.0], [1e-7, 0.0], "not positive"),
+    ([1.0, 10.0], [1e-7, float("nan")], "non-finite"),
+])
+def test_bad_spectrum_fails(frequency, density, message):
+    with pytest.raises(ModelError, match=message):
+        model.mean_noise(frequency, density)
 
 
 # CHARACTERISATION DATA
