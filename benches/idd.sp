@@ -2,16 +2,18 @@
 .include ../spice/hoats.spice
 .include adc_input.spice
 
-* SUPPLY AND SAMPLING CLOCK, 100 kHz
+* SUPPLY, ENABLE AND SAMPLING CLOCK, 100 kHz
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vclock clock_source 0 pulse(0 {vdd} 2u 5n 5n 5u 10u)
 rclock clock_source clk 1k
 vclockb clockb_source 0 pulse({vdd} 0 2u 5n 5n 5u 10u)
 rclockb clockb_source clkb 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * CHANNEL AND ADC LOAD
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xadc vout clk clkb vdd 0 adc_input
 
 .control

@@ -2,23 +2,25 @@
 .include ../spice/hoats.spice
 .include adc_input.spice
 
-* SUPPLY AND CLOCK, SWITCH CLOSED
+* SUPPLY, CLOCK AND ENABLE, SWITCH CLOSED
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 10
 vclock clock_source 0 {vdd}
 rclock clock_source clk 1k
 vclockb clockb_source 0 0
 rclockb clockb_source clkb 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * CHANNEL AND ADC LOAD
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xadc vout clk clkb vdd 0 adc_input
 
 * SECOND CHANNEL, HOLD CAPACITOR ON VOUT
 * Two copies of the channel in one deck are only valid because this bench runs at corners without mismatch.
 vsupply_direct supply_direct 0 dc {vdd} ac 1
 rsupply_direct supply_direct vdd_direct 10
-xdirect vdd_direct vout_direct 0 hoats
+xdirect vdd_direct en vout_direct 0 hoats
 xhold vout_direct 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
 
 .control

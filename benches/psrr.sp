@@ -2,16 +2,18 @@
 .include ../spice/hoats.spice
 .include adc_input.spice
 
-* SUPPLY WITH AC RIPPLE AND CLOCK
+* SUPPLY WITH AC RIPPLE, CLOCK AND ENABLE
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 10
 vclock clock_source 0 {vdd}
 rclock clock_source clk 1k
 vclockb clockb_source 0 0
 rclockb clockb_source clkb 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * CHANNEL AND ADC LOAD
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xadc vout clk clkb vdd 0 adc_input
 
 .control

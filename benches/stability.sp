@@ -2,18 +2,20 @@
 .include ../spice/hoats_core.spice
 .include adc_input.spice
 
-* SUPPLY AND CLOCK
+* SUPPLY, CLOCK AND ENABLE
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vclock clock_source 0 {vdd}
 rclock clock_source clk 1k
 vclockb clockb_source 0 0
 rclockb clockb_source clkb 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * CHANNEL, LOOP BROKEN BETWEEN OUT AND INN
 xcore vdd v vs vo vogen pbias 0 hoats_core
-xstartup vdd v vogen pbias 0 hoats_startup
-xbuffer vdd pbias vo inn vout 0 hoats_buffer
+xstartup vdd en v vo vogen pbias 0 hoats_startup
+xbuffer vdd en pbias vo inn vout 0 hoats_buffer
 vinject inn vout dc 0 ac 0
 iinject 0 vout dc 0 ac 0
 xadc vout clk clkb vdd 0 adc_input

@@ -2,18 +2,19 @@
 .include ../spice/hoats.spice
 .include adc_input.spice
 
-* SUPPLY RAMP AND CLOCK
+* SUPPLY RAMP, CLOCK AND ENABLE
 vsupply supply 0 dc {vdd} pwl(0 0 1u 0 {1u + ramp_time} {vdd})
 rsupply supply vdd 10
 vclock clock_source 0 dc {vdd} pwl(0 0 1u 0 {1u + ramp_time} {vdd})
 rclock clock_source clk 1k
 vclockb clockb_source 0 0
 rclockb clockb_source clkb 1k
+renable supply en 1k
 vramp ramp_probe 0 {ramp_time}
 rramp ramp_probe 0 1meg
 
 * CHANNEL AND ADC LOAD, SWITCH TRACKING
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xadc vout clk clkb vdd 0 adc_input
 
 .control

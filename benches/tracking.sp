@@ -3,16 +3,18 @@
 .include adc_input.spice
 .param hold_start=0
 
-* SUPPLY AND CLOCK, SWITCH CLOSES AT 10 US
+* SUPPLY, CLOCK AND ENABLE, SWITCH CLOSES AT 10 US
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vclock clock_source 0 dc {vdd} pwl(0 0 10u 0 10.005u {vdd})
 rclock clock_source clk 1k
 vclockb clockb_source 0 dc 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 rclockb clockb_source clkb 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * CHANNEL AND ADC LOAD
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xadc vout clk clkb vdd 0 adc_input
 .ic v(xadc.hold)={hold_start}
 

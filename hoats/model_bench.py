@@ -42,7 +42,7 @@ rsupply supply vdd 10
 * CHANNEL
 * The hold capacitor sits on vout with no switch between, because the kit gives a fully-on
 * nfet_g5v0d10v5 negative thermal noise, which .noise would carry to vout.
-xdut vdd vout 0 hoats
+xdut vdd vdd vout 0 hoats
 xhold vout 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
 
 .control
@@ -68,7 +68,7 @@ rsupply supply vdd 10
 xextractor vdd e_v e_vs e_vo 0 hoats_extractor
 xoffset vdd o_vo o_vogen 0 hoats_offset
 xfeedback vdd f_vogen f_v f_pbias 0 hoats_feedback
-xstartup vdd f_v f_vogen f_pbias 0 hoats_startup
+xstartup vdd vdd f_v o_vo f_vogen f_pbias 0 hoats_startup
 {buffer}
 * EXTRACTOR PORTS
 {extractor}
@@ -80,7 +80,7 @@ vv_f f_v 0 2
 .end
 """
 
-BUFFER = """xbuffer vdd b_pbias b_inp b_out b_out 0 hoats_buffer
+BUFFER = """xbuffer vdd vdd b_pbias b_inp b_out b_out 0 hoats_buffer
 xhold b_out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
 
 * BUFFER PORTS

@@ -16,12 +16,14 @@ DECK = """* nominal curve at {corner}
 .include {netlist}
 .include {root}/spice/hoats.spice
 
-* SUPPLY
+* SUPPLY AND ENABLE
 vsupply supply 0 {{vdd}}
 rsupply supply vdd 10
+venable enable_source 0 {{vdd}}
+renable enable_source en 1k
 
 * CHANNEL AND HOLD CAPACITOR
-xdut vdd vout 0 hoats
+xdut vdd en vout 0 hoats
 xhold vout 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
 
 .control

@@ -1,8 +1,8 @@
 * HOATS channel: core, start-up and unity-gain buffer
 .include hoats_core.spice
 
-.subckt hoats vdd vout vss
+.subckt hoats vdd en vout vss
 xcore vdd v vs vo vogen pbias vss hoats_core
-xstartup vdd v vogen pbias vss hoats_startup
-xbuffer vdd pbias vo vout vout vss hoats_buffer
+xstartup vdd en v vo vogen pbias vss hoats_startup
+xbuffer vdd en pbias vo vout vout vss hoats_buffer
 .ends hoats

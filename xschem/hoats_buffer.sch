@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 80 0 0 {name=pen lab=en}
 C {iopin.sym} -200 -70 0 0 {name=p2 lab=pbias}
 C {iopin.sym} -200 -40 0 0 {name=p3 lab=inp}
 C {iopin.sym} -200 -10 0 0 {name=p4 lab=inn}
@@ -97,3 +98,22 @@ C {lab_pin.sym} 1440 -220 0 0 {name=l55 lab=vss}
 C {capa.sym} 1560 -250 0 0 {name=CWO m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1560 -280 0 0 {name=l56 lab=out}
 C {lab_pin.sym} 1560 -220 0 0 {name=l57 lab=vss}
+T {With en low, ME3 holds out at vss so that the ADC reads zero, and pbias at vdd holds both stages off} 1700 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=ME1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {inverter, twice minimum length against leakage} 1840 -270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -280 0 1 {name=len1 lab=vdd}
+C {lab_pin.sym} 1780 -250 0 0 {name=len2 lab=en}
+C {lab_pin.sym} 1820 -220 0 1 {name=len3 lab=enb}
+C {lab_pin.sym} 1820 -250 0 1 {name=len4 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -100 0 0 {name=ME2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {inverter, twice minimum length against leakage} 1840 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -130 0 1 {name=len5 lab=enb}
+C {lab_pin.sym} 1780 -100 0 0 {name=len6 lab=en}
+C {lab_pin.sym} 1820 -70 0 1 {name=len7 lab=vss}
+C {lab_pin.sym} 1820 -100 0 1 {name=len8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -100 0 0 {name=ME3 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {narrow, out and the 2 pF hold below 50 mV in 0.3 us, 1.3 pA off at ff 125 C} 2140 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -130 0 1 {name=len9 lab=out}
+C {lab_pin.sym} 2080 -100 0 0 {name=len10 lab=enb}
+C {lab_pin.sym} 2120 -70 0 1 {name=len11 lab=vss}
+C {lab_pin.sym} 2120 -100 0 1 {name=len12 lab=vss}
