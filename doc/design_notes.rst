@@ -72,3 +72,4 @@ These came up while the model bench (hoats/model_bench.py) was built, on the ext
 * Device fits stopped on their evaluation limit for Q3, which runs at four times the others' density. There n and the gain factor trade against each other, and n settles on its lower bound of 1.0 above 75 C, while the gate-voltage residual stays below 0.04 mV. Fix: a fit is judged by its worst residual (0.5 mV at most) instead of the solver's convergence flag.
 * The planted fault first tried was Q4 with three units (K4 = 3 K1), alike in schematic and layout. It does not move the model's figure, because the core leaves its operating range: at tt vs rose from 1.028 V to 1.457 V and v to 2.915 V, as the offset generator's shift grows with vo (0.255 V to 0.499 V), and the benches report a dead core. The planted fault is Q4 with five units (tests/faults/q4_five_units.patch), which keeps the loop alive and moves the temperature error after trim to 10 C at tt (model bench on the patched copy, 3.2% extraction error at 27 C).
 * Noise. The channel's output noise is 256 uV rms at tt, 27 C (1 Hz to 1 GHz, hold capacitor on vout). It is mostly white, about 250 nV per root hertz up to the buffer's bandwidth near 1 MHz, from the sub-microampere core. With the trim reading counted, 3 sigma is 0.8 K, the largest part of the model's temperature error. Averaging readings in the ADC's firmware lowers it.
+* Q3's slope factor on its bound. Q3 runs at four times the density of Q1, Q2 and Q4, in strong inversion, where a 0.12 V window of its gate sweep fixes beta/n but not n and beta apart. Its fitted n ended on the lower bound of 1.0 at 50, 100 and 125 C at tt, with a gain factor 22% below Q1's for the same unit, while the other three devices fit n between 1.22 and 1.33. We tried a fourth parameter for mobility reduction, I = Ispec F^2 / (1 + theta 2 n UT F), on the sweeps of one tt run (scratch script, not kept). Q3's n then came off its bound (1.19 to 1.38), but theta ended on its own lower bound of zero at -40 and -15 C, and Q3's gain factor stayed 4 to 17% below Q1's. The extra parameter moved the degeneracy rather than removing it. We kept the three-parameter device, which matches the whole channel within 19 uV, and the fit now reports every parameter that ends within 1e-5 of its range from a bound. The model bench prints the count as bound_fits and names each fit in its log, and a test holds the report on a square-law device, whose n can only run to its bound. The fitted n and gain factor of Q3 are therefore curve-fit values near the loop's operating point and not device physics.

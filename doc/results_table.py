@@ -13,8 +13,8 @@ END = "<!-- end: written by doc/results_table.py -->"
 SHEET_BEGIN = ".. begin: written by doc/results_table.py from a signoff run; do not edit by hand"
 SHEET_END = ".. end: written by doc/results_table.py"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODEL_FIGURES = ("temp_error_c", "trim_error_c", "noise_uv", "noise_3sigma_c", "match_mv", "model_slope_mv_k",
-                 "q4_drain_at_v_pct")
+MODEL_FIGURES = ("temp_error_c", "trim_error_c", "noise_uv", "trim_noise_uv", "noise_3sigma_c", "match_mv",
+                 "model_slope_mv_k", "q4_drain_at_v_pct")
 SHEET_ROWS = {  # row: parameter, condition, source
     "extraction_tt": ("Output against the reference threshold", "tt, 27 C, before trim", "extracted"),
     "extraction": ("Output against the reference threshold", "every corner, -40, 27 and 125 C, before trim",
@@ -34,6 +34,12 @@ SHEET_ROWS = {  # row: parameter, condition, source
                                   "-40 to 125 C, 5 mismatch samples at each corner", "model"),
     "model_match": ("Model against the transistors", "vout, -40 to 125 C, every corner",
                     "model against extracted"),
+    "reading_noise": ("Output noise, one reading", "1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C, "
+                      "every corner", ".noise estimate, extracted"),
+    "off_current": ("Supply current with en low", "30 to 50 us after en falls, every corner", "extracted"),
+    "wake_up": ("Output error 20 us after en rises", "from the off state, every corner", "extracted"),
+    "pulse_100ns": ("Output error 20 us after a 100 ns pulse low on en", "every corner", "extracted"),
+    "pulse_2us": ("Output error 20 us after a 2 us pulse low on en", "every corner", "extracted"),
 }
 ACCURACY_RUNS = {  # folder: corner, temperature
     "ss_cold_temp_-40": ("ss_cold", -40), "ss_cold_temp_27": ("ss_cold", 27), "ss_cold_temp_125": ("ss_cold", 125),
@@ -99,7 +105,7 @@ def slope(out):
 
 def settle_times(out):
     times = []
-    for bench in ("startup", "startup_slow"):
+    for bench in ("startup", "startup_slow", "wake_up"):
         for run in sorted((out / "spec" / bench).iterdir()):
             settle = printed((run / "run.log").read_text(), "settle_time_us")
             times.append(f"{bench} {run.name.replace('_temp_', ' at ')} {settle:.1f} us")
@@ -118,8 +124,9 @@ def model_figures(out):
 
 
 def model_table(figures):
-    table = ["| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise with trim, 3 sigma (K) |"
-             " Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |", "|---|---|---|---|---|---|---|---|"]
+    table = ["| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise, trim mean (uV rms) |"
+             " Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for corner, values in figures.items():
         table.append(f"| {corner} | " + " | ".join(f"{values[name]:.4g}" for name in MODEL_FIGURES) + " |")
     return table
@@ -143,11 +150,11 @@ def sheet(out, names, per_kelvin, cold, hot, models, area, commit, stamp):
         parameter, condition, source = SHEET_ROWS[name]
         rows.append([parameter, condition, f"{worst or '-'} {unit}".strip() + (f" ({where})" if where else ""),
                      limit, source, status])
-    worst_noise = max(models.values(), key=lambda values: values["noise_uv"])
+    worst_trim = max(models.values(), key=lambda values: values["trim_noise_uv"])
     rows += [["Output slope", "tt, -40 to 125 C", f"{per_kelvin:.3f} mV/K", "-", "extracted", "printed"],
              ["Output", "tt, -40 C and 125 C", f"{cold:.4f} V and {hot:.4f} V", "-", "extracted", "printed"],
-             ["Output noise, one reading", "1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C and corners",
-              f"{worst_noise['noise_uv']:.0f} uV rms", "-", ".noise estimate", "printed"],
+             ["Output noise, trim mean", "16 readings 10 us apart at 27 C, kT/C of 2 pF included, every corner",
+              f"{worst_trim['trim_noise_uv']:.0f} uV rms", "-", ".noise estimate, extracted", "printed"],
              ["Drawn core area", "three cells", f"{area:.0f} um2", "-", "layout", "printed"]]
     text = [f"From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh "
             f"clone of commit {commit}, finished {stamp}. The worst value of each row is given with where it "
@@ -246,12 +253,13 @@ def main():
     if "faults" not in report["checks"]:
         fail("the report has no faults check")
     text += ["", f"Planted circuit faults: {caught(report['checks']['faults'])}.", "",
-             "Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles "
-             f"before the supply passes 2.97 V): {settle_times(out)}."]
+             "Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply "
+             "ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge "
+             f"for the wake-up: {settle_times(out)}."]
     models = model_figures(out)
     text += ["", "Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with "
-             "3 sigma of the reading's and the trim's noise, the same without noise, the noise of one reading, and "
-             "the model against the whole channel on transistors):", ""]
+             "3 sigma of the reading's and the trim mean's noise, the same without noise, the noise of one reading and "
+             "of the trim's mean of 16 readings, and the model against the whole channel on transistors):", ""]
     text += model_table(models)
     text += ["", "Operating points from the accuracy bench of the same run (the reference is the tangent threshold "
              "of a lone unit at the extractor's density):", ""]
