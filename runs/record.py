@@ -19,6 +19,8 @@ CROSSING_BENCHES = ["accuracy", "line", "startup", "startup_slow", "stability", 
 MISMATCH_POINTS = [("tt", None), ("ff_hot", "temp=125")]
 SAMPLES = 300
 DEEP_NWELL = (64, 18)  # GDS layer and datatype
+NWELL = (64, 20)
+WELL_MARGIN = 1.5  # um of n-well beyond an undrawn pfet's gate, diffusions and tap included
 LIMIT_PCT = 4.0
 
 
@@ -169,25 +171,57 @@ def deep_nwell_tubs():
     return {net: (tub.area() * layout.dbu ** 2, tub.perimeter() * layout.dbu) for net, tub in zip(("vs", "vo"), tubs)}
 
 
-def with_junctions(run, tubs):
-    """psrr_db of a psrr run again, with the kit's deep n-well to substrate diodes in the extractor."""
+def junction_lines(junctions):
+    """Kit diodes from vss to each net, as lines of a subcircuit."""
+    return "".join(f"xjunction_{index} vss {net} sky130_fd_pr__model__parasitic__diode_ps2dn area={area:.3f} "
+                   f"perim={perimeter:.3f}\n" for index, (net, area, perimeter) in enumerate(junctions))
+
+
+def with_junctions(run, figure, junctions_by_cell):
+    """A figure of a deck's run again, with diodes added to the cells of a copy of its netlist."""
     cells = (run / "cells.spice").read_text()
-    start = cells.find(".subckt hoats_extractor ")
-    end = cells.find(".ends", start)
-    if start < 0 or end < 0:
-        sys.exit(f"record: {run}/cells.spice has no hoats_extractor")
-    diodes = "".join(f"xjunction_{net} vss {net} sky130_fd_pr__model__parasitic__diode_ps2dn area={area:.3f} "
-                     f"perim={perimeter:.3f}\n" for net, (area, perimeter) in tubs.items())
+    for cell, junctions in junctions_by_cell.items():
+        start = cells.find(f".subckt {cell} ")
+        end = cells.find(".ends", start)
+        if start < 0 or end < 0:
+            sys.exit(f"record: {run}/cells.spice has no {cell}")
+        cells = cells[:end] + junction_lines(junctions) + cells[end:]
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        (folder / "cells.spice").write_text(cells[:end] + diodes + cells[end:])
+        (folder / "cells.spice").write_text(cells)
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         shutil.copy(run / "run.sp", folder)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    found = re.findall(r"^psrr_db\s*=\s*(\S+)", done.stdout, re.M)
+    found = re.findall(rf"^{figure}\s*=\s*(\S+)", done.stdout, re.M)
     if done.returncode != 0 or not found:
-        sys.exit(f"record: psrr rerun of {run} with junctions failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        sys.exit(f"record: {figure} rerun of {run} with junctions failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return float(found[-1])
+
+
+def drawn_nwells(cell):
+    """Area (um2) and perimeter (um) of the n-wells of a drawn cell, merged."""
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "layout" / f"{cell}.gds"))
+    wells = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*NWELL))).merged()
+    return wells.area() * layout.dbu ** 2, wells.perimeter() * layout.dbu
+
+
+def estimated_nwells(cells, cell):
+    """One n-well per pfet of a cell not drawn yet, the device with WELL_MARGIN on every side, on its body net."""
+    start = cells.find(f".subckt {cell} ")
+    end = cells.find(".ends", start)
+    if start < 0 or end < 0:
+        sys.exit(f"record: the netlist has no {cell}")
+    wells = []
+    for line in cells[start:end].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sky130_fd_pr__pfet_g5v0d10v5":
+            size = {name.lower(): float(value) for name, value in re.findall(r"\s([WLwl])=([\d.]+)", line)}
+            width, length = size["w"] + 2 * WELL_MARGIN, size["l"] + 2 * WELL_MARGIN
+            wells.append((words[4], width * length, 2 * (width + length)))
+    if not wells:
+        sys.exit(f"record: {cell} has no pfet")
+    return wells
 
 
 def junctions(jobs):
@@ -209,8 +243,45 @@ def junctions(jobs):
         if row["row"] != "psrr_1mhz":
             continue
         run = out / "spec" / "psrr" / row["where"]
-        text.append(f"| {row['where']} | {float(row['value']):.2f} | {with_junctions(run, tubs):.2f} |")
+        extractor = {"hoats_extractor": [(net, area, perimeter) for net, (area, perimeter) in tubs.items()]}
+        text.append(f"| {row['where']} | {float(row['value']):.2f} | {with_junctions(run, 'psrr_db', extractor):.2f} |")
     target = ROOT / "runs" / "psrr_junctions.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+    off_junctions(jobs)
+
+
+def off_junctions(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "off_junctions"
+    command, status = simulate(["signoff/hoats.toml", "off_current"], out, jobs)
+    rows = [row for row in read_values(out) if row["row"] == "off_current"]
+    if netlists(out) != "extracted" or not rows:
+        sys.exit("record: no extracted off_current run")
+    drawn = {cell: drawn_nwells(cell) for cell in ("hoats_offset", "hoats_feedback")}
+    cells = (out / "spec" / "off_current" / rows[0]["where"] / "cells.spice").read_text()
+    estimated = {cell: estimated_nwells(cells, cell) for cell in ("hoats_startup", "hoats_buffer")}
+    text = header("Supply current with en low, with the n-well junctions",
+                  command + (f" (exited with {status})" if status else ""), "extracted", source)
+    text += ["The transistor models and the capacitance-only extraction leave out the junction of every n-well to the"
+             " substrate, which leaks whether en is high or low. The kit has no model of that junction, so the deep"
+             " n-well's diode (sky130_fd_pr__model__parasitic__diode_ps2dn) stands in for it, which makes these figures"
+             " an estimate. In a copy of the extracted netlist each n-well of the drawn hoats_offset and hoats_feedback"
+             " gets that diode to vdd, sized from the layout: " +
+             ", ".join(f"{cell} {area:.1f} um2 and {perimeter:.1f} um" for cell, (area, perimeter) in drawn.items()) +
+             f". Each pfet of the start-up and the buffer, not drawn yet, gets one on its body net, its size the"
+             f" device's with {WELL_MARGIN:g} um on every side: " +
+             ", ".join(f"{cell} {sum(well[1] for well in wells):.1f} um2 in all" for cell, wells in estimated.items()) +
+             ". The extractor's deep n-wells are tied to vs and vo, which en low holds at vss, so they carry no current"
+             " in the off state.", "",
+             "| Corner | Extracted (nA) | With n-well junctions (nA) |", "|---|---|---|"]
+    for row in rows:
+        run = out / "spec" / "off_current" / row["where"]
+        junctions = {cell: [("vdd", area, perimeter)] for cell, (area, perimeter) in drawn.items()}
+        junctions.update(estimated)
+        text.append(f"| {row['where']} | {float(row['value']):.3f} |"
+                    f" {with_junctions(run, 'off_current_na', junctions):.3f} |")
+    target = ROOT / "runs" / "off_current_junctions.md"
     target.write_text("\n".join(text) + "\n")
     print(f"wrote {target}")
 
