@@ -73,3 +73,14 @@ These came up while the model bench (hoats/model_bench.py) was built, on the ext
 * The planted fault first tried was Q4 with three units (K4 = 3 K1), alike in schematic and layout. It does not move the model's figure, because the core leaves its operating range: at tt vs rose from 1.028 V to 1.457 V and v to 2.915 V, as the offset generator's shift grows with vo (0.255 V to 0.499 V), and the benches report a dead core. The planted fault is Q4 with five units (tests/faults/q4_five_units.patch), which keeps the loop alive and moves the temperature error after trim to 10 C at tt (model bench on the patched copy, 3.2% extraction error at 27 C).
 * Noise. The channel's output noise is 256 uV rms at tt, 27 C (1 Hz to 1 GHz, hold capacitor on vout). It is mostly white, about 250 nV per root hertz up to the buffer's bandwidth near 1 MHz, from the sub-microampere core. With the trim reading counted, 3 sigma is 0.8 K, the largest part of the model's temperature error. Averaging readings in the ADC's firmware lowers it.
 * Q3's slope factor on its bound. Q3 runs at four times the density of Q1, Q2 and Q4, in strong inversion, where a 0.12 V window of its gate sweep fixes beta/n but not n and beta apart. Its fitted n ended on the lower bound of 1.0 at 50, 100 and 125 C at tt, with a gain factor 22% below Q1's for the same unit, while the other three devices fit n between 1.22 and 1.33. We tried a fourth parameter for mobility reduction, I = Ispec F^2 / (1 + theta 2 n UT F), on the sweeps of one tt run (scratch script, not kept). Q3's n then came off its bound (1.19 to 1.38), but theta ended on its own lower bound of zero at -40 and -15 C, and Q3's gain factor stayed 4 to 17% below Q1's. The extra parameter moved the degeneracy rather than removing it. We kept the three-parameter device, which matches the whole channel within 19 uV, and the fit now reports every parameter that ends within 1e-5 of its range from a bound. The model bench prints the count as bound_fits and names each fit in its log, and a test holds the report on a square-law device, whose n can only run to its bound. The fitted n and gain factor of Q3 are therefore curve-fit values near the loop's operating point and not device physics.
+
+The enable
+----------
+
+The enable switches sit in hoats_startup and hoats_buffer, so the drawn core cells did not change. Each cell makes its own inverted enable with a minimum inverter. With en low, MS7 holds pbias at vdd, MS8 to MS10 (0.42 um by 8 um) pull v, vo and vogen to vss, MS6 opens the injector's source and ME3 pulls vout to vss. These came up while the circuit and its benches were built (signoff sim at the three corners and, outside CI, at the eight crossings).
+
+* The detector node kick is left to rise to vdd through MS1 while MS6 holds the injector off. A clamp on kick would pass MS1's 1.3 to 2.8 uA with v at vss, and a live injector would set its tens of microamperes against MS7.
+* The pull-downs are long, so that their off current with en high is about 0.2 pA each at ff, 125 C. Together with the other switches they move vout by 1.2 uV at ff_hot (about 0.001 K) and by 0.2 uV at tt and ss_cold. They still bring the 1 pF on vo and on vogen below 10 mV within 0.7 us.
+* The off-current bench reads 1.5 nA at ff_hot, above the 1.1 nA of its own operating point with en low. Slow subthreshold tails are still settling 30 to 50 us after en falls, mostly pgate creeping towards vdd through Q6. At tt the figure falls from 0.58 nA to 0.20 nA between 30 us and 270 us after en falls (scratch run). The bench keeps the 30 us window, which is the shorter and harder one.
+* The transistor models and the capacitance-only extraction leave out the n-well junctions to the substrate, which leak whether en is high or low, and the kit has no model for that junction. runs/off_current_junctions.md adds the deep n-well's diode in their place, sized from the drawn n-wells and estimated for the start-up and the buffer.
+* The rising en edge couples through the pull-down gates, so v dips to -0.27 V and vout to -20 mV for a few nanoseconds after a 2 us pulse. That is below the turn-on of any junction.
