@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -250 0 1 {name=l4 lab=vdd}
 T {same unit as Q10} 40 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1 L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=filtered}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=first}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=tail}
 T {80 um2 against offset, well at tail} 40 -120 0 0 0.2 0.2 {}
@@ -29,13 +29,13 @@ C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=tail}
 T {matched to MP1} 340 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=MN3 L=12 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=MN3 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 20 0 1 {name=l13 lab=mirror}
 C {lab_pin.sym} 280 50 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 320 80 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 50 0 1 {name=l16 lab=vss}
-T {long and narrow, low gm, so its offset counts less} 340 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=MN4 L=12 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {long and narrow, low gm, so its offset and noise count less} 340 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=MN4 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l17 lab=first}
 C {lab_pin.sym} -20 50 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 20 80 0 1 {name=l19 lab=vss}
@@ -44,13 +44,13 @@ T {matched to MN3} 40 30 0 0 0.2 0.2 {}
 T {Second stage: two pbias units, 3.2 uA at tt} 540 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -100 0 0 {name=MP6A L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=pbias}
+C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=vdd}
-T {pbias unit} 640 -120 0 0 0.2 0.2 {}
+T {pbias unit, gate on the filtered bias} 640 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 -100 0 0 {name=MP6B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 770 -130 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 730 -100 0 0 {name=l26 lab=pbias}
+C {lab_pin.sym} 730 -100 0 0 {name=l26 lab=bias}
 C {lab_pin.sym} 770 -70 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 770 -100 0 1 {name=l28 lab=vdd}
 T {four units of 4 um by 4 um, short for gm into the 2 pF pole} 580 -10 0 0 0.2 0.2 {}
@@ -75,15 +75,127 @@ C {lab_pin.sym} 1030 50 0 0 {name=l42 lab=first}
 C {lab_pin.sym} 1070 80 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1070 50 0 1 {name=l44 lab=vss}
 T {Miller compensation, zero placed on the load pole} 540 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 250 0 0 {name=RZ L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 250 0 0 {name=RZ L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 220 0 1 {name=l45 lab=first}
 C {lab_pin.sym} 620 280 0 1 {name=l46 lab=comp}
 C {lab_pin.sym} 600 250 0 0 {name=l47 lab=vss}
-T {62 kOhm at tt, (1 + CL/Cc) / gm of MN5 with 42 uS and 2.1 pF} 660 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 250 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {34 kOhm at tt, near 1.4 / gm of MN5, low enough to keep its own noise small} 660 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 250 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l48 lab=comp}
 C {lab_pin.sym} 820 280 0 1 {name=l49 lab=out}
-T {1.3 pF, unity gain near 0.9 MHz} 860 230 0 0 0.2 0.2 {}
+T {7.3 pF with CC2 to CC4, unity gain near 170 kHz} 860 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 250 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 220 0 1 {name=lc1 lab=comp}
+C {lab_pin.sym} 1000 280 0 1 {name=lc2 lab=out}
+T {largest square of the kit generator} 1040 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1300 250 0 0 {name=CC3 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 220 0 1 {name=lc3 lab=out}
+C {lab_pin.sym} 1300 280 0 1 {name=lc4 lab=comp}
+T {stacked over CC, shared metal4 plate on comp} 1340 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1600 250 0 0 {name=CC4 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 220 0 1 {name=lc5 lab=out}
+C {lab_pin.sym} 1600 280 0 1 {name=lc6 lab=comp}
+T {stacked over CC2} 1640 230 0 0 0.2 0.2 {}
+T {Output load, under the CC stacks} 540 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 500 0 0 {name=MCO1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=lo1 lab=vss}
+C {lab_pin.sym} 580 500 0 0 {name=lo2 lab=out}
+C {lab_pin.sym} 620 530 0 1 {name=lo3 lab=vss}
+C {lab_pin.sym} 620 500 0 1 {name=lo13 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 500 0 0 {name=MCO2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 770 470 0 1 {name=lo4 lab=vss}
+C {lab_pin.sym} 730 500 0 0 {name=lo5 lab=out}
+C {lab_pin.sym} 770 530 0 1 {name=lo6 lab=vss}
+C {lab_pin.sym} 770 500 0 1 {name=lo16 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 500 0 0 {name=MCO3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=lo7 lab=vss}
+C {lab_pin.sym} 880 500 0 0 {name=lo8 lab=out}
+C {lab_pin.sym} 920 530 0 1 {name=lo9 lab=vss}
+C {lab_pin.sym} 920 500 0 1 {name=lo19 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1050 500 0 0 {name=MCO4 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1070 470 0 1 {name=lo10 lab=vss}
+C {lab_pin.sym} 1030 500 0 0 {name=lo11 lab=out}
+C {lab_pin.sym} 1070 530 0 1 {name=lo12 lab=vss}
+C {lab_pin.sym} 1070 500 0 1 {name=lo22 lab=vss}
+T {accumulation, well at vss, 4.3 pF in all. The extra load lowers the wideband noise of MN5 and RZ, which goes as kT over the output capacitance.} 580 560 0 0 0.2 0.2 {}
+T {Input filter, outside the loop, pole near 80 kHz} -900 150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -860 250 0 0 {name=RF1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -860 220 0 1 {name=lf1 lab=inp}
+C {lab_pin.sym} -860 280 0 1 {name=lf2 lab=filter1}
+C {lab_pin.sym} -880 250 0 0 {name=lf3 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -710 250 0 0 {name=RF2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -710 220 0 1 {name=lf4 lab=filter1}
+C {lab_pin.sym} -710 280 0 1 {name=lf5 lab=filter2}
+C {lab_pin.sym} -730 250 0 0 {name=lf6 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 250 0 0 {name=RF3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 220 0 1 {name=lf7 lab=filter2}
+C {lab_pin.sym} -560 280 0 1 {name=lf8 lab=filter3}
+C {lab_pin.sym} -580 250 0 0 {name=lf9 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -410 250 0 0 {name=RF4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -410 220 0 1 {name=lf10 lab=filter3}
+C {lab_pin.sym} -410 280 0 1 {name=lf11 lab=filtered}
+C {lab_pin.sym} -430 250 0 0 {name=lf12 lab=vss}
+T {four equal 67 kOhm segments in one matched row} -880 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -860 400 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -860 370 0 1 {name=lf13 lab=filtered}
+C {lab_pin.sym} -860 430 0 1 {name=lf14 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -710 400 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -710 370 0 1 {name=lf15 lab=filtered}
+C {lab_pin.sym} -710 430 0 1 {name=lf16 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -560 400 0 0 {name=CF3 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -560 370 0 1 {name=lf17 lab=vss}
+C {lab_pin.sym} -560 430 0 1 {name=lf18 lab=filtered}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -410 400 0 0 {name=CF4 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} -410 370 0 1 {name=lf19 lab=vss}
+C {lab_pin.sym} -410 430 0 1 {name=lf20 lab=filtered}
+T {7.3 pF, CF3 and CF4 stacked over CF1 and CF2, kT/C 24 uV} -880 450 0 0 0.2 0.2 {}
+T {Bias filter for the output stage, pole near 50 kHz} -900 550 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -860 650 0 0 {name=RB1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -860 620 0 1 {name=lb1 lab=pbias}
+C {lab_pin.sym} -860 680 0 1 {name=lb2 lab=bias1}
+C {lab_pin.sym} -880 650 0 0 {name=lb3 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -710 650 0 0 {name=RB2 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -710 620 0 1 {name=lb4 lab=bias1}
+C {lab_pin.sym} -710 680 0 1 {name=lb5 lab=bias2}
+C {lab_pin.sym} -730 650 0 0 {name=lb6 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 650 0 0 {name=RB3 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 620 0 1 {name=lb7 lab=bias2}
+C {lab_pin.sym} -560 680 0 1 {name=lb8 lab=bias3}
+C {lab_pin.sym} -580 650 0 0 {name=lb9 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -410 650 0 0 {name=RB4 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -410 620 0 1 {name=lb10 lab=bias3}
+C {lab_pin.sym} -410 680 0 1 {name=lb11 lab=bias4}
+C {lab_pin.sym} -430 650 0 0 {name=lb12 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -260 650 0 0 {name=RB5 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -260 620 0 1 {name=lb13 lab=bias4}
+C {lab_pin.sym} -260 680 0 1 {name=lb14 lab=bias5}
+C {lab_pin.sym} -280 650 0 0 {name=lb15 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -110 650 0 0 {name=RB6 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -110 620 0 1 {name=lb16 lab=bias5}
+C {lab_pin.sym} -110 680 0 1 {name=lb17 lab=bias}
+C {lab_pin.sym} -130 650 0 0 {name=lb18 lab=vss}
+T {six equal 134 kOhm segments. Without the filter the core noise on pbias reaches out through MP6A and MP6B above the loop bandwidth.} -880 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -860 820 0 0 {name=MCB1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -840 790 0 1 {name=lb19 lab=vdd}
+C {lab_pin.sym} -880 820 0 0 {name=lb20 lab=bias}
+C {lab_pin.sym} -840 850 0 1 {name=lb21 lab=vdd}
+C {lab_pin.sym} -840 820 0 1 {name=lb22 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -710 820 0 0 {name=MCB2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -690 790 0 1 {name=lb23 lab=vdd}
+C {lab_pin.sym} -730 820 0 0 {name=lb24 lab=bias}
+C {lab_pin.sym} -690 850 0 1 {name=lb25 lab=vdd}
+C {lab_pin.sym} -690 820 0 1 {name=lb26 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 820 0 0 {name=MCB3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -540 790 0 1 {name=lb27 lab=vdd}
+C {lab_pin.sym} -580 820 0 0 {name=lb28 lab=bias}
+C {lab_pin.sym} -540 850 0 1 {name=lb29 lab=vdd}
+C {lab_pin.sym} -540 820 0 1 {name=lb30 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -410 820 0 0 {name=MCB4 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -390 790 0 1 {name=lb31 lab=vdd}
+C {lab_pin.sym} -430 820 0 0 {name=lb32 lab=bias}
+C {lab_pin.sym} -390 850 0 1 {name=lb33 lab=vdd}
+C {lab_pin.sym} -390 820 0 1 {name=lb34 lab=vdd}
+T {gate capacitors to vdd, 4 pF in all under the CF stacks. The bias follows vdd at high frequency, so the supply rejection holds.} -880 880 0 0 0.2 0.2 {}
 T {Estimated wire load, left out of LVS} 1150 -330 0 0 0.3 0.3 {}
 C {capa.sym} 1200 -250 0 0 {name=CWT m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1200 -280 0 0 {name=l50 lab=tail}
