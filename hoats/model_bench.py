@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -303,6 +304,11 @@ def noise_terms(folder, total):
             share = float(value) ** 2
         except ValueError:
             fail(f"garbled noise term {name} = {value}")
+        if math.isnan(share):
+            # the kit's negative thermal noise of a fully-on switch, whose root ngspice prints as nan; the
+            # terms must still add up to the total without it
+            print(f"model: noise term {name} is nan and left out", file=sys.stderr)
+            continue
         if term["kind"] == "1overf":
             squares["flicker"] += share
         else:

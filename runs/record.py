@@ -15,7 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = ("hoats_extractor", "hoats_offset", "hoats_feedback")
-CROSSING_BENCHES = ["accuracy", "line", "startup", "startup_slow", "stability", "core_step"]
+CROSSING_BENCHES = ["accuracy", "line", "startup", "startup_slow", "stability", "core_step", "off_current", "wake_up",
+                    "pulse_100ns", "pulse_2us", "model"]
 MISMATCH_POINTS = [("tt", None), ("ff_hot", "temp=125")]
 SAMPLES = 300
 DEEP_NWELL = (64, 18)  # GDS layer and datatype

@@ -371,3 +371,48 @@ def test_bench_log_garbled_fails():
 def test_bench_log_with_other_draws_fails():
     with pytest.raises(SystemExit):
         model_bench.parse_log(bench_log(draws_q1="2e-3"), (27, 125), FOUND)
+
+
+# NOISE TERMS OF THE MODEL BENCH
+
+TERMS = """inoise_total = 1.0e-02
+onoise_total = 4.358899e-05
+onoise_total.m.xdut.xcore.xextractor.x0.msky130_fd_pr__nfet_g5v0d10v5 = 3.162278e-05
+onoise_total.m.xdut.xcore.xextractor.x0.msky130_fd_pr__nfet_g5v0d10v5.id = 3.0e-05
+onoise_total.m.xdut.xcore.xextractor.x0.msky130_fd_pr__nfet_g5v0d10v5.1overf = 1.0e-05
+onoise_total.m.xdut.xbuffer.xmp1.msky130_fd_pr__pfet_g5v0d10v5.id = 2.0e-05
+onoise_total_r.xdut.xbuffer.xrz.x0.rbody_thermal = 2.0e-05
+onoise_total_r.xdut.xbuffer.xrf1.x0.rbody_thermal = 1.0e-05
+onoise_total_r.xdut.xbuffer.xrf1.x0.rbody_1overf = 0.0e+00
+onoise_total.m.xdut.xstartup.xms6.msky130_fd_pr__nfet_g5v0d10v5.id = -nan
+onoise_total_rsupply_thermal = 1.0e-08
+"""
+
+
+def write_terms(tmp_path, text):
+    (tmp_path / model_bench.NOISE_TERMS).write_text(text)
+    return tmp_path
+
+
+def test_noise_terms_by_group(tmp_path):
+    terms = model_bench.noise_terms(write_terms(tmp_path, TERMS), 43.58899e-6)
+    assert terms["core"] == pytest.approx(30e-6, rel=1e-6)
+    assert terms["buffer"] == pytest.approx(math.hypot(20e-6, 20e-6), rel=1e-6)
+    assert terms["filter"] == pytest.approx(10e-6, rel=1e-6)
+    assert terms["flicker"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_noise_terms_that_miss_the_total_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        model_bench.noise_terms(write_terms(tmp_path, TERMS), 50e-6)
+
+
+def test_noise_terms_with_a_garbled_value_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        model_bench.noise_terms(write_terms(tmp_path, TERMS.replace("xrz.x0.rbody_thermal = 2.0e-05",
+                                                                    "xrz.x0.rbody_thermal = two")), 43.58899e-6)
+
+
+def test_noise_terms_missing_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        model_bench.noise_terms(tmp_path, 50e-6)

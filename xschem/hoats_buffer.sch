@@ -119,7 +119,7 @@ C {lab_pin.sym} 1030 500 0 0 {name=lo11 lab=out}
 C {lab_pin.sym} 1070 530 0 1 {name=lo12 lab=vss}
 C {lab_pin.sym} 1070 500 0 1 {name=lo22 lab=vss}
 T {accumulation, well at vss, 4.3 pF in all. The extra load lowers the wideband noise of MN5 and RZ, which goes as kT over the output capacitance.} 580 560 0 0 0.2 0.2 {}
-T {Input filter, outside the loop, pole near 80 kHz} -900 150 0 0 0.3 0.3 {}
+T {Input filter, outside the loop, pole near 110 kHz} -900 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -860 250 0 0 {name=RF1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -860 220 0 1 {name=lf1 lab=inp}
 C {lab_pin.sym} -860 280 0 1 {name=lf2 lab=filter1}
@@ -130,13 +130,9 @@ C {lab_pin.sym} -710 280 0 1 {name=lf5 lab=filter2}
 C {lab_pin.sym} -730 250 0 0 {name=lf6 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} -560 250 0 0 {name=RF3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -560 220 0 1 {name=lf7 lab=filter2}
-C {lab_pin.sym} -560 280 0 1 {name=lf8 lab=filter3}
+C {lab_pin.sym} -560 280 0 1 {name=lf8 lab=filtered}
 C {lab_pin.sym} -580 250 0 0 {name=lf9 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -410 250 0 0 {name=RF4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -410 220 0 1 {name=lf10 lab=filter3}
-C {lab_pin.sym} -410 280 0 1 {name=lf11 lab=filtered}
-C {lab_pin.sym} -430 250 0 0 {name=lf12 lab=vss}
-T {four equal 67 kOhm segments in one matched row} -880 300 0 0 0.2 0.2 {}
+T {three equal 67 kOhm segments in one row, 200 kOhm against the wake-up time} -880 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -860 400 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -860 370 0 1 {name=lf13 lab=filtered}
 C {lab_pin.sym} -860 430 0 1 {name=lf14 lab=vss}
@@ -150,32 +146,16 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} -410 400 0 0 {name=CF4 model=cap_mim_m3_2 W=30
 C {lab_pin.sym} -410 370 0 1 {name=lf19 lab=vss}
 C {lab_pin.sym} -410 430 0 1 {name=lf20 lab=filtered}
 T {7.3 pF, CF3 and CF4 stacked over CF1 and CF2, kT/C 24 uV} -880 450 0 0 0.2 0.2 {}
-T {Bias filter for the output stage, pole near 50 kHz} -900 550 0 0 0.3 0.3 {}
+T {Bias filter for the output stage, pole near 150 kHz} -900 550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -860 650 0 0 {name=RB1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -860 620 0 1 {name=lb1 lab=pbias}
 C {lab_pin.sym} -860 680 0 1 {name=lb2 lab=bias1}
 C {lab_pin.sym} -880 650 0 0 {name=lb3 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} -710 650 0 0 {name=RB2 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -710 620 0 1 {name=lb4 lab=bias1}
-C {lab_pin.sym} -710 680 0 1 {name=lb5 lab=bias2}
+C {lab_pin.sym} -710 680 0 1 {name=lb5 lab=bias}
 C {lab_pin.sym} -730 650 0 0 {name=lb6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -560 650 0 0 {name=RB3 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -560 620 0 1 {name=lb7 lab=bias2}
-C {lab_pin.sym} -560 680 0 1 {name=lb8 lab=bias3}
-C {lab_pin.sym} -580 650 0 0 {name=lb9 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -410 650 0 0 {name=RB4 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -410 620 0 1 {name=lb10 lab=bias3}
-C {lab_pin.sym} -410 680 0 1 {name=lb11 lab=bias4}
-C {lab_pin.sym} -430 650 0 0 {name=lb12 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -260 650 0 0 {name=RB5 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -260 620 0 1 {name=lb13 lab=bias4}
-C {lab_pin.sym} -260 680 0 1 {name=lb14 lab=bias5}
-C {lab_pin.sym} -280 650 0 0 {name=lb15 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -110 650 0 0 {name=RB6 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -110 620 0 1 {name=lb16 lab=bias5}
-C {lab_pin.sym} -110 680 0 1 {name=lb17 lab=bias}
-C {lab_pin.sym} -130 650 0 0 {name=lb18 lab=vss}
-T {six equal 134 kOhm segments. Without the filter the core noise on pbias reaches out through MP6A and MP6B above the loop bandwidth.} -880 700 0 0 0.2 0.2 {}
+T {two equal 134 kOhm segments, short enough to follow pbias after the injector releases. Without the filter the core noise on pbias reaches out through MP6A and MP6B above the loop bandwidth.} -880 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -860 820 0 0 {name=MCB1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -840 790 0 1 {name=lb19 lab=vdd}
 C {lab_pin.sym} -880 820 0 0 {name=lb20 lab=bias}
