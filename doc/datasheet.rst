@@ -1,23 +1,24 @@
 HOATS hot-spot temperature sensor
 =================================
 
-HOATS reads the local temperature of a SKY130 transceiver through the threshold voltage of its own nfet_g5v0d10v5 devices. A self-biased extractor of four unit devices settles at the zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. One channel sits beside each PA and synthesizer. The output falls by about 1.42 mV/K, and process spread moves it by an offset only, so the ADC's firmware needs one trim point at 27 C. The channel runs from the 3.3 V rail and draws about 8.5 uA.
+HOATS reads the local temperature of a SKY130 transceiver through the threshold voltage of its own nfet_g5v0d10v5 devices. A self-biased extractor of four unit devices settles at the zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. One channel sits beside each PA and synthesizer. The output falls by about 1.43 mV/K, and process spread moves it by an offset only, so the ADC's firmware needs one trim point at 27 C. The channel runs from the 3.3 V rail, draws about 8.5 uA, and draws under 2 nA with its enable pin low.
 
-The extractor's Q1 and Q2 carry one current, so vs = v/2. Q3 sits on Q4, which is four units wide with its gate at vs, and square law then gives vo = 2 vs - VGS3 = VT0 for any v between 2 VT0 and 4 VT0. The offset generator returns vogen = vo + n UT ln(24) in weak inversion, and the current feedback moves v until vs = vogen. Q2 and Q4 therefore run at an overdrive that grows with absolute temperature, from about 196 mV at -40 C to 336 mV at 125 C. A static start-up circuit removes the all-off state, and the buffer is a two-stage Miller amplifier biased from the core's own pbias.
+The extractor's Q1 and Q2 carry one current, so vs = v/2. Q3 sits on Q4, which is four units wide with its gate at vs, and square law then gives vo = 2 vs - VGS3 = VT0 for any v between 2 VT0 and 4 VT0. The offset generator returns vogen = vo + n UT ln(24) in weak inversion, and the current feedback moves v until vs = vogen. Q2 and Q4 therefore run at an overdrive that grows with absolute temperature, from about 196 mV at -40 C to 336 mV at 125 C. A static start-up circuit removes the all-off state, and the buffer is a two-stage Miller amplifier biased from the core's own pbias. An RC filter of 200 kOhm and 7.3 pF ahead of the buffer and a 7.3 pF Miller capacitor narrow the output's noise bandwidth to near 110 to 160 kHz, which keeps one reading's noise below 140 uV rms.
 
 Block diagram
 -------------
 
 ::
 
-    vdd ─┬─────────────────┬──────────────────────┬─────────────────────┐
+    en ─────────────────────────────────────────┬─────────────────────┐
+    vdd ─┬─────────────────┬────────────────────┼─┬───────────────────┤
          │           hoats_feedback           hoats_startup         hoats_buffer
-         │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias)
+         │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias, RC filtered)
          │        ▲                    │      while v is low          │
          │        Q9 ◄── vogen ────────┼─────► release on vogen      │
-         │                 ▲     hoats_extractor                      │
-         │           hoats_offset ◄── vo ── Q1..Q4 ── vs              │
-         │                        vo ───────────────────────► inp    out ──► vout ── switch ── 2 pF (ADC)
+         │                 ▲     hoats_extractor  en low: pbias high, │  en low: vout low
+         │           hoats_offset ◄── vo ── Q1..Q4   v, vo, vogen low │
+         │                        vo ───────────────────► RC ──► inp  out ──► vout ── switch ── 2 pF (ADC)
     vss ─┴────────────────────────────────────────────────────────────┘
 
 Pins
@@ -35,9 +36,12 @@ Pins
    * - vss
      - ground
      - ground, the only net that taps the substrate
+   * - en
+     - input
+     - enable, 3.3 V domain, high for on. Low switches every current path off and pulls vout to vss
    * - vout
      - output
-     - buffered threshold voltage, about 0.63 to 0.87 V at tt, for the ADC's sampling input
+     - buffered threshold voltage, about 0.63 to 0.87 V at tt, for the ADC's sampling input, and 0 V while en is low
 
 Operating conditions
 --------------------
@@ -65,6 +69,8 @@ Operating conditions
      - ADC transmission gate and 2 pF
      -
      -
+
+en is a static CMOS input to two inverters in the channel and draws no current. It may be tied to vdd, because the channel starts with the supply ramp as well.
 
 The load is the ADC's sampling input, a transmission gate of g5v0d10v5 devices (nfet 2 um, pfet 4 um, both 0.5 um long) into a 2 pF cap_mim_m3_1. vout needs no other load and must not be loaded with a resistor.
 
@@ -202,23 +208,60 @@ Conversion and one-point trim
 
 The firmware converts vout with the product's nominal curve, hoats/nominal_curve.csv, which gives vout at tt and 3.3 V from -55 to 145 C in 5 C steps. The table is made by `make curve` from the whole channel with the drawn core extracted, and it is committed.
 
-1. At test, with the die at 27 C, read vout and store the trim offset = vout - 0.77265 V (the table's value at 27 C).
+1. At test, with the die at 27 C, take the mean of 16 readings of vout 10 us apart and store the trim offset = mean - 0.77240 V (the table's value at 27 C).
 2. In operation, read vout from the ADC code, V = code x full scale / 2^N, and subtract the trim offset.
 3. Find the temperature by linear interpolation between the two table rows that bracket the result.
 
-The table is monotonic, so the interpolation is unique. A straight line, T = 27 C + (V - offset - 0.77265 V) / (-1.4238 mV/K), can stand in for the table, but the curve's bow then adds up to 0.64 C at -40 and 125 C. The model rows below use the table.
+The table is monotonic, so the interpolation is unique. A straight line, T = 27 C + (V - offset - 0.77240 V) / (-1.4251 mV/K), can stand in for the table, but the curve's bow then adds up to 0.66 C at -40 C. The model rows below use the table.
 
-The trim removes the offset of process, supply and mismatch. What remains is the spread of the slope and curvature between parts, and the noise of the reading and of the trim reading.
+The trim removes the offset of process, supply and mismatch. What remains is the spread of the slope and curvature between parts, and the noise of the reading and of the trim's mean.
 
 Noise
 -----
 
-The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF (45.5 uV at 27 C) is added. The noise is mostly white, near 250 nV per root hertz up to the buffer's bandwidth near 1 MHz. One reading has about 256 uV rms at tt and 27 C, or 0.54 K at 3 sigma. The model counts the trim reading's noise as well, which gives the 0.8 K at 3 sigma in the table. Averaging 16 readings, both at trim and in operation, lowers the white part of this share by a factor of four.
+The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF is added. The input filter and the 7.3 pF Miller capacitor take the core's and the buffer's white noise down near 110 to 160 kHz, and the bias filter of the output stage keeps the core's noise on pbias from reaching vout around the buffer's loop. One reading then has about 115 uV rms at tt and 27 C and 137 uV at worst (ff, 3.63 V, 125 C), against 256 and 309 uV without the filters. The terms of one reading at the three corners, from the model bench of commit 4e9ae6a (record runs/noise_terms.md, extracted core, beside runs/noise_terms_unfiltered.md for the channel without the filters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (uV rms)
+     - tt, 27 C
+     - ss_cold, -40 C
+     - ff_hot, 125 C
+   * - core and start-up devices, thermal
+     - 69.6
+     - 56.5
+     - 87.6
+   * - buffer devices and resistors, thermal
+     - 59.3
+     - 51.3
+     - 71.6
+   * - input filter resistor
+     - 14.7
+     - 12.9
+     - 17.0
+   * - flicker, every device
+     - 50.4
+     - 46.2
+     - 54.6
+   * - kT/C of the 2 pF
+     - 45.5
+     - 40.1
+     - 52.4
+
+The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below a few kilohertz are common to those readings, so the mean's noise follows from the .noise spectrum through the response of the 16-reading average, |H(f)| = |sin(16 pi f T) / (16 sin(pi f T))| with T = 10 us, and the kT/C of each reading adds independently. The mean has 45.5 to 45.7 uV rms at the three corners, where one reading divided by four would give 29 uV. The model's temperature error adds 3 sigma of one reading and of the trim's mean, which is 0.28 to 0.30 K. Averaging readings in operation as well lowers the white part of one reading's share.
+
+Wake-up and off state
+---------------------
+
+With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 22 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout is below 20 uV within a microsecond of en falling.
+
+After en rises, vout is within 1% of its final value 12 to 16.5 us after the edge at the three corners and at most 17.3 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
 
 ADC tracking time
 -----------------
 
-The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit 7b31ab3).
+The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit 4e9ae6a).
 
 .. list-table::
    :header-rows: 1
@@ -227,16 +270,16 @@ The ADC's switch must stay closed long enough for the hold capacitor to settle w
      - From 0 V (us)
      - From vdd (us)
    * - tt, 3.3 V, 27 C
-     - 4.93
-     - 1.43
+     - 6.00
+     - 4.77
    * - ss_cold, 2.97 V, -40 C
-     - 5.41
-     - 1.40
+     - 7.90
+     - 5.32
    * - ff_hot, 3.63 V, 125 C
-     - 3.49
-     - 1.95
+     - 4.71
+     - 4.32
 
-A tracking time of 6 us covers every corner. A rising start is slower, because the buffer's output stage charges the capacitor from its pfet current source, while its nfet discharges it quickly.
+A tracking time of 8 us covers every corner. The 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes, and the slower buffer then restores vout, so the tracking time grew less than the buffer's bandwidth fell. Successive readings of one channel start near the last value and settle sooner.
 
 Curves
 ------
@@ -247,7 +290,7 @@ Curves
 
 .. figure:: temp_error.png
 
-   Temperature error after the one-point trim against temperature, from the model at the three corners and at each mismatch sample of the signoff run of the results table, without noise. The grey band is the 3 sigma noise of one reading and the trim reading at tt. doc/plots.py draws it.
+   Temperature error after the one-point trim against temperature, from the model at the three corners and at each mismatch sample of the signoff run of the results table, without noise. The grey band is the 3 sigma noise of one reading and the trim's mean at tt. doc/plots.py draws it.
 
 .. figure:: startup.png
 

@@ -84,3 +84,14 @@ The enable switches sit in hoats_startup and hoats_buffer, so the drawn core cel
 * The off-current bench reads 1.5 nA at ff_hot, above the 1.1 nA of its own operating point with en low. Slow subthreshold tails are still settling 30 to 50 us after en falls, mostly pgate creeping towards vdd through Q6. At tt the figure falls from 0.58 nA to 0.20 nA between 30 us and 270 us after en falls (scratch run). The bench keeps the 30 us window, which is the shorter and harder one.
 * The transistor models and the capacitance-only extraction leave out the n-well junctions to the substrate, which leak whether en is high or low, and the kit has no model for that junction. runs/off_current_junctions.md adds the deep n-well's diode in their place, sized from the drawn n-wells and estimated for the start-up and the buffer.
 * The rising en edge couples through the pull-down gates, so v dips to -0.27 V and vout to -20 mV for a few nanoseconds after a 2 us pulse. That is below the turn-on of any junction.
+
+The noise bandwidth
+-------------------
+
+One reading's noise was 293 uV rms at tt and 309 uV at ff_hot, worst over -40 to 125 C (runs/noise_terms_unfiltered.md). These came up while the buffer's bandwidth was narrowed, with the model bench and scratch .noise decks that split the total by device at the three corners.
+
+* The planned input filter (200 kOhm into 5 pF) with a 7.3 pF Cc gave 190 uV at tt, far from the 130 uV budget (scratch run). The terms showed what the budget had left out. The core's noise on pbias reaches vout through the output stage's current sources MP6A and MP6B above the buffer's loop bandwidth, and narrowing the loop made that path worse (119 uV of core noise at 27 C, more than half of it above 300 kHz). The output stage's own noise integrates to about gamma kT/C at the output whatever its gm (63 uV at 125 C), and the 62 kOhm nulling resistor added about 50 uV. Flicker over the whole band is 50 to 58 uV, mostly from the extractor's devices, and the worst temperature is 125 C, about 1.15 times the figure at 27 C. Fix: MP6A and MP6B take pbias through a poly RC (RB1, RB2 into 4 pF of pfet gate capacitance to vdd, so the bias follows the supply and the rejection holds), 4.3 pF of pfet capacitance in accumulation (MCO1 to MCO4, n-well at vss) loads vout, RZ fell to 34 kOhm, and the buffer's nfet mirror grew from 12 to 20 um long.
+* With those, the first cut (input filter 269 kOhm and 7.3 pF near 80 kHz, bias filter 0.8 MOhm near 50 kHz) met the noise budget at 125 uV at tt and 130 uV at ff_hot. Its wake-up missed at ss_cold (1.10% 20 us after en rose) and at three crossings (2.1% at ss, 2.97 V, 125 C). The cause was the bias filter. While the injector holds pbias at 0.37 V, the filtered bias follows it down, and after release it took about 10 us to recover, while the output stage's excess current held vout 30 to 40 mV below its input. The input filter's 2 us added to that. Fix: the bias filter has two 134 kOhm segments (pole near 150 kHz) and the input filter three 67 kOhm segments (near 110 kHz). The wake-up then settles within 16.4 us at ss_cold and 17.3 us at worst over the crossings, and one reading's noise rose to 132 uV at tt and 137 uV at ff_hot, both under the 150 uV row (signoff sim of the wake-up at the three corners and the crossings, then the model bench). A lower input pole (95 um segments) had already failed the power-up start-up at ss_cold with 1.15% (scratch run).
+* The model's trim error rose from 0.01 to 0.12 C at tt and 0.21 C at ff_hot. The longer nfet mirror moved the buffer offset by about 0.4 mV at 125 C, and the committed nominal curve still held the old output. Fix: `make curve` regenerated hoats/nominal_curve.csv from the final circuit, and the trim error went back to 0.01 C at tt.
+* The model bench's split of the noise into terms stopped at tt and ss_cold, because one term read nan. The injector's series switch MS6 is fully on with no current while en is high, and the kit gives such a device negative thermal noise, whose square root ngspice prints as nan. Its share is negligible (the other terms add up to the total within 3e-11). Fix: a term printed as nan is left out and named in the bench's log, and the terms must still add up to ngspice's total within 1%.
+* Not a failure: the ADC's tracking time grew from 5.4 to 7.9 us at worst, less than the buffer's fall in bandwidth suggested, because the 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes.

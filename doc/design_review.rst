@@ -118,3 +118,61 @@ After the first channel was built, the changes since the first review (the start
      - Each deep n-well and its ring are tied to the p-well's own net (vs for Q1, vo for Q3), so that junction sits at zero bias.
      - psrr, core_step and the start-up rows on the extracted core in every CI run. runs/psrr_junctions.md adds the kit's deep n-well diodes to a copy of the extracted netlist.
      - Met. The worst rejection on the extracted core is 32.56 dB (ff_hot), and 32.58 dB with the junction diodes added. core_damping and both start-up rows are met on the extracted core.
+
+Review of the noise, the enable, the drawn channel and the multi-site version
+------------------------------------------------------------------------------
+
+With every locked row met on the drawn core, the plan was extended to the channel's final circuit, the whole channel drawn as one macro and a multi-site version, and reviewed by hand calculation and decks of one or two devices at signoff's corners. R12, R13, R16 and R17 belong to the channel's final circuit and are covered here. R14, R15 and R18 belong to the multi-site version, apart from the pull-down of vo that R15 asks of the enable, which the channel carries now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - With the input RC and the buffer both near 300 kHz, one reading's noise is about 140 uV at tt, and a 1 pF filter capacitor adds 64 uV of its own kT/C. At ff_hot the circuit noise is 1.21 times that at tt.
+     - serious
+     - Both poles brought down together, a filter capacitor well above 1 pF, the buffer narrowed with Cc, and the noise worked term by term at the three corners.
+     - reading_noise row (model bench, worst over -40 to 125 C at each corner, at most 150 uV). runs/noise_terms.md with the terms, beside runs/noise_terms_unfiltered.md. Start-up, wake-up, tracking and core_damping rerun with the filter.
+     - Met. The input filter is 200 kOhm into 7.3 pF (24 uV of kT/C) and Cc is 7.3 pF. The terms showed two paths the budget had left out, the core's noise on pbias through the output stage and the output stage's own kT/C-like floor, which a bias filter and 4.3 pF on vout now hold (doc/design_notes.rst). One reading has 132 uV at tt and 137 uV at ff_hot at their worst temperature, and 115 uV at tt and 27 C.
+   * - R13
+     - Pulling v to vss turns the start-up detector fully on. Clamping its node low passes 1.3 to 2.8 uA, and leaving the injector live sets its 50 uA against the pbias pull-up.
+     - serious
+     - The injector is opened at its source by an nfet gated by en, and the detector node rises to vdd. v, vo and vogen are pulled to vss, and the off current is read from 30 us after en falls.
+     - off_current row at every corner (at most 100 nA). runs/off_current_junctions.md adds an estimate of the n-well junctions.
+     - Met. 0.46 to 1.54 nA at the three corners and 1.54 nA at worst over the crossings. About 22 nA at ff_hot with the n-well junctions estimated.
+   * - R14
+     - The shared buffer of the multi-site hub has no bias of its own.
+     - serious
+     - The hub holds a core of its own, which biases the buffer. Each site keeps its pbias local.
+     - The multi-site rows through the mux.
+     - Waiting for the multi-site version.
+   * - R15
+     - A site that is off, with only v pulled low, holds vo between 0.55 and 0.60 V for up to 0.4 ms at -40 C, which reads as a hot spot.
+     - serious
+     - en low pulls vo to vss as well. Every site follows one enable, and the sequencer waits a start-up count before it closes a switch.
+     - The enable's pull-down of vo (MS9 in hoats_startup) is covered by the off_current, wake_up and pulse rows. The site and sequencer rows wait for the multi-site version.
+     - The vo pull-down is built and vo falls below 10 mV within 0.6 us of en falling. The rest waits for the multi-site version.
+   * - R16
+     - A filter pole in the buffer's feedback path takes the phase margin to about 13 degrees.
+     - moderate
+     - Only a forward-path pole, a larger Cc, narrows the buffer.
+     - buffer_phase_margin row at every corner.
+     - Met. Cc is 7.3 pF in the forward path and the input filter sits ahead of the loop. The margin is 76.8 degrees at worst (ff_hot), against 71 degrees before.
+   * - R17
+     - Averaging 16 trim readings does not divide their noise by 4, because flicker and noise below a few kilohertz are common to the readings.
+     - moderate
+     - The model takes the mean's noise from the .noise spectrum through the response of the 16-reading average.
+     - hoats.model.mean_noise and its tests in tests/test_model.py (white noise gives sigma/4, pure flicker far less, a band at the reading rate is not averaged and one at half the rate cancels, either order, and a missing or garbled spectrum fails). model_temp_error and model_temp_error_mismatch rows.
+     - Met. The trim's mean has 45.5 to 45.7 uV at the three corners, against 29 uV for one reading divided by four.
+   * - R18
+     - Level shifters have no defined state while the 1.8 V domain is down, so two switches can close together.
+     - moderate
+     - Each shifter has a defined off output while its input domain is down.
+     - A level-shifter bench with the 3.3 V supply ramped first.
+     - Waiting for the multi-site version.

@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C and draws 8.5 uA at typical (results below). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise and the ADC's tracking time.
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, draws 8.5 uA at typical and under 2 nA with its enable pin low (results below). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise, the wake-up and the ADC's tracking time.
 
 ## Design
 
@@ -8,15 +8,20 @@ Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is 
 
 The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
 
+The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two more filters hold the core's noise out through the back door: the output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), and 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 132 uV rms at tt, worst over temperature (results below).
+
+The pin en (3.3 V domain, high for on) switches the channel off. With en low, hoats_startup holds pbias at vdd and pulls v, vo and vogen to vss, an nfet in series with the injector's source keeps the injector off, and hoats_buffer pulls vout to vss, so the ADC reads zero, far below any valid output. With en high the injector restarts the core as at power-up. The drawn core cells did not change.
+
 ```
- vdd ─┬─────────────────┬──────────────────────┬─────────────────────┐
+ en ─────────────────────────────────────────┬─────────────────────┐
+ vdd ─┬─────────────────┬────────────────────┼─┬───────────────────┤
       │           hoats_feedback           hoats_startup         hoats_buffer
-      │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias)
+      │       Q10 ─ pbias ─ Q11 ──► v ◄── pull pbias low          │  (pbias, RC filtered)
       │        ▲                    │      while v is low          │
       │        Q9 ◄── vogen ────────┼─────► release on vogen      │
-      │                 ▲     hoats_extractor                      │
-      │           hoats_offset ◄── vo ── Q1..Q4 ── vs              │
-      │                        vo ───────────────────────► inp    out ──► vout ── switch ── 2 pF (ADC)
+      │                 ▲     hoats_extractor  en low: pbias high, │  en low: vout low
+      │           hoats_offset ◄── vo ── Q1..Q4   v, vo, vogen low │
+      │                        vo ───────────────────► RC ──► inp  out ──► vout ── switch ── 2 pF (ADC)
  vss ─┴────────────────────────────────────────────────────────────┘
 ```
 
@@ -25,10 +30,10 @@ The all-off state is a second equilibrium. A static start-up pulls pbias low whi
 | hoats_extractor | xschem/hoats_extractor.sch, drawn | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
 | hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
-| hoats_startup | xschem/hoats_startup.sch | vdd v vogen pbias vss | detector on v, release on vogen, pull-down on pbias |
-| hoats_buffer | xschem/hoats_buffer.sch | vdd pbias inp inn out vss | two-stage Miller amplifier, 1.3 pF Cc, 62 kOhm zero resistor |
+| hoats_startup | xschem/hoats_startup.sch | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
+| hoats_buffer | xschem/hoats_buffer.sch | vdd en pbias inp inn out vss | input filter (200 kOhm, 7.3 pF), two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
 | hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback |
-| hoats | spice/hoats.spice | vdd vout vss | core, start-up and buffer with inn tied to out |
+| hoats | spice/hoats.spice | vdd en vout vss | core, start-up and buffer with inn tied to out |
 | adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
 
 hoats_core and hoats_startup carry vogen as a port, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
@@ -156,11 +161,11 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the three drawn cells, one row on each cell alone at the three corners, and the planted layout fault |
 | signoff/hoats.toml | models | every row of the specification on the whole channel, with the drawn cells extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors), a ten-sample fixed-seed mismatch run at tt, five model samples at each corner, and the two planted circuit faults |
 
-signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds one row to the specification's, core_damping, which holds the core loop's ring after a supply step. The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
+signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd labels the gate of the start-up pull-up vdd, so the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
 
-The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
+The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. The trim reading is the mean of 16 readings 10 us apart, whose noise the model takes from the .noise spectrum at 27 C through the response of that average, and the temperature error adds 3 sigma of one reading and of that mean. At the corner's own temperature the bench also splits one reading's noise into terms (core, buffer, input filter, flicker and the hold capacitor's kT/C), and it counts the device fits that end with a parameter on its bound (bound_fits, doc/design_notes.rst). Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
 
 ## Records outside CI
 
