@@ -320,11 +320,11 @@ def spec_corners():
     return limits["corner"]
 
 
-def deck_figures(out, bench, names):
-    """The last value of each name printed by every corner's run of a deck."""
+def deck_figures(out, bench, names, log_name="run.log"):
+    """The last value of each name printed by every corner's run of a bench."""
     figures = {}
     for corner in spec_corners():
-        log = out / "spec" / bench / corner["name"] / "run.log"
+        log = out / "spec" / bench / corner["name"] / log_name
         if not log.exists():
             sys.exit(f"record: {log} is missing")
         text = log.read_text()
@@ -401,28 +401,13 @@ def noise(jobs):
 NOISE_TERMS = ["noise_core_uv", "noise_buffer_uv", "noise_filter_uv", "noise_flicker_uv", "noise_hold_uv"]
 
 
-def command_figures(out, bench, names):
-    """The figures printed by every corner's run of a command bench."""
-    figures = {}
-    for corner in spec_corners():
-        log = out / "spec" / bench / corner["name"] / "command.log"
-        if not log.exists():
-            sys.exit(f"record: {log} is missing")
-        values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
-        try:
-            figures[corner["name"]] = (corner, {name: float(values[name]) for name in names})
-        except (KeyError, ValueError):
-            sys.exit(f"record: {log} lacks a figure")
-    return figures
-
-
 def noise_terms(jobs, name):
     source = commit()
     out = ROOT / "build" / "records" / name
     command, status = simulate(["signoff/hoats.toml", "model", "--samples", "0"], out, jobs)
     label = netlists(out)
     names = NOISE_TERMS + ["noise_uv", "trim_noise_uv", "noise_3sigma_c", "temp_error_c"]
-    figures = command_figures(out, "model", names)
+    figures = deck_figures(out, "model", names, "command.log")
     text = header("Noise of one reading by term", command + (f" (exited with {status})" if status else ""), label,
                   source)
     text += ["The model bench's .noise run of the whole channel, 1 Hz to 1 GHz at vout with the 2 pF hold capacitor"
@@ -434,7 +419,7 @@ def noise_terms(jobs, name):
              "| Corner | Supply (V) | Temp (C) | Core (uV) | Buffer (uV) | Filter (uV) | Flicker (uV) | Hold kT/C (uV) |"
              " Sum (uV) | Worst reading, -40 to 125 C (uV) | Trim mean (uV) | Noise, 3 sigma (C) | Temp error (C) |",
              "|---" * 13 + "|"]
-    for corner, found in figures.values():
+    for corner, found, _ in figures.values():
         total = float(np.sqrt(sum(found[term] ** 2 for term in NOISE_TERMS)))
         text.append(corner_cells(corner) + " " + " | ".join(f"{found[term]:.1f}" for term in NOISE_TERMS) +
                     f" | {total:.1f} | {found['noise_uv']:.1f} | {found['trim_noise_uv']:.1f} |"
