@@ -292,6 +292,10 @@ Curves
 
    Temperature error after the one-point trim against temperature, from the model at the three corners and at each mismatch sample of the signoff run of the results table, without noise. The grey band is the 3 sigma noise of one reading and the trim's mean at tt. doc/plots.py draws it.
 
+.. figure:: noise.png
+
+   Output noise density at 27 C with the 2 pF hold capacitor on vout, from the model bench at each corner's process and supply in the signoff run of the results table (doc/plots.py). The filters bend it down above about 100 kHz. The trim's mean of 16 readings is taken from this spectrum.
+
 .. figure:: startup.png
 
    Start-up after a 10 us supply ramp at ss_cold, extracted core, from the same run (doc/plots.py).

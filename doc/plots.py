@@ -132,6 +132,26 @@ def temperature_error(out, path):
     plt.close(figure)
 
 
+def noise_spectrum(out, path):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        spectrum = out / "model" / corner / "trim_spectrum.dat"
+        if not spectrum.exists():
+            fail(f"{spectrum} is missing")
+        data = np.loadtxt(spectrum)
+        if data.ndim != 2 or data.shape[1] != 2:
+            fail(f"{spectrum} is not a spectrum")
+        axes.loglog(data[:, 0], 1e9 * data[:, 1], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("Output noise density at 27 C, 2 pF on vout")
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="root of the clone that ran signoff")
@@ -143,6 +163,7 @@ def main():
     startup(out, HERE / "startup.png")
     accuracy(out, HERE / "accuracy.png")
     temperature_error(out, HERE / "temp_error.png")
+    noise_spectrum(out, HERE / "noise.png")
 
 
 if __name__ == "__main__":
