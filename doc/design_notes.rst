@@ -82,7 +82,7 @@ The enable switches sit in hoats_startup and hoats_buffer, so the drawn core cel
 * The detector node kick is left to rise to vdd through MS1 while MS6 holds the injector off. A clamp on kick would pass MS1's 1.3 to 2.8 uA with v at vss, and a live injector would set its tens of microamperes against MS7.
 * The pull-downs are long, so that their off current with en high is about 0.2 pA each at ff, 125 C. Together with the other switches they move vout by 1.2 uV at ff_hot (about 0.001 K) and by 0.2 uV at tt and ss_cold. They still bring the 1 pF on vo and on vogen below 10 mV within 0.7 us.
 * The off-current bench reads 1.5 nA at ff_hot, above the 1.1 nA of its own operating point with en low. Slow subthreshold tails are still settling 30 to 50 us after en falls, mostly pgate creeping towards vdd through Q6. At tt the figure falls from 0.58 nA to 0.20 nA between 30 us and 270 us after en falls (scratch run). The bench keeps the 30 us window, which is the shorter and harder one.
-* The transistor models and the capacitance-only extraction leave out the n-well junctions to the substrate, which leak whether en is high or low, and the kit has no model for that junction. runs/off_current_junctions.md adds the deep n-well's diode in their place, sized from the drawn n-wells and estimated for the start-up and the buffer.
+* The transistor models and the capacitance-only extraction leave out the n-well junctions to the substrate, which leak whether en is high or low, and the kit has no model for that junction. runs/off_current_junctions.md adds the deep n-well's diode in their place, sized from the drawn n-wells and estimated for the start-up and the buffer. It reads about 42 nA at ff_hot, most of it from the n-wells of the bias filter's 20 um by 20 um gate capacitors, which sit at vdd. That is under the 100 nA row, but the row as run does not see it.
 * The rising en edge couples through the pull-down gates, so v dips to -0.27 V and vout to -20 mV for a few nanoseconds after a 2 us pulse. That is below the turn-on of any junction.
 
 The noise bandwidth

@@ -145,7 +145,7 @@ With every locked row met on the drawn core, the plan was extended to the channe
      - serious
      - The injector is opened at its source by an nfet gated by en, and the detector node rises to vdd. v, vo and vogen are pulled to vss, and the off current is read from 30 us after en falls.
      - off_current row at every corner (at most 100 nA). runs/off_current_junctions.md adds an estimate of the n-well junctions.
-     - Met. 0.46 to 1.54 nA at the three corners and 1.54 nA at worst over the crossings. About 22 nA at ff_hot with the n-well junctions estimated.
+     - Met. 0.46 to 1.54 nA at the three corners and 1.54 nA at worst over the crossings. About 42 nA at ff_hot with the n-well junctions estimated, most of it from the n-wells of the bias filter's gate capacitors.
    * - R14
      - The shared buffer of the multi-site hub has no bias of its own.
      - serious
