@@ -28,8 +28,9 @@ LIMIT_PCT = 4.0
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
+    # records written earlier in the same session do not change the circuit
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs/*.md"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
 

@@ -173,12 +173,13 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 
 | Target | Record | What it runs |
 |---|---|---|
-| make crossings | runs/crossings_schematic.md, runs/crossings_extracted.md | accuracy, line, startup, startup_slow, stability and core_step at the eight crossings of runs/crossings.toml (ss cold at high supply, ff hot at low supply, ss hot at low supply, ff cold at high supply, each process with the other passives, sf cold at low supply, fs hot at high supply) |
-| make mismatch-300 | runs/mismatch_300_schematic.md, runs/mismatch_300_extracted.md | the accuracy bench over 300 fixed-seed samples at tt and at ff_hot 125 C |
+| make crossings | runs/crossings_extracted.md (runs/crossings_schematic.md is the schematic record of commit c9eb9c1, before the core was drawn) | accuracy, line, startup, startup_slow, stability, core_step, off_current, wake_up, pulse_100ns, pulse_2us and the model's noise at the eight crossings of runs/crossings.toml (ss cold at high supply, ff hot at low supply, ss hot at low supply, ff cold at high supply, each process with the other passives, sf cold at low supply, fs hot at high supply) |
+| make mismatch-300 | runs/mismatch_300_extracted.md (runs/mismatch_300_schematic.md is the schematic record of commit c9eb9c1) | the accuracy bench over 300 fixed-seed samples at tt and at ff_hot 125 C |
 | make compare | runs/extracted_against_schematic.md | idd, stability, psrr, core_step and startup with every cell as schematic and with the drawn cells extracted |
-| make junctions | runs/psrr_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist |
+| make junctions | runs/psrr_junctions.md, runs/off_current_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist, and off_current with that diode standing in for every n-well's junction |
 | make tracking | runs/tracking.md | tracking at the three corners of signoff/hoats.limits.toml, with the hold capacitor starting at 0 V and at vdd |
 | make noise-switch | runs/noise_switch_closed.md | noise_switch at the same corners, through the closed ADC switch and with the 2 pF directly on vout |
+| make noise-terms | runs/noise_terms.md (runs/noise_terms_unfiltered.md is the channel without its filters) | the model bench at the same corners, one reading's noise by term |
 | make model-sweep | runs/model_sweep.md | the model bench in 5 C steps from -40 to 125 C at the three corners, model against the transistors |
 | make model-mismatch-300 | runs/model_mismatch_300_extracted.md | the model bench over 300 fixed-seed samples at tt and at ff_hot |
 
