@@ -219,7 +219,7 @@ The trim removes the offset of process, supply and mismatch. What remains is the
 Noise
 -----
 
-The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF is added. The input filter and the 7.3 pF Miller capacitor take the core's and the buffer's white noise down near 110 to 160 kHz, and the bias filter of the output stage keeps the core's noise on pbias from reaching vout around the buffer's loop. One reading then has about 115 uV rms at tt and 27 C and 137 uV at worst (ff, 3.63 V, 125 C), against 256 and 309 uV without the filters. The terms of one reading at the three corners, from the model bench of commit 4e9ae6a (record runs/noise_terms.md, extracted core, beside runs/noise_terms_unfiltered.md for the channel without the filters):
+The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF is added. The input filter and the 7.3 pF Miller capacitor take the core's and the buffer's white noise down near 110 to 160 kHz, and the bias filter of the output stage keeps the core's noise on pbias from reaching vout around the buffer's loop. One reading then has about 115 uV rms at tt and 27 C and 137 uV at worst (ff, 3.63 V, 125 C), against 256 and 309 uV without the filters. The terms of one reading at the three corners, from the model bench of commit d04e5fa (record runs/noise_terms.md, extracted core, beside runs/noise_terms_unfiltered.md for the channel without the filters):
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The output noise is a .noise estimate with the 2 pF hold capacitor placed direct
      - 71.6
    * - input filter resistor
      - 14.7
-     - 12.9
+     - 12.8
      - 17.0
    * - flicker, every device
      - 50.4
@@ -261,7 +261,7 @@ After en rises, vout is within 1% of its final value 12 to 16.5 us after the edg
 ADC tracking time
 -----------------
 
-The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit 4e9ae6a).
+The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit d04e5fa).
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is 
 
 The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
 
-The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two more filters hold the core's noise out through the back door: the output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), and 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 132 uV rms at tt, worst over temperature (results below).
+The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two further measures deal with the noise that bypasses the input filter. The output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), because the core's noise on pbias otherwise reaches vout around the buffer's loop. And 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 132 uV rms at tt, worst over temperature (results below).
 
 The pin en (3.3 V domain, high for on) switches the channel off. With en low, hoats_startup holds pbias at vdd and pulls v, vo and vogen to vss, an nfet in series with the injector's source keeps the injector off, and hoats_buffer pulls vout to vss, so the ADC reads zero, far below any valid output. With en high the injector restarts the core as at power-up. The drawn core cells did not change.
 
@@ -183,16 +183,17 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 | make model-sweep | runs/model_sweep.md | the model bench in 5 C steps from -40 to 125 C at the three corners, model against the transistors |
 | make model-mismatch-300 | runs/model_mismatch_300_extracted.md | the model bench over 300 fixed-seed samples at tt and at ff_hot |
 
-The records of this state of the design say the following. Each figure names its record.
+The records of this state of the design say the following. Each figure names its record, and every one of them was made on the extracted core at commit d04e5fa.
 
-* Every row is met at the eight crossings, on the schematic and on the extracted core. On the extracted core the worst extraction error is 0.96% (ff at 125 C and 2.97 V), the longest start-up settle time is 13.5 us after t0 (sf at -40 C and 2.97 V, so 6.5 us of margin to the 20 us window), the least phase margin is 70.6 degrees and the largest core ring is 0.61% (runs/crossings_extracted.md).
-* Over 300 samples on the extracted core the error is +0.63% +/- 0.60% (one sigma) at tt and +0.94% +/- 0.76% at ff_hot 125 C, with a worst sample of 3.13% and a mean plus three sigma of 3.21% against the 4% limit. The output's sigma is 5.4 mV, of which the buffer offset is 2.5 mV (runs/mismatch_300_extracted.md, beside runs/mismatch_300_schematic.md).
-* The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.1 degree. Its 1 MHz rejection is 32.6 to 34.3 dB, against 38 to 41 dB for the schematics once their wire estimates were removed (runs/extracted_against_schematic.md).
-* The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.03 dB (runs/psrr_junctions.md), because the p-well junctions sit at zero bias and the deep n-wells load vs and vo only to ground.
-* The hold capacitor settles within 0.1 mV of vout at most 5.41 us after the switch closes when it starts at 0 V (ss_cold), and at most 1.95 us after when it starts at vdd (ff_hot). The ADC must therefore track for at least 5.41 us (runs/tracking.md, extracted core).
-* With the 2 pF directly on vout, the integrated noise from 1 Hz to 1 GHz is 252.2 uV rms at tt, 213.5 uV at ss_cold and 304.2 uV at ff_hot. The model bench makes its own .noise estimate the same way, because the kit gives the fully-on switch negative thermal noise and the figures through it are too low to trust (runs/noise_switch_closed.md, extracted core).
-* The model follows the whole channel on transistors within 19 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.09 C without noise (runs/model_sweep.md, extracted core).
-* Over 300 samples the model's temperature error after the trim, with 3 sigma of noise, is 0.89 +/- 0.06 C at tt and 0.95 +/- 0.07 C at ff_hot, with a worst sample of 1.23 C against 5 C. Without noise the worst sample reads 0.37 C off (runs/model_mismatch_300_extracted.md).
+* Every row is met at the eight crossings. The worst extraction error is 0.89% (ff at 125 C and 2.97 V), the longest start-up settle time is 13.7 us after t0 (ff at 125 C with the high passives) and the longest wake-up 17.3 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.7 us of margin to the 20 us window. The least phase margin is 76.5 degrees, the largest core ring 0.75%, the largest off current 1.54 nA and the largest noise of one reading 139.7 uV (runs/crossings_extracted.md).
+* MISMATCH_300
+* The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.02 degree. Its 1 MHz rejection is 63.9 to 75.9 dB, against 62.6 to 63.9 dB for the schematics (runs/extracted_against_schematic.md).
+* The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.9 dB (runs/psrr_junctions.md). The same diode standing in for every n-well's junction, which the models leave out, raises the off current at ff_hot from 1.5 to about 42 nA, under the 100 nA row (runs/off_current_junctions.md).
+* The hold capacitor settles within 0.1 mV of vout at most 7.90 us after the switch closes when it starts at 0 V (ss_cold), and at most 5.32 us after when it starts at vdd (ss_cold). The ADC must therefore track for at least 7.90 us (runs/tracking.md).
+* One reading's noise at the corner's own temperature is 114.8 uV rms at tt, 98.6 uV at ss_cold and 137.2 uV at ff_hot, of which the core's devices give 56 to 88 uV, the buffer's 51 to 72 uV, the input filter's resistor 13 to 17 uV, flicker 46 to 55 uV and the hold capacitor's kT/C 40 to 52 uV. The worst over -40 to 125 C is 131.9 uV at tt and 137.2 uV at ff_hot, and the trim's mean of 16 readings has 45.5 to 45.6 uV (runs/noise_terms.md). Without the filters the same figures were 256.3, 217.3 and 308.7 uV (runs/noise_terms_unfiltered.md).
+* With the 2 pF directly on vout and without kT/C, the integrated noise from 1 Hz to 1 GHz is 105.4 uV rms at tt, 90.1 uV at ss_cold and 126.8 uV at ff_hot. Through the closed switch the figures read within 1 uV of these, but the kit gives the fully-on switch negative thermal noise, so the model bench keeps its estimate with the 2 pF directly on vout (runs/noise_switch_closed.md).
+* The model follows the whole channel on transistors within 18 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
+* MODEL_MISMATCH_300
 
 ## Use
 
