@@ -95,3 +95,4 @@ One reading's noise was 293 uV rms at tt and 309 uV at ff_hot, worst over -40 to
 * The model's trim error rose from 0.01 to 0.12 C at tt and 0.21 C at ff_hot. The longer nfet mirror moved the buffer offset by about 0.4 mV at 125 C, and the committed nominal curve still held the old output. Fix: `make curve` regenerated hoats/nominal_curve.csv from the final circuit, and the trim error went back to 0.01 C at tt.
 * The model bench's split of the noise into terms stopped at tt and ss_cold, because one term read nan. The injector's series switch MS6 is fully on with no current while en is high, and the kit gives such a device negative thermal noise, whose square root ngspice prints as nan. Its share is negligible (the other terms add up to the total within 3e-11). Fix: a term printed as nan is left out and named in the bench's log, and the terms must still add up to ngspice's total within 1%.
 * Not a failure: the ADC's tracking time grew from 5.4 to 7.9 us at worst, less than the buffer's fall in bandwidth suggested, because the 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes.
+* Accuracy runs grew from a few seconds to as much as 3.3 minutes (ff_hot at -40 C). With the new buffer in the deck, every point of the reference's gate sweep went through dynamic gmin stepping under signoff's HSPICE compatibility mode, 1,502 times in one run, as the model bench had met before. Fix: the accuracy deck turns the channel's supply off once its values are read, and the sweep of the lone reference device then takes 6 s. The reference curve is the same within 1.5e-10 of its largest current.

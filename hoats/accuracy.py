@@ -45,6 +45,9 @@ echo "channel_v = $&v(xdut.v)"
 alterparam mc_mm_switch = 0
 reset
 alter vrefd $&vs_op
+* Under signoff's HSPICE compatibility mode the live buffer sends every point of this sweep into gmin
+* stepping, so the channel's supply is turned off once its values are read.
+alter vsupply 0
 dc vrefg 0.3 1.8 1m
 let drain = -i(vrefd)
 wrdata reference.dat drain

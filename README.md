@@ -150,6 +150,8 @@ The plots below are drawn by doc/plots.py, which reruns the decks that the same 
 
 ![Model temperature error after the one-point trim, at the three corners and the mismatch samples, with the 3 sigma noise band at tt](doc/temp_error.png)
 
+![Output noise density at 27 C with the 2 pF on vout, at the three corners](doc/noise.png)
+
 At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 10 us. On the extracted core vout enters the 1% band 11.6 us after t0 (11 us), so 8.4 us before the start-up row reads it (startup bench of the same run).
 
 ## Sign-off
