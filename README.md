@@ -188,14 +188,14 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 The records of this state of the design say the following. Each figure names its record, and every one of them was made on the extracted core at commit d04e5fa.
 
 * Every row is met at the eight crossings. The worst extraction error is 0.89% (ff at 125 C and 2.97 V), the longest start-up settle time is 13.7 us after t0 (ff at 125 C with the high passives) and the longest wake-up 17.3 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.7 us of margin to the 20 us window. The least phase margin is 76.5 degrees, the largest core ring 0.75%, the largest off current 1.54 nA and the largest noise of one reading 139.7 uV (runs/crossings_extracted.md).
-* MISMATCH_300
+* Over 300 samples the error is +0.60% +/- 0.56% (one sigma) at tt and +0.87% +/- 0.72% at ff_hot 125 C, with a worst sample of 2.63% and a mean plus three sigma of 3.03% against the 4% limit. The output's sigma is 5.2 mV, of which the buffer offset is 2.1 mV, down from 2.5 mV with the longer nfet mirror (runs/mismatch_300_extracted.md).
 * The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.02 degree. Its 1 MHz rejection is 63.9 to 75.9 dB, against 62.6 to 63.9 dB for the schematics (runs/extracted_against_schematic.md).
 * The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.9 dB (runs/psrr_junctions.md). The same diode standing in for every n-well's junction, which the models leave out, raises the off current at ff_hot from 1.5 to about 42 nA, under the 100 nA row (runs/off_current_junctions.md).
 * The hold capacitor settles within 0.1 mV of vout at most 7.90 us after the switch closes when it starts at 0 V (ss_cold), and at most 5.32 us after when it starts at vdd (ss_cold). The ADC must therefore track for at least 7.90 us (runs/tracking.md).
 * One reading's noise at the corner's own temperature is 114.8 uV rms at tt, 98.6 uV at ss_cold and 137.2 uV at ff_hot, of which the core's devices give 56 to 88 uV, the buffer's 51 to 72 uV, the input filter's resistor 13 to 17 uV, flicker 46 to 55 uV and the hold capacitor's kT/C 40 to 52 uV. The worst over -40 to 125 C is 131.9 uV at tt and 137.2 uV at ff_hot, and the trim's mean of 16 readings has 45.5 to 45.6 uV (runs/noise_terms.md). Without the filters the same figures were 256.3, 217.3 and 308.7 uV (runs/noise_terms_unfiltered.md).
 * With the 2 pF directly on vout and without kT/C, the integrated noise from 1 Hz to 1 GHz is 105.4 uV rms at tt, 90.1 uV at ss_cold and 126.8 uV at ff_hot. Through the closed switch the figures read within 1 uV of these, but the kit gives the fully-on switch negative thermal noise, so the model bench keeps its estimate with the 2 pF directly on vout (runs/noise_switch_closed.md).
 * The model follows the whole channel on transistors within 18 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
-* MODEL_MISMATCH_300
+* Over 300 samples the model's temperature error after the trim, with 3 sigma of the noise of one reading and of the trim's mean, is 0.36 +/- 0.05 C at tt and 0.41 +/- 0.07 C at ff_hot, with a worst sample of 0.60 C against 5 C. Without noise the worst sample reads 0.30 C off, and the noise adds 0.29 to 0.30 K, so the 0.5 C target holds at the nominal corners (0.30 to 0.41 C) but not in every sample (runs/model_mismatch_300_extracted.md). Without the filters the mean was 0.89 C at tt.
 
 ## Use
 
