@@ -249,7 +249,7 @@ The output noise is a .noise estimate with the 2 pF hold capacitor placed direct
      - 40.1
      - 52.4
 
-The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below a few kilohertz are common to those readings, so the mean's noise follows from the .noise spectrum through the response of the 16-reading average, |H(f)| = |sin(16 pi f T) / (16 sin(pi f T))| with T = 10 us, and the kT/C of each reading adds independently. The mean has 45.5 to 45.7 uV rms at the three corners, where one reading divided by four would give 29 uV. The model's temperature error adds 3 sigma of one reading and of the trim's mean, which is 0.28 to 0.30 K. Averaging readings in operation as well lowers the white part of one reading's share.
+The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below a few kilohertz are common to those readings, so the mean's noise follows from the .noise spectrum through the response of the 16-reading average, |H(f)| = |sin(16 pi f T) / (16 sin(pi f T))| with T = 10 us, and the kT/C of each reading adds independently. The mean has 45.5 to 45.6 uV rms at the three corners, where one reading divided by four would give 29 uV. The model's temperature error adds 3 sigma of one reading and of the trim's mean, which is 0.28 to 0.30 K. Averaging readings in operation as well lowers the white part of one reading's share.
 
 Wake-up and off state
 ---------------------

@@ -169,7 +169,7 @@ With every locked row met on the drawn core, the plan was extended to the channe
      - moderate
      - The model takes the mean's noise from the .noise spectrum through the response of the 16-reading average.
      - hoats.model.mean_noise and its tests in tests/test_model.py (white noise gives sigma/4, pure flicker far less, a band at the reading rate is not averaged and one at half the rate cancels, either order, and a missing or garbled spectrum fails). model_temp_error and model_temp_error_mismatch rows.
-     - Met. The trim's mean has 45.5 to 45.7 uV at the three corners, against 29 uV for one reading divided by four.
+     - Met. The trim's mean has 45.5 to 45.6 uV at the three corners, against 29 uV for one reading divided by four.
    * - R18
      - Level shifters have no defined state while the 1.8 V domain is down, so two switches can close together.
      - moderate
