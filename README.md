@@ -62,11 +62,11 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 9a9bf2c, finished 2026-12-24 02:53 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 15159f6, finished 2026-12-24 05:34 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
 
 The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted core.
 
-The output falls by 1.424 mV/K at tt, from 0.8671 V at -40 C to 0.6322 V at 125 C (accuracy bench, extracted core).
+The output falls by 1.425 mV/K at tt, from 0.8669 V at -40 C to 0.6318 V at 125 C (accuracy bench, extracted core).
 
 Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted layout fault (q4_drain_open caught):
 
@@ -82,61 +82,70 @@ Channel rows (signoff/hoats.toml):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| extraction_tt | at most 4 | 0.6051 | % | tt | met on the schematic |
-| extraction | at most 4 | 0.913 | % | ff_hot temp=125 | met on the schematic |
-| extraction_mismatch | at most 4 | 1.3087 | % | tt sample 1 | met on the schematic |
-| extraction_2pct | at most 2 | 0.913 | % | ff_hot temp=125 | met on the schematic (stretch) |
-| line_regulation | at most 3 | 0.2588 | mV | ss_cold | met on the schematic |
+| extraction_tt | at most 4 | 0.5726 | % | tt | met on the schematic |
+| extraction | at most 4 | 0.8397 | % | ff_hot temp=125 | met on the schematic |
+| extraction_mismatch | at most 4 | 1.2691 | % | tt sample 1 | met on the schematic |
+| extraction_2pct | at most 2 | 0.8397 | % | ff_hot temp=125 | met on the schematic (stretch) |
+| line_regulation | at most 3 | 0.2539 | mV | ss_cold | met on the schematic |
 | supply_current | at most 12 | 8.5431 | uA | tt | met on the schematic |
-| psrr_1mhz | at least 30 | 32.563 | dB | ff_hot | met on the schematic (stretch) |
-| startup | at most 1 | 4.9347e-05 | % | ss_cold | met on the schematic |
-| startup_slow_cold | at most 1 | 0.021709 | % | ff_hot temp=-40 | met on the schematic |
-| buffer_phase_margin | at least 55 | 71 | deg | ff_hot | met on the schematic |
-| model_temp_error | at most 5 | 0.9376 | C | ff_hot | met on the schematic |
-| model_temp_error_mismatch | at most 5 | 0.9781 | C | ff_hot sample 1 | met on the schematic |
-| model_match | at most 4 | 0.019 | mV | tt | met on the schematic |
-| core_damping | at most 5 | 0.25587 | % | ff_hot | met on the schematic |
+| psrr_1mhz | at least 30 | 63.873 | dB | ss_cold | met on the schematic (stretch) |
+| startup | at most 1 | 0.033894 | % | ss_cold | met on the schematic |
+| startup_slow_cold | at most 1 | 0.023821 | % | ff_hot temp=-40 | met on the schematic |
+| buffer_phase_margin | at least 55 | 76.798 | deg | ff_hot | met on the schematic |
+| model_temp_error | at most 5 | 0.4064 | C | ff_hot | met on the schematic |
+| model_temp_error_mismatch | at most 5 | 0.4975 | C | ss_cold sample 5 | met on the schematic |
+| model_match | at most 4 | 0.0179 | mV | ff_hot | met on the schematic |
+| core_damping | at most 5 | 0.56704 | % | ss_cold | met on the schematic |
+| reading_noise | at most 150 | 137.18 | uV | ff_hot | met on the schematic |
+| off_current | at most 100 | 1.5347 | nA | ff_hot | met on the schematic |
+| wake_up | at most 1 | 0.16046 | % | ss_cold | met on the schematic |
+| pulse_100ns | at most 1 | 0.006871 | % | ss_cold | met on the schematic |
+| pulse_2us | at most 1 | 0.083295 | % | ss_cold | met on the schematic |
 
 Planted circuit faults: startup_gate_at_vdd caught; q4_five_units caught.
 
-Settle time from t0 into the 1% band, printed beside each start-up figure (negative where vout settles before the supply passes 2.97 V): startup ff_hot 6.6 us, startup ss_cold 11.6 us, startup tt 7.8 us, startup_slow ff_hot at -40 -265.0 us, startup_slow ss_cold at -40 -298.4 us, startup_slow tt at -40 -279.4 us.
+Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge for the wake-up: startup ff_hot 8.7 us, startup ss_cold 12.9 us, startup tt 10.5 us, startup_slow ff_hot at -40 -262.9 us, startup_slow ss_cold at -40 -294.4 us, startup_slow tt at -40 -277.7 us, wake_up ff_hot 12.0 us, wake_up ss_cold 16.4 us, wake_up tt 14.2 us.
 
-Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with 3 sigma of the reading's and the trim's noise, the same without noise, the noise of one reading, and the model against the whole channel on transistors):
+Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with 3 sigma of the reading's and the trim mean's noise, the same without noise, the noise of one reading and of the trim's mean of 16 readings, and the model against the whole channel on transistors):
 
-| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.8213 | 0.0148 | 293.4 | 0.8065 | 0.019 | -1.424 | 1.271 |
-| ss_cold | 0.8467 | -0.0777 | 279.7 | 0.769 | 0.0188 | -1.423 | 1.221 |
-| ff_hot | 0.9376 | 0.0895 | 308.7 | 0.8481 | 0.0176 | -1.425 | 1.329 |
+| Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise, trim mean (uV rms) | Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3016 | 0.0133 | 131.9 | 45.51 | 0.2883 | 0.0174 | -1.425 | 1.271 |
+| ss_cold | 0.3726 | -0.0925 | 127.7 | 45.6 | 0.2802 | 0.0167 | -1.424 | 1.221 |
+| ff_hot | 0.4064 | 0.1076 | 137.2 | 45.65 | 0.2988 | 0.0179 | -1.427 | 1.329 |
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
 | Corner | Temp (C) | v (V) | vs (V) | vout (V) | Reference (V) | Error (%) | Overdrive (mV) | Buffer offset (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | -40 | 2.172 | 1.086 | 0.8894 | 0.8856 | 0.4368 | 196.3 | -0.391 |
-| ss_cold | 27 | 2.095 | 1.048 | 0.795 | 0.7902 | 0.605 | 252.1 | -0.525 |
-| ss_cold | 125 | 1.97 | 0.9849 | 0.6547 | 0.649 | 0.8801 | 329.4 | -0.795 |
-| tt | -40 | 2.134 | 1.067 | 0.8671 | 0.8634 | 0.4331 | 199.3 | -0.41 |
-| tt | 27 | 2.057 | 1.028 | 0.7726 | 0.768 | 0.6051 | 255.2 | -0.549 |
-| tt | 125 | 1.932 | 0.9659 | 0.6322 | 0.6266 | 0.8932 | 332.8 | -0.838 |
-| ff_hot | -40 | 2.095 | 1.047 | 0.8448 | 0.8412 | 0.4314 | 202.2 | -0.43 |
-| ff_hot | 27 | 2.018 | 1.009 | 0.7503 | 0.7457 | 0.6079 | 258.3 | -0.575 |
-| ff_hot | 125 | 1.894 | 0.9468 | 0.6097 | 0.6042 | 0.913 | 336.2 | -0.888 |
+| ss_cold | -40 | 2.172 | 1.086 | 0.8892 | 0.8856 | 0.4164 | 196.3 | -0.572 |
+| ss_cold | 27 | 2.095 | 1.048 | 0.7948 | 0.7902 | 0.5747 | 252.1 | -0.764 |
+| ss_cold | 125 | 1.97 | 0.9849 | 0.6543 | 0.649 | 0.8224 | 329.4 | -1.168 |
+| tt | -40 | 2.134 | 1.067 | 0.8669 | 0.8634 | 0.4114 | 199.3 | -0.598 |
+| tt | 27 | 2.057 | 1.028 | 0.7724 | 0.768 | 0.5726 | 255.2 | -0.799 |
+| tt | 125 | 1.932 | 0.9659 | 0.6318 | 0.6266 | 0.8286 | 332.8 | -1.242 |
+| ff_hot | -40 | 2.095 | 1.047 | 0.8446 | 0.8412 | 0.4081 | 202.2 | -0.626 |
+| ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5729 | 258.3 | -0.836 |
+| ff_hot | 125 | 1.894 | 0.9468 | 0.6093 | 0.6042 | 0.8397 | 336.2 | -1.329 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 61 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 80 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 256 |
-| core_step | 3 | 4 |
-| idd | 1 | 1 |
-| line | 3 | 4 |
-| model | 18 | 171 |
-| psrr | 3 | 1 |
-| stability | 3 | 1 |
-| startup | 3 | 1 |
-| startup_slow | 3 | 1 |
-| all | | 440 |
+| accuracy | 20 | 180 |
+| core_step | 3 | 9 |
+| idd | 1 | 3 |
+| line | 3 | 11 |
+| model | 18 | 326 |
+| off_current | 3 | 9 |
+| psrr | 3 | 2 |
+| pulse_100ns | 3 | 9 |
+| pulse_2us | 3 | 8 |
+| stability | 3 | 2 |
+| startup | 3 | 3 |
+| startup_slow | 3 | 2 |
+| wake_up | 3 | 8 |
+| all | | 571 |
 
 <!-- end: written by doc/results_table.py -->
 
@@ -152,7 +161,7 @@ The plots below are drawn by doc/plots.py, which reruns the decks that the same 
 
 ![Output noise density at 27 C with the 2 pF on vout, at the three corners](doc/noise.png)
 
-At ss_cold the injector releases at about 12 us, before vogen has reached its final 1.09 V, so v dips to 1.7 V and the core regenerates for about 10 us. On the extracted core vout enters the 1% band 11.6 us after t0 (11 us), so 8.4 us before the start-up row reads it (startup bench of the same run).
+At ss_cold the injector holds v near 2.65 V until it releases at 17.8 us, 6.8 us after t0 (11 us), with vogen at 0.78 V of its final 1.09 V. v then settles at 2.16 to 2.17 V, and vout, behind the input filter and the slower buffer, enters the 1% band 12.9 us after t0, so 7.1 us before the start-up row reads it (startup bench of the same run, the release time from a rerun of its deck with the node kick saved).
 
 ## Sign-off
 
