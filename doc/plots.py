@@ -20,6 +20,21 @@ def fail(message):
     sys.exit(f"plots: {message}")
 
 
+def finish(figure, axes, path, xlabel, ylabel, title, legend_size=None):
+    """Labels, legend and the PNG of a single-axes figure."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=legend_size)
+    save(figure, path)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def rerun(run, vectors):
     """Rerun a deck that the signoff run left, writing the named vectors at the end of its control section."""
     if not (run / "run.sp").exists():
@@ -55,9 +70,7 @@ def loop_gain(out, path):
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend()
     magnitude.set_title("Buffer loop gain at inn, switch closed into 2 pF")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    save(figure, path)
 
 
 def startup(out, path):
@@ -68,13 +81,7 @@ def startup(out, path):
     axes.plot(1e6 * time, vout, label="vout")
     axes.axvline(1 + 10, color="gray", linewidth=0.5)
     axes.axvline(1 + 10 + 20, color="gray", linewidth=0.5, linestyle="--")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title("Start-up, 10 us ramp, ss_cold")
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axes, path, "time (us)", "V", "Start-up, 10 us ramp, ss_cold")
 
 
 def accuracy(out, path):
@@ -91,13 +98,7 @@ def accuracy(out, path):
             references.append(float(values["vt_ref_v"]))
         line, = axes.plot(temps, outputs, marker="o", label=f"vout {corner}")
         axes.plot(temps, references, marker="x", linestyle="--", color=line.get_color(), label=f"reference {corner}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("V")
-    axes.set_title("Output against the reference threshold")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axes, path, "temperature (C)", "V", "Output against the reference threshold", 7)
 
 
 def model_rows(path):
@@ -123,13 +124,8 @@ def temperature_error(out, path):
             axes.fill_between(table["temp_c"], -table["noise_3sigma_k"], table["noise_3sigma_k"], color="gray",
                               alpha=0.2, label="3 sigma noise, tt")
     axes.axhline(0, color="black", linewidth=0.5)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("error after trim (K)")
-    axes.set_title("Model temperature error after the trim at 27 C")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axes, path, "temperature (C)", "error after trim (K)",
+           "Model temperature error after the trim at 27 C", 7)
 
 
 def noise_spectrum(out, path):
@@ -142,14 +138,9 @@ def noise_spectrum(out, path):
         if data.ndim != 2 or data.shape[1] != 2:
             fail(f"{spectrum} is not a spectrum")
         axes.loglog(data[:, 0], 1e9 * data[:, 1], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/rtHz)")
-    axes.set_title("Output noise density at 27 C, 2 pF on vout")
     axes.grid(True, which="major", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    finish(figure, axes, path, "frequency (Hz)", "output noise (nV/rtHz)",
+           "Output noise density at 27 C, 2 pF on vout", 7)
 
 
 def main():

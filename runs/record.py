@@ -111,10 +111,10 @@ def crossings(jobs):
 
 # MISMATCH
 
-def printed(log):
+def printed(log, names=("vout_v", "vt_ref_v", "offset_mv")):
     values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
     try:
-        return {name: float(values[name]) for name in ("vout_v", "vt_ref_v", "offset_mv")}
+        return {name: float(values[name]) for name in names}
     except (KeyError, ValueError):
         sys.exit(f"record: {log} lacks a figure")
 
@@ -484,12 +484,7 @@ def model_sweep(jobs):
 
 # MODEL OVER 300 MISMATCH SAMPLES
 
-def model_figures(log):
-    values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
-    try:
-        return {name: float(values[name]) for name in ("temp_error_c", "trim_error_c", "match_mv", "noise_3sigma_c")}
-    except (KeyError, ValueError):
-        sys.exit(f"record: {log} lacks a figure")
+MODEL_FIGURES = ("temp_error_c", "trim_error_c", "match_mv", "noise_3sigma_c")
 
 
 def model_mismatch(jobs):
@@ -504,7 +499,7 @@ def model_mismatch(jobs):
         commands.append(command + ("" if status == 0 else f" (exited with {status})"))
         labels.add(netlists(out))
         logs = sorted((out / "spec" / "model").glob("*_sample_*/command.log"))
-        figures = [model_figures(log) for log in logs]
+        figures = [printed(log, MODEL_FIGURES) for log in logs]
         results.append((corner, len(logs), figures))
     if len(labels) != 1:
         sys.exit("record: the two corners ran on different netlists")
