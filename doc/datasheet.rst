@@ -81,7 +81,7 @@ Every figure below says where it comes from. "Extracted" means the three drawn c
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh clone of commit 15159f6, finished 2026-12-24 05:34 UTC. The worst value of each row is given with where it occurred. The status is signoff's own, which says "on the schematic" for every row while the start-up and the buffer are still schematics.
+From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh clone of commit 4f4836c, finished 2026-12-24 05:41 UTC. The worst value of each row is given with where it occurred. The status is signoff's own, which says "on the schematic" for every row while the start-up and the buffer are still schematics.
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,7 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 15159f6, finished 2026-12-24 05:34 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 4f4836c, finished 2026-12-24 05:41 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
 
 The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted core.
 
@@ -128,24 +128,24 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5729 | 258.3 | -0.836 |
 | ff_hot | 125 | 1.894 | 0.9468 | 0.6093 | 0.6042 | 0.8397 | 336.2 | -1.329 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 80 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 89 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 180 |
+| accuracy | 20 | 211 |
 | core_step | 3 | 9 |
 | idd | 1 | 3 |
-| line | 3 | 11 |
-| model | 18 | 326 |
-| off_current | 3 | 9 |
+| line | 3 | 10 |
+| model | 18 | 361 |
+| off_current | 3 | 10 |
 | psrr | 3 | 2 |
-| pulse_100ns | 3 | 9 |
-| pulse_2us | 3 | 8 |
+| pulse_100ns | 3 | 11 |
+| pulse_2us | 3 | 10 |
 | stability | 3 | 2 |
 | startup | 3 | 3 |
 | startup_slow | 3 | 2 |
 | wake_up | 3 | 8 |
-| all | | 571 |
+| all | | 640 |
 
 <!-- end: written by doc/results_table.py -->
 
