@@ -31,15 +31,16 @@ build/lvs/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
 	$(UNCOMMENT) $@
 	grep -q '^\.subckt $* ' $@
 
-# One Magic run draws the three core cells. save must name the bare cell, so it runs from build/layout.
+# One Magic run draws every cell. save must name the bare cell, so it runs from build/layout.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := layout/draw.tcl layout/procs.tcl $(DRAWN:%=layout/%.tcl)
 
 layout: build/layout/drawn.stamp
 
-build/layout/drawn.stamp: layout/hoats_core.tcl
+build/layout/drawn.stamp: $(LAYOUT_SOURCES)
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/hoats_core.tcl > magic.log 2>&1
+	cd build/layout && $(MAGIC) ../../layout/draw.tcl > magic.log 2>&1
 	for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
 	test -s build/layout/hoats_extractor.units || { echo "no unit centres for hoats_extractor, see build/layout/magic.log" >&2; exit 1; }
 	touch $@

@@ -46,7 +46,7 @@ Bench traps
 Drawing the core
 ----------------
 
-These came up while the three core cells were drawn in layout/hoats_core.tcl. Each was found by `signoff run signoff/hoats_core.toml --only drc,lvs` or by Magic itself, and none is left open.
+These came up while the three core cells were drawn in one script, layout/hoats_core.tcl, since split into layout/procs.tcl and one script a cell. Each was found by `signoff run signoff/hoats_core.toml --only drc,lvs` or by Magic itself, and none is left open.
 
 * Via enclosure. The first hoats_feedback draw failed via.5a and via.4a in Magic and m2.5 and via2.5 in KLayout, because via1 and via2 were drawn with no metal pad beyond the cut. Fix: every via is drawn with square metal pads on both sides (0.5 um by default).
 * MIM capacitors. The first hoats_offset draw failed capm.11, capm.2b_a and metal spacing around the two 1 pF capacitors. Fix: the metal3 pads that reach the top plates stay 1.5 um from the plates (capm.11 asks 1.34 um from a MIM to other metal3), the top plates are reached on metal4, and each bottom plate reaches the vss ring through its own metal3 tab.

@@ -91,7 +91,7 @@ After the first channel was built, the changes since the first review (the start
    * - R7
      - Q1 and Q3 at the two ends of the row double a thermal gradient instead of cancelling it, because vo = VT1 - VT2 - VT3 + 2 VT4 weighs them with opposite signs. About 115 um apart, a PA 120 um away moves the output by 2 K.
      - serious
-     - Q1 and Q3 side by side above the row, mirrored about Q2's axis, with the line between them parallel to the edge facing the heat source (the top edge). layout/hoats_core.tcl prints the weighted centroid of Q1 to Q4.
+     - Q1 and Q3 side by side above the row, mirrored about Q2's axis, with the line between them parallel to the edge facing the heat source (the top edge). layout/hoats_extractor.tcl prints the weighted centroid of Q1 to Q4.
      - The centroid print of make layout. test_gradient_across_the_placed_extractor in tests/test_model.py shifts each device's threshold by the gradient times its centre from build/layout/hoats_extractor.units.
      - Met. The centroid is 0.000 um along the axis facing the heat and 10.54 um (the Q1 to Q3 spacing) along the edge. With 0.017 K/um the model moves vout by 0 uV towards the heat and by 233 uV along the edge, where the channel reads 0.18 K off the temperature at Q2 (square-law devices, printed by make test).
    * - R8

@@ -40,7 +40,7 @@ hoats_core and hoats_startup carry vogen as a port, because the start-up release
 
 ## Layout
 
-The three core cells are drawn by one Magic script, layout/hoats_core.tcl, from the kit's device generators with straight metal. `make layout` writes their GDS into build/layout. Every unit keeps its schematic width and length, because the kit's model bins change at 1 and 3 um (nfet) and at 3 and 7 um (pfet). Each row of units has a dummy at each end, and every unit of a row has the same orientation.
+Each drawn cell has its own Magic script in layout/, on a small file of shared drawing procedures (layout/procs.tcl), and draws from the kit's device generators with straight metal. One Magic run (layout/draw.tcl) draws them all, and `make layout` writes their GDS into build/layout. Every unit keeps its schematic width and length, because the kit's model bins change at 1 and 3 um (nfet) and at 3 and 7 um (pfet). Each row of units has a dummy at each end, and every unit of a row has the same orientation.
 
 | Cell | Arrangement |
 |---|---|
