@@ -1,5 +1,6 @@
 PYTHON ?= python3
-CELLS := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
+LEAVES := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
+CELLS := $(LEAVES) hoats
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := hoats_extractor hoats_offset hoats_feedback
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
@@ -19,17 +20,23 @@ lvs-netlists: $(LVS_NETLISTS)
 build/home/.xschem:
 	mkdir -p $@ build/netlist build/lvs
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
-	rm -f $@
-	$(XSCHEM) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+# A symbol beside a schematic sets the port order of its .subckt line
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | build/home/.xschem
+	rm -f $@ build/netlist/$*.log
+	$(XSCHEM) --tcl 'set undo_type memory' -l build/netlist/$*.log -o build/netlist $<
 	$(UNCOMMENT) $@
 	grep -q '^\.subckt $* ' $@
+	! grep -e 'Symbol not found' -e 'IS MISSING' build/netlist/$*.log $@
 
-build/lvs/%.spice: xschem/%.sch xschem/xschemrc | build/home/.xschem
-	rm -f $@
-	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs $< > build/lvs/$*.log 2>&1
+build/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | build/home/.xschem
+	rm -f $@ build/lvs/$*.log
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1; set lvs_ignore 1' -l build/lvs/$*.log -o build/lvs $<
 	$(UNCOMMENT) $@
 	grep -q '^\.subckt $* ' $@
+	! grep -e 'Symbol not found' -e 'IS MISSING' build/lvs/$*.log $@
+
+# The channel's netlists descend into every leaf
+build/netlist/hoats.spice build/lvs/hoats.spice: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
 
 # One Magic run draws every cell. save must name the bare cell, so it runs from build/layout.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -46,7 +53,7 @@ build/layout/drawn.stamp: $(LAYOUT_SOURCES)
 	touch $@
 
 # The model's gradient test reads the unit centres that make layout writes
-test: netlists layout
+test: netlists lvs-netlists layout
 	$(PYTHON) -m pytest -q -rP tests
 
 signoff: netlists lvs-netlists layout

@@ -58,6 +58,10 @@ Each deep n-well and its n-well ring are tied to the p-well's own net, vs under 
 
 doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
+## Views
+
+Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym and so on), with its pins in the order of the leaf's .subckt line. xschem/hoats.sch is the channel's top schematic. It places the five leaves directly, on the nets of spice/hoats.spice with hoats_core flattened, and xschem/hoats.sym is its symbol (vdd, en, vout, vss). `make netlists` and `make lvs-netlists`, both part of `make`, write build/netlist/hoats.spice and build/lvs/hoats.spice, each holding the .subckt of hoats and of every leaf. xschem takes a cell's port order from a symbol of the same name, so moving a pin in a symbol changes that leaf's .subckt line as well. tests/test_views.py holds the top schematic to the SPICE levels and every symbol to its schematic's pins. The benches still read spice/hoats.spice.
+
 ## Results
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
@@ -222,7 +226,7 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file |
+| xschem/ | leaf schematics, one block a file, their symbols, and the channel's top schematic and symbol |
 | spice/ | hand-written upper levels |
 | layout/ | the Magic script of the three core cells |
 | benches/ | ngspice decks and the ADC input fixture |
