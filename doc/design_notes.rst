@@ -96,3 +96,26 @@ One reading's noise was 293 uV rms at tt and 309 uV at ff_hot, worst over -40 to
 * The model bench's split of the noise into terms stopped at tt and ss_cold, because one term read nan. The injector's series switch MS6 is fully on with no current while en is high, and the kit gives such a device negative thermal noise, whose square root ngspice prints as nan. Its share is negligible (the other terms add up to the total within 3e-11). Fix: a term printed as nan is left out and named in the bench's log, and the terms must still add up to ngspice's total within 1%.
 * Not a failure: the ADC's tracking time grew from 5.4 to 7.9 us at worst, less than the buffer's fall in bandwidth suggested, because the 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes.
 * Accuracy runs grew from a few seconds to as much as 3.3 minutes (ff_hot at -40 C). With the new buffer in the deck, every point of the reference's gate sweep went through dynamic gmin stepping under signoff's HSPICE compatibility mode, 1,502 times in one run, as the model bench had met before. Fix: the accuracy deck turns the channel's supply off once its values are read, and the sweep of the lone reference device then takes 6 s. The reference curve is the same within 1.5e-10 of its largest current.
+
+Drawing the start-up
+--------------------
+
+hoats_startup is drawn by layout/hoats_startup.tcl from the kit's generators. Every unit keeps its schematic width and length, so no device is split. MS8 and MS9 form a lower row and MS10, MS2, MS3, MS6 and MS5 an upper row inside a p+ ring at vss. MS7 and MS4, with MS1 above them, sit in one n-well at vdd with an n+ ring. vdd and vss leave on metal1 straps along the top and bottom edges over the full width, and en, pbias, vogen, v and vo on metal3 straps at the left edge, where vo runs between two vss straps. The cell measures 24.37 um by 16.39 um (399 um2) and carries 69 fF of wiring (signoff run signoff/hoats_core.toml). The extracted wiring on kick adds up to 5.2 fF, close to the 5 fF estimate that it replaces.
+
+The cell's own rows read as follows on the extracted layout (signoff run signoff/hoats_core.toml):
+
+========= ====================== ====================
+Corner    Released, net pbias    Firing, injector
+========= ====================== ====================
+tt        0.00045 nA             45.6 uA
+ss_cold   -0.000066 nA           39.9 uA
+ff_hot    0.019 nA               46.8 uA
+========= ====================== ====================
+
+At ss_cold MS7's leakage into pbias outweighs the injector's, so the release row bounds the net current in both directions. With the start-up extracted, the channel's startup row reads 0.0378% at ss_cold (settled 13.2 us after t0), wake_up 0.163% at ss_cold (16.5 us after the en edge) and off_current 1.535 nA at ff_hot (signoff sim of each bench at that corner, extracted core and start-up, buffer schematic). The schematic start-up gave 0.0339%, 0.160% and 1.535 nA in the CI run of 4f4836c.
+
+These came up while the cell was drawn, found by `signoff run signoff/hoats_core.toml --only drc,lvs` and by signoff sim.
+
+* Thick-oxide notches. The first draw failed KLayout's hvi.2a at two places, between MS8 and MS9 and between MS8 and the p+ ring. Magic writes the thick-oxide marker of a generated unit in the unit's own cell, where it reaches 0.42 um from the axis of a 0.42 um wide unit, while the marker that the top cell adds across a narrow gap stops at 0.395 um. Each merged gap therefore left a notch 25 nm deep. Fix: MS8 and MS9 stand 1.2 um apart and 1.1 um from the ring, so that their markers stay more than 0.7 um apart and never merge.
+* Cell outline. The marker reaches 0.185 um beyond MV diffusion, so with the p+ ring on the cell's edge the bounding box grew by 0.185 um on three sides and no strap reached the outline. Fix: the ring stands 0.185 um in from the edge.
+* Planted fault. tests/faults/startup_gate_at_vdd.patch relabelled MS1's gate in the schematic only and rebuilt the simulation netlists. Once the start-up is simulated as extracted, the patched copy still started, with 0.0378% at ss_cold (signoff sim of the startup bench on the patched copy), so the fault would have escaped. Fix: the patch ties MS1's gate to vdd in the layout as well, and the fault rebuilds the LVS netlists and the layout. LVS still matches, the patched core stays dead, and `signoff run signoff/hoats.toml --only faults` catches both planted circuit faults.

@@ -105,10 +105,13 @@ proc port_label {name layer x1 y1 x2 y2 {index 0}} {
     if {$index > 0} {port make $index}
 }
 
-# Metal2 drop from a unit contact at y1, landing on metal1 or on a metal2 strap at y2
+# Metal2 drop from a unit contact at y1, landing on metal1, on a metal2 strap or on a metal3 strap at y2
 proc metal2_drop {x y1 y2 {land metal1}} {
     rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
     via $x $y1 1 2 0.32
-    if {$land eq "metal1"} {via $x $y2 1 2 0.32}
+    switch $land {
+        metal1 {via $x $y2 1 2 0.32}
+        metal3 {via $x $y2 2 3 0.41}
+    }
 }

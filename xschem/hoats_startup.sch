@@ -32,10 +32,6 @@ C {lab_pin.sym} 320 120 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 280 150 0 0 {name=l10 lab=kick}
 C {lab_pin.sym} 320 180 0 1 {name=l11 lab=inject}
 C {lab_pin.sym} 320 150 0 1 {name=l12 lab=vss}
-T {Estimated wire load, left out of LVS} 550 -100 0 0 0.3 0.3 {}
-C {capa.sym} 600 0 0 0 {name=CWK m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=kick}
-C {lab_pin.sym} 600 30 0 0 {name=l14 lab=vss}
 T {With en low, MS7 holds pbias at vdd, MS8 to MS10 hold v, vo and vogen at vss, and MS6 opens the injector's source.} -60 300 0 0 0.3 0.3 {}
 T {kick is left to rise to vdd through MS1, because a clamp there would pass MS1's 1.3 to 2.8 uA with v at vss.} -60 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 450 0 0 {name=MS6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -30,7 +30,7 @@ The pin en (3.3 V domain, high for on) switches the channel off. With en low, ho
 | hoats_extractor | xschem/hoats_extractor.sch, drawn | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
 | hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
-| hoats_startup | xschem/hoats_startup.sch | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
+| hoats_startup | xschem/hoats_startup.sch, drawn | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
 | hoats_buffer | xschem/hoats_buffer.sch | vdd en pbias inp inn out vss | input filter (200 kOhm, 7.3 pF), two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
 | hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback |
 | hoats | spice/hoats.spice | vdd en vout vss | core, start-up and buffer with inn tied to out |
@@ -47,6 +47,7 @@ Each drawn cell has its own Magic script in layout/, on a small file of shared d
 | hoats_extractor | Q4A Q4B Q2 Q4C Q4D in one row between dummies, in a p+ ring. Q1 and Q3 sit side by side above the row, mirrored about Q2's axis, each in its own p-well on its own deep n-well. |
 | hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies. The two 1 pF MIM capacitors sit below the rows. |
 | hoats_feedback | Q9's five units in one row between dummies. Q10 and Q11 side by side between dummies in an n-well. |
+| hoats_startup | MS8 and MS9 in a lower row and MS10, MS2, MS3, MS6 and MS5 in an upper row, in a p+ ring. MS7 and MS4, and MS1 above them, in an n-well with an n+ ring. vdd and vss on straps along the top and bottom edges, en, pbias, vogen, v and vo on metal3 straps at the left edge, vo between two vss straps (24.37 um by 16.39 um). |
 
 The output is vo = VT1 - VT2 - VT3 + 2 VT4, so Q1 and Q3 carry opposite weights and must share one position along a thermal gradient. The line from Q1 to Q3 runs parallel to the row and to the cell's top edge, which is the edge to face the heat source. The script prints the weighted centroid of Q1 to Q4 (+1 for Q1, -1 for Q2 and Q3, +0.5 for each Q4 unit, relative to Q2's gate). It reads 0.000 um along the axis facing the heat and -10.54 um along the edge, which is the Q1 to Q3 spacing that the deep n-well rules allow.
 
@@ -174,7 +175,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd labels the gate of the start-up pull-up vdd, so the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
 
 The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. The trim reading is the mean of 16 readings 10 us apart, whose noise the model takes from the .noise spectrum at 27 C through the response of that average, and the temperature error adds 3 sigma of one reading and of that mean. At the corner's own temperature the bench also splits one reading's noise into terms (core, buffer, input filter, flicker and the hold capacitor's kT/C), and it counts the device fits that end with a parameter on its bound (bound_fits, doc/design_notes.rst). Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
 
