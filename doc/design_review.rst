@@ -33,7 +33,7 @@ First review
      - serious
      - "Final" is the operating point of the same deck at full supply. The printed error is the larger of the errors at t0 + 20 us and at the end. A deck whose core is not alive (vout outside 0.4 to 1.2 V or v outside 1.2 to 2.8 V) prints no figure, and the accuracy command exits with an error.
      - startup, startup_slow, idd, line, psrr, stability and core_step benches.
-     - Fixed in every bench. The planted fault tests/faults/startup_gate_at_vdd.patch (MS1's gate labelled vdd, so the injector never fires) is caught by the startup row at every corner.
+     - Fixed in every bench. The planted fault tests/faults/startup_gate_at_vdd.patch (MS1's gate tied to vdd in the schematic and the layout alike, so the injector never fires) is caught by the startup row at every corner.
    * - R4
      - At ss_cold the ramp ends at 2.97 V and the pin stays 80 uV lower behind the source resistance, so a crossing measure never fires.
      - moderate
