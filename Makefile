@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := hoats_extractor hoats_offset hoats_feedback
+DRAWN := hoats_extractor hoats_offset hoats_feedback hoats_buffer
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
 # xschem leaves the top cell's .subckt lines commented, and some runs fail without a ~/.xschem

@@ -96,3 +96,18 @@ One reading's noise was 293 uV rms at tt and 309 uV at ff_hot, worst over -40 to
 * The model bench's split of the noise into terms stopped at tt and ss_cold, because one term read nan. The injector's series switch MS6 is fully on with no current while en is high, and the kit gives such a device negative thermal noise, whose square root ngspice prints as nan. Its share is negligible (the other terms add up to the total within 3e-11). Fix: a term printed as nan is left out and named in the bench's log, and the terms must still add up to ngspice's total within 1%.
 * Not a failure: the ADC's tracking time grew from 5.4 to 7.9 us at worst, less than the buffer's fall in bandwidth suggested, because the 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes.
 * Accuracy runs grew from a few seconds to as much as 3.3 minutes (ff_hot at -40 C). With the new buffer in the deck, every point of the reference's gate sweep went through dynamic gmin stepping under signoff's HSPICE compatibility mode, 1,502 times in one run, as the model bench had met before. Fix: the accuracy deck turns the channel's supply off once its values are read, and the sweep of the lone reference device then takes 6 s. The reference curve is the same within 1.5e-10 of its largest current.
+
+Drawing the buffer
+------------------
+
+layout/hoats_buffer.tcl draws the buffer in two parts. The lower band holds the resistor array, the input pair in its tail well, the nfet mirror and the output stage in a p+ ring, and the supply well with MT, MP6A and MP6B. The upper part holds the four 30 um MIM stacks in two rows, Cc over MCO and the input filter's capacitor over MCB. Every unit keeps the width and length bin of its schematic device, and xschem/hoats_buffer.sch is split the same way. These came up while it was drawn, each found by `signoff run signoff/hoats_core.toml --only drc,lvs`, by the buffer_offset row or by the channel benches, and none is left open except the outline.
+
+* Input pair in series units. MP1 and MP2 were first split into two 10 um by 4 um units in series, which keeps the width's bin. The buffer offset at tt moved from -0.80 to -0.52 mV (buffer_alone deck on the schematics, scratch run), because 4 um units fall in another length bin of the kit's models. Fix: two parallel 7.2 um by 11.52 um units, the same W/L in the same bin. The mirror keeps its split into two 3 um by 10 um units in series, which moves the offset by less than 0.01 mV, and the final schematic reads -0.79 mV at tt (same deck).
+* Stacked MIM units. The m3_1 generator always draws its bottom-plate contact, a via3 strip under metal4 along one side, so an m3_2 unit placed straight over it would join out to comp. Fix: each m3_2 unit is turned and set 2.3 um towards the outside of its stack, which keeps its metal4 plate 1 um from that strip and its MIM layer 1.34 um from it (cap2m.11). The right stack is the mirror image of the left one, and the two strips meet in one via stack between them, which also takes the top plates down to the bottom plates.
+* Via4 too small. The first middle via stack drew its via4 as a 0.8 um square, the size of the cut, and LVS found the m3_2 top plates on a net of their own. Fix: the via4 area is 1.18 um, the cut with its enclosure, as Magic draws its other contact types, and LVS then matched.
+* Plates cut in two. With the middle via stack between them, the two halves of each row's metal4 plate were separate nets in LVS. A metal4 bridge round the end of the via stack then failed cap2m.11, because its arms came within 1.34 um of the m3_2 units. Fix: the halves of comp meet in a metal4 loop below the out row, joined at the plates' outer corners. The right half of filtered comes down the right edge in metal2 and back along the band in metal4.
+* First DRC run. nwell.8 asks 2.0 um between HV n-wells, where the wells had 1.4 um. The resistor array stood 0.475 um from the tail well's n+ ring (poly.9 and rpm.3). The outer bottom-plate contacts of the two MIM rows were 1.59 um apart in metal5 (m5.2), and the middle metal4 pad was shorter than the contact strips beside it (m4.2). Fix: wells 2.0 um apart, the array 0.4 um further left, the rows 33 um apart and the pad as tall as the strips.
+* Supply rejection. The first clean layout gave 48.8 dB at 1 MHz at tt, where the same netlist with its wiring capacitors taken out gives 72.7 dB (psrr deck of `signoff sim`, extracted, and a scratch rerun of that deck). The output stage's gate node bias follows vdd through the 4 pF of MCB only, so a few femtofarads from bias to any other net shift MP6A and MP6B's current. Taking the capacitors out one at a time showed bias to vss (37 fF, mostly MCB's gates under the supply row's vss plate), bias to out (7.5 fF, its riser under the out plate) and out to vdd (9.5 fF, the vdd riser under the same plate). Fix: a metal2 sheet at vdd over MCB, and both risers moved outside the out plate, to the left and right edges. The rejection is 54.7 dB at tt (`signoff sim signoff/hoats.toml psrr`, extracted), against the 30 dB row. What remains is spread over many small couplings of bias, at roughly half a dB per femtofarad.
+* Outline. The cell is 71.4 um by 108.2 um (7,725 um2 from signoff's area figure), against a target of 65 um by 80 um. The four stacks alone take 70.3 um by 63.9 um, because each m3_2 unit sits 2.3 um off its m3_1 unit and the rows are 33 um apart, which the 2.0 um between MCO's and MCB's n-wells sets. The 3,200 um2 of MOS gate fills the area under them, so the active devices and the resistor array need a band of their own, 44 um tall with the 2.0 um well spacings. The channel then comes to about 12,600 um2 with the core's 4,867 um2, before the start-up.
+
+The buffer_offset row reads -0.79 mV at tt, -0.58 mV at ss_cold and -1.24 mV at ff_hot on the extracted cell. On the channel with the buffer extracted, the phase margin at ss_cold is 84.5 degrees (stability bench), the extraction error at tt is 0.57% at 27 C and 0.84% at 125 C (accuracy bench) and one reading's noise at ff_hot is 135.1 uV against the 150 uV row (model bench), each from `signoff sim signoff/hoats.toml` with `--samples 0`.

@@ -4,7 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here procs.tcl]
-set all {hoats_extractor hoats_offset hoats_feedback}
+set all {hoats_extractor hoats_offset hoats_feedback hoats_buffer}
 set cells [expr {[info exists env(HOATS_CELLS)] ? $env(HOATS_CELLS) : $all}]
 
 units microns

@@ -112,3 +112,10 @@ proc metal2_drop {x y1 y2 {land metal1}} {
     via $x $y1 1 2 0.32
     if {$land eq "metal1"} {via $x $y2 1 2 0.32}
 }
+
+# Generated cell with its origin on x y, in any of Magic's orientations (0, 90, h, v, ...)
+proc place_cell {cell name x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+}

@@ -18,30 +18,6 @@ C {lab_pin.sym} -20 -250 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -250 0 1 {name=l4 lab=vdd}
 T {same unit as Q10} 40 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1 L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=filtered}
-C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=first}
-C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=tail}
-T {80 um2 against offset, well at tail} 40 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -100 0 0 {name=MP2 L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=mirror}
-C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=tail}
-T {matched to MP1} 340 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 50 0 0 {name=MN3 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l13 lab=mirror}
-C {lab_pin.sym} 280 50 0 0 {name=l14 lab=mirror}
-C {lab_pin.sym} 320 80 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 320 50 0 1 {name=l16 lab=vss}
-T {long and narrow, low gm, so its offset and noise count less} 340 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=MN4 L=20 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 20 0 1 {name=l17 lab=first}
-C {lab_pin.sym} -20 50 0 0 {name=l18 lab=mirror}
-C {lab_pin.sym} 20 80 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 50 0 1 {name=l20 lab=vss}
-T {matched to MN3} 40 30 0 0 0.2 0.2 {}
 T {Second stage: two pbias units, 3.2 uA at tt} 540 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -100 0 0 {name=MP6A L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=vdd}
@@ -98,41 +74,32 @@ C {lab_pin.sym} 1600 220 0 1 {name=lc5 lab=out}
 C {lab_pin.sym} 1600 280 0 1 {name=lc6 lab=comp}
 T {stacked over CC2} 1640 230 0 0 0.2 0.2 {}
 T {Output load, under the CC stacks} 540 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 500 0 0 {name=MCO1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 500 0 0 {name=MCO1 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} 640 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 470 0 1 {name=lo1 lab=vss}
 C {lab_pin.sym} 580 500 0 0 {name=lo2 lab=out}
 C {lab_pin.sym} 620 530 0 1 {name=lo3 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=lo13 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 500 0 0 {name=MCO2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 750 500 0 0 {name=MCO2 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} 790 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 770 470 0 1 {name=lo4 lab=vss}
 C {lab_pin.sym} 730 500 0 0 {name=lo5 lab=out}
 C {lab_pin.sym} 770 530 0 1 {name=lo6 lab=vss}
 C {lab_pin.sym} 770 500 0 1 {name=lo16 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 500 0 0 {name=MCO3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 500 0 0 {name=MCO3 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} 940 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 470 0 1 {name=lo7 lab=vss}
 C {lab_pin.sym} 880 500 0 0 {name=lo8 lab=out}
 C {lab_pin.sym} 920 530 0 1 {name=lo9 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=lo19 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1050 500 0 0 {name=MCO4 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1050 500 0 0 {name=MCO4 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} 1090 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1070 470 0 1 {name=lo10 lab=vss}
 C {lab_pin.sym} 1030 500 0 0 {name=lo11 lab=out}
 C {lab_pin.sym} 1070 530 0 1 {name=lo12 lab=vss}
 C {lab_pin.sym} 1070 500 0 1 {name=lo22 lab=vss}
-T {accumulation, well at vss, 4.3 pF in all. The extra load lowers the wideband noise of MN5 and RZ, which goes as kT over the output capacitance.} 580 560 0 0 0.2 0.2 {}
+T {27 um by 14.8 um, the gate area of a 20 um square reshaped to sit under the CC stacks. Accumulation, well at vss, 4.3 pF in all. The extra load lowers the wideband noise of MN5 and RZ, which goes as kT over the output capacitance.} 580 560 0 0 0.2 0.2 {}
 T {Input filter, outside the loop, pole near 110 kHz} -900 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -860 250 0 0 {name=RF1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -860 220 0 1 {name=lf1 lab=inp}
-C {lab_pin.sym} -860 280 0 1 {name=lf2 lab=filter1}
-C {lab_pin.sym} -880 250 0 0 {name=lf3 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -710 250 0 0 {name=RF2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -710 220 0 1 {name=lf4 lab=filter1}
-C {lab_pin.sym} -710 280 0 1 {name=lf5 lab=filter2}
-C {lab_pin.sym} -730 250 0 0 {name=lf6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -560 250 0 0 {name=RF3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -560 220 0 1 {name=lf7 lab=filter2}
-C {lab_pin.sym} -560 280 0 1 {name=lf8 lab=filtered}
-C {lab_pin.sym} -580 250 0 0 {name=lf9 lab=vss}
-T {three equal 67 kOhm segments in one row, 200 kOhm against the wake-up time} -880 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -860 400 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -860 370 0 1 {name=lf13 lab=filtered}
 C {lab_pin.sym} -860 430 0 1 {name=lf14 lab=vss}
@@ -147,49 +114,149 @@ C {lab_pin.sym} -410 370 0 1 {name=lf19 lab=vss}
 C {lab_pin.sym} -410 430 0 1 {name=lf20 lab=filtered}
 T {7.3 pF, CF3 and CF4 stacked over CF1 and CF2, kT/C 24 uV} -880 450 0 0 0.2 0.2 {}
 T {Bias filter for the output stage, pole near 150 kHz} -900 550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -860 650 0 0 {name=RB1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -860 620 0 1 {name=lb1 lab=pbias}
-C {lab_pin.sym} -860 680 0 1 {name=lb2 lab=bias1}
-C {lab_pin.sym} -880 650 0 0 {name=lb3 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -710 650 0 0 {name=RB2 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -710 620 0 1 {name=lb4 lab=bias1}
-C {lab_pin.sym} -710 680 0 1 {name=lb5 lab=bias}
-C {lab_pin.sym} -730 650 0 0 {name=lb6 lab=vss}
-T {two equal 134 kOhm segments, short enough to follow pbias after the injector releases. Without the filter the core noise on pbias reaches out through MP6A and MP6B above the loop bandwidth.} -880 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -860 820 0 0 {name=MCB1 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -860 820 0 0 {name=MCB1 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} -820 775 0 0 0.2 0.2 {}
 C {lab_pin.sym} -840 790 0 1 {name=lb19 lab=vdd}
 C {lab_pin.sym} -880 820 0 0 {name=lb20 lab=bias}
 C {lab_pin.sym} -840 850 0 1 {name=lb21 lab=vdd}
 C {lab_pin.sym} -840 820 0 1 {name=lb22 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -710 820 0 0 {name=MCB2 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -710 820 0 0 {name=MCB2 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} -670 775 0 0 0.2 0.2 {}
 C {lab_pin.sym} -690 790 0 1 {name=lb23 lab=vdd}
 C {lab_pin.sym} -730 820 0 0 {name=lb24 lab=bias}
 C {lab_pin.sym} -690 850 0 1 {name=lb25 lab=vdd}
 C {lab_pin.sym} -690 820 0 1 {name=lb26 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 820 0 0 {name=MCB3 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 820 0 0 {name=MCB3 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} -520 775 0 0 0.2 0.2 {}
 C {lab_pin.sym} -540 790 0 1 {name=lb27 lab=vdd}
 C {lab_pin.sym} -580 820 0 0 {name=lb28 lab=bias}
 C {lab_pin.sym} -540 850 0 1 {name=lb29 lab=vdd}
 C {lab_pin.sym} -540 820 0 1 {name=lb30 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -410 820 0 0 {name=MCB4 L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -410 820 0 0 {name=MCB4 L=14.8 W=27 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {27/14.8, one 400 um2 unit} -370 775 0 0 0.2 0.2 {}
 C {lab_pin.sym} -390 790 0 1 {name=lb31 lab=vdd}
 C {lab_pin.sym} -430 820 0 0 {name=lb32 lab=bias}
 C {lab_pin.sym} -390 850 0 1 {name=lb33 lab=vdd}
 C {lab_pin.sym} -390 820 0 1 {name=lb34 lab=vdd}
-T {gate capacitors to vdd, 4 pF in all under the CF stacks. The bias follows vdd at high frequency, so the supply rejection holds.} -880 880 0 0 0.2 0.2 {}
-T {Estimated wire load, left out of LVS} 1150 -330 0 0 0.3 0.3 {}
-C {capa.sym} 1200 -250 0 0 {name=CWT m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1200 -280 0 0 {name=l50 lab=tail}
-C {lab_pin.sym} 1200 -220 0 0 {name=l51 lab=vss}
-C {capa.sym} 1320 -250 0 0 {name=CWM m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1320 -280 0 0 {name=l52 lab=mirror}
-C {lab_pin.sym} 1320 -220 0 0 {name=l53 lab=vss}
-C {capa.sym} 1440 -250 0 0 {name=CWF m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1440 -280 0 0 {name=l54 lab=first}
-C {lab_pin.sym} 1440 -220 0 0 {name=l55 lab=vss}
-C {capa.sym} 1560 -250 0 0 {name=CWO m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1560 -280 0 0 {name=l56 lab=out}
-C {lab_pin.sym} 1560 -220 0 0 {name=l57 lab=vss}
+T {27 um by 14.8 um, the gate area of a 20 um square reshaped to sit under the CF stacks. Gate capacitors to vdd, 4 pF in all. The bias follows vdd at high frequency, so the supply rejection holds.} -880 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1A L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=ls1 lab=first}
+C {lab_pin.sym} -20 -100 0 0 {name=ls2 lab=filtered}
+C {lab_pin.sym} 20 -130 0 1 {name=ls3 lab=tail}
+C {lab_pin.sym} 20 -100 0 1 {name=ls4 lab=tail}
+T {half of MP1 (10/8) as one of two parallel 7.2/11.52 units, same W/L and the same model bin, A B B A in layout} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 150 -100 0 0 {name=MP1B L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 170 -70 0 1 {name=ls5 lab=first}
+C {lab_pin.sym} 130 -100 0 0 {name=ls6 lab=filtered}
+C {lab_pin.sym} 170 -130 0 1 {name=ls7 lab=tail}
+C {lab_pin.sym} 170 -100 0 1 {name=ls8 lab=tail}
+T {other half of MP1} 190 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -100 0 0 {name=MP2A L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 -70 0 1 {name=ls9 lab=mirror}
+C {lab_pin.sym} 280 -100 0 0 {name=ls10 lab=inn}
+C {lab_pin.sym} 320 -130 0 1 {name=ls11 lab=tail}
+C {lab_pin.sym} 320 -100 0 1 {name=ls12 lab=tail}
+T {half of MP2, matched to MP1A} 340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 -100 0 0 {name=MP2B L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 -70 0 1 {name=ls13 lab=mirror}
+C {lab_pin.sym} 430 -100 0 0 {name=ls14 lab=inn}
+C {lab_pin.sym} 470 -130 0 1 {name=ls15 lab=tail}
+C {lab_pin.sym} 470 -100 0 1 {name=ls16 lab=tail}
+T {other half of MP2, matched to MP1B} 490 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 100 0 0 {name=MN3A L=10 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=ls17 lab=n3}
+C {lab_pin.sym} 280 100 0 0 {name=ls18 lab=mirror}
+C {lab_pin.sym} 320 130 0 1 {name=ls19 lab=vss}
+C {lab_pin.sym} 320 100 0 1 {name=ls20 lab=vss}
+T {half of MN3 (3/20, low gm for small offset and noise) as two 3/10 units in series} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 100 0 0 {name=MN3B L=10 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 470 70 0 1 {name=ls21 lab=mirror}
+C {lab_pin.sym} 430 100 0 0 {name=ls22 lab=mirror}
+C {lab_pin.sym} 470 130 0 1 {name=ls23 lab=n3}
+C {lab_pin.sym} 470 100 0 1 {name=ls24 lab=vss}
+T {other half of MN3, diode side} 490 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MN4A L=10 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=ls25 lab=n4}
+C {lab_pin.sym} -20 100 0 0 {name=ls26 lab=mirror}
+C {lab_pin.sym} 20 130 0 1 {name=ls27 lab=vss}
+C {lab_pin.sym} 20 100 0 1 {name=ls28 lab=vss}
+T {half of MN4, matched to MN3A} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 150 100 0 0 {name=MN4B L=10 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 170 70 0 1 {name=ls29 lab=first}
+C {lab_pin.sym} 130 100 0 0 {name=ls30 lab=mirror}
+C {lab_pin.sym} 170 130 0 1 {name=ls31 lab=n4}
+C {lab_pin.sym} 170 100 0 1 {name=ls32 lab=vss}
+T {other half of MN4, matched to MN3B} 190 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -860 250 0 0 {name=RF1A L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -860 220 0 1 {name=ls33 lab=inp}
+C {lab_pin.sym} -860 280 0 1 {name=ls34 lab=rf1}
+C {lab_pin.sym} -880 250 0 0 {name=ls35 lab=vss}
+T {one of six equal 33 kOhm units of the 200 kOhm filter, 30 um long like every unit of the array} -840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -710 250 0 0 {name=RF1B L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -710 220 0 1 {name=ls36 lab=rf1}
+C {lab_pin.sym} -710 280 0 1 {name=ls37 lab=filter1}
+C {lab_pin.sym} -730 250 0 0 {name=ls38 lab=vss}
+T {same unit as RF1A} -690 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 250 0 0 {name=RF2A L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 220 0 1 {name=ls39 lab=filter1}
+C {lab_pin.sym} -560 280 0 1 {name=ls40 lab=rf2}
+C {lab_pin.sym} -580 250 0 0 {name=ls41 lab=vss}
+T {same unit as RF1A} -540 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -410 250 0 0 {name=RF2B L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -410 220 0 1 {name=ls42 lab=rf2}
+C {lab_pin.sym} -410 280 0 1 {name=ls43 lab=filter2}
+C {lab_pin.sym} -430 250 0 0 {name=ls44 lab=vss}
+T {same unit as RF1A} -390 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -260 250 0 0 {name=RF3A L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -260 220 0 1 {name=ls45 lab=filter2}
+C {lab_pin.sym} -260 280 0 1 {name=ls46 lab=rf3}
+C {lab_pin.sym} -280 250 0 0 {name=ls47 lab=vss}
+T {same unit as RF1A} -240 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -110 250 0 0 {name=RF3B L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -110 220 0 1 {name=ls48 lab=rf3}
+C {lab_pin.sym} -110 280 0 1 {name=ls49 lab=filtered}
+C {lab_pin.sym} -130 250 0 0 {name=ls50 lab=vss}
+T {same unit as RF1A} -90 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -860 650 0 0 {name=RB1A L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -860 620 0 1 {name=ls51 lab=pbias}
+C {lab_pin.sym} -860 680 0 1 {name=ls52 lab=rb1}
+C {lab_pin.sym} -880 650 0 0 {name=ls53 lab=vss}
+T {one of eight equal 33 kOhm units of the 268 kOhm bias filter, short enough to follow pbias after the injector releases} -840 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -710 650 0 0 {name=RB1B L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -710 620 0 1 {name=ls54 lab=rb1}
+C {lab_pin.sym} -710 680 0 1 {name=ls55 lab=rb2}
+C {lab_pin.sym} -730 650 0 0 {name=ls56 lab=vss}
+T {same unit as RB1A} -690 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 650 0 0 {name=RB1C L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -560 620 0 1 {name=ls57 lab=rb2}
+C {lab_pin.sym} -560 680 0 1 {name=ls58 lab=rb3}
+C {lab_pin.sym} -580 650 0 0 {name=ls59 lab=vss}
+T {same unit as RB1A} -540 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -410 650 0 0 {name=RB1D L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -410 620 0 1 {name=ls60 lab=rb3}
+C {lab_pin.sym} -410 680 0 1 {name=ls61 lab=bias1}
+C {lab_pin.sym} -430 650 0 0 {name=ls62 lab=vss}
+T {same unit as RB1A} -390 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -260 650 0 0 {name=RB2A L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -260 620 0 1 {name=ls63 lab=bias1}
+C {lab_pin.sym} -260 680 0 1 {name=ls64 lab=rb4}
+C {lab_pin.sym} -280 650 0 0 {name=ls65 lab=vss}
+T {same unit as RB1A} -240 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -110 650 0 0 {name=RB2B L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -110 620 0 1 {name=ls66 lab=rb4}
+C {lab_pin.sym} -110 680 0 1 {name=ls67 lab=rb5}
+C {lab_pin.sym} -130 650 0 0 {name=ls68 lab=vss}
+T {same unit as RB1A} -90 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 40 650 0 0 {name=RB2C L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 40 620 0 1 {name=ls69 lab=rb5}
+C {lab_pin.sym} 40 680 0 1 {name=ls70 lab=rb6}
+C {lab_pin.sym} 20 650 0 0 {name=ls71 lab=vss}
+T {same unit as RB1A} 60 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 190 650 0 0 {name=RB2D L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 190 620 0 1 {name=ls72 lab=rb6}
+C {lab_pin.sym} 190 680 0 1 {name=ls73 lab=bias}
+C {lab_pin.sym} 170 650 0 0 {name=ls74 lab=vss}
+T {same unit as RB1A} 210 630 0 0 0.2 0.2 {}
 T {With en low, ME3 holds out at vss so that the ADC reads zero, and pbias at vdd holds both stages off} 1700 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=ME1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {inverter, twice minimum length against leakage} 1840 -270 0 0 0.2 0.2 {}

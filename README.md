@@ -31,7 +31,7 @@ The pin en (3.3 V domain, high for on) switches the channel off. With en low, ho
 | hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
 | hoats_startup | xschem/hoats_startup.sch | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
-| hoats_buffer | xschem/hoats_buffer.sch | vdd en pbias inp inn out vss | input filter (200 kOhm, 7.3 pF), two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
+| hoats_buffer | xschem/hoats_buffer.sch, drawn | vdd en pbias inp inn out vss | input filter (200 kOhm, 7.3 pF), two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
 | hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback |
 | hoats | spice/hoats.spice | vdd en vout vss | core, start-up and buffer with inn tied to out |
 | adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
@@ -47,6 +47,7 @@ Each drawn cell has its own Magic script in layout/, on a small file of shared d
 | hoats_extractor | Q4A Q4B Q2 Q4C Q4D in one row between dummies, in a p+ ring. Q1 and Q3 sit side by side above the row, mirrored about Q2's axis, each in its own p-well on its own deep n-well. |
 | hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies. The two 1 pF MIM capacitors sit below the rows. |
 | hoats_feedback | Q9's five units in one row between dummies. Q10 and Q11 side by side between dummies in an n-well. |
+| hoats_buffer | MP1 and MP2, two parallel 7.2 um by 11.52 um units each, A B B A between dummies in an n-well tied to the tail. MN3 and MN4, two series 3 um by 10 um units each, A B B A between dummies beside the output stage's four units in a p+ ring. MT, MP6A and MP6B between dummies in a second n-well at vdd. Seventeen 30 um res_high_po units (RF, RZ, RB) between dummies. Two rows of two m3_2-over-m3_1 MIM stacks (Cc, then the input filter's capacitor) over MCO and MCB, each group in its own n-well. |
 
 The output is vo = VT1 - VT2 - VT3 + 2 VT4, so Q1 and Q3 carry opposite weights and must share one position along a thermal gradient. The line from Q1 to Q3 runs parallel to the row and to the cell's top edge, which is the edge to face the heat source. The script prints the weighted centroid of Q1 to Q4 (+1 for Q1, -1 for Q2 and Q3, +0.5 for each Q4 unit, relative to Q2's gate). It reads 0.000 um along the axis facing the heat and -10.54 um along the edge, which is the Q1 to Q3 spacing that the deep n-well rules allow.
 
