@@ -108,6 +108,7 @@ layout/hoats_buffer.tcl draws the buffer in two parts. The lower band holds the 
 * Plates cut in two. With the middle via stack between them, the two halves of each row's metal4 plate were separate nets in LVS. A metal4 bridge round the end of the via stack then failed cap2m.11, because its arms came within 1.34 um of the m3_2 units. Fix: the halves of comp meet in a metal4 loop below the out row, joined at the plates' outer corners. The right half of filtered comes down the right edge in metal2 and back along the band in metal4.
 * First DRC run. nwell.8 asks 2.0 um between HV n-wells, where the wells had 1.4 um. The resistor array stood 0.475 um from the tail well's n+ ring (poly.9 and rpm.3). The outer bottom-plate contacts of the two MIM rows were 1.59 um apart in metal5 (m5.2), and the middle metal4 pad was shorter than the contact strips beside it (m4.2). Fix: wells 2.0 um apart, the array 0.4 um further left, the rows 33 um apart and the pad as tall as the strips.
 * Supply rejection. The first clean layout gave 48.8 dB at 1 MHz at tt, where the same netlist with its wiring capacitors taken out gives 72.7 dB (psrr deck of `signoff sim`, extracted, and a scratch rerun of that deck). The output stage's gate node bias follows vdd through the 4 pF of MCB only, so a few femtofarads from bias to any other net shift MP6A and MP6B's current. Taking the capacitors out one at a time showed bias to vss (37 fF, mostly MCB's gates under the supply row's vss plate), bias to out (7.5 fF, its riser under the out plate) and out to vdd (9.5 fF, the vdd riser under the same plate). Fix: a metal2 sheet at vdd over MCB, and both risers moved outside the out plate, to the left and right edges. The rejection is 54.7 dB at tt (`signoff sim signoff/hoats.toml psrr`, extracted), against the 30 dB row. What remains is spread over many small couplings of bias, at roughly half a dB per femtofarad.
+* Not a failure: the wake-up at ss_cold settles in 17.3 us instead of 16.4 us and reads 0.26% 20 us after en rises, against 0.17% for the split schematic (`signoff sim signoff/hoats.toml wake_up`, extracted and with `--schematic`). The plates' edges add 300 fF from comp to out and 320 fF from filtered to vss (extracted), about 4% on Cc and on the filter capacitor, which slows both the input filter and the buffer. The start-up at ss_cold settles in 13.7 us with 0.06% (same run).
 * Outline. The cell is 71.4 um by 108.2 um (7,725 um2 from signoff's area figure), against a target of 65 um by 80 um. The four stacks alone take 70.3 um by 63.9 um, because each m3_2 unit sits 2.3 um off its m3_1 unit and the rows are 33 um apart, which the 2.0 um between MCO's and MCB's n-wells sets. The 3,200 um2 of MOS gate fills the area under them, so the active devices and the resistor array need a band of their own, 44 um tall with the 2.0 um well spacings. The channel then comes to about 12,600 um2 with the core's 4,867 um2, before the start-up.
 
 The buffer_offset row reads -0.79 mV at tt, -0.58 mV at ss_cold and -1.24 mV at ff_hot on the extracted cell. On the channel with the buffer extracted, the phase margin at ss_cold is 84.5 degrees (stability bench), the extraction error at tt is 0.57% at 27 C and 0.84% at 125 C (accuracy bench) and one reading's noise at ff_hot is 135.1 uV against the 150 uV row (model bench), each from `signoff sim signoff/hoats.toml` with `--samples 0`.
