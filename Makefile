@@ -2,7 +2,7 @@ PYTHON ?= python3
 LEAVES := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
 CELLS := $(LEAVES) hoats
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := hoats_extractor hoats_offset hoats_feedback hoats_startup
+DRAWN := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 
 # xschem leaves the top cell's .subckt lines commented, and some runs fail without a ~/.xschem

@@ -104,7 +104,7 @@ hoats_startup is drawn by layout/hoats_startup.tcl from the kit's generators. Ev
 
 The cell's own rows read as follows on the extracted layout (signoff run signoff/hoats_core.toml):
 
-========= ====================== ====================
+========= ====================== =============
 Corner    Released, net pbias    Firing, injector
 ========= ====================== ====================
 tt        0.00045 nA             45.6 uA
@@ -119,3 +119,19 @@ These came up while the cell was drawn, found by `signoff run signoff/hoats_core
 * Thick-oxide notches. The first draw failed KLayout's hvi.2a at two places, between MS8 and MS9 and between MS8 and the p+ ring. Magic writes the thick-oxide marker of a generated unit in the unit's own cell, where it reaches 0.42 um from the axis of a 0.42 um wide unit, while the marker that the top cell adds across a narrow gap stops at 0.395 um. Each merged gap therefore left a notch 25 nm deep. Fix: MS8 and MS9 stand 1.2 um apart and 1.1 um from the ring, so that their markers stay more than 0.7 um apart and never merge.
 * Cell outline. The marker reaches 0.185 um beyond MV diffusion, so with the p+ ring on the cell's edge the bounding box grew by 0.185 um on three sides and no strap reached the outline. Fix: the ring stands 0.185 um in from the edge.
 * Planted fault. tests/faults/startup_gate_at_vdd.patch relabelled MS1's gate in the schematic only and rebuilt the simulation netlists. Once the start-up is simulated as extracted, the patched copy still started, with 0.0378% at ss_cold (signoff sim of the startup bench on the patched copy), so the fault would have escaped. Fix: the patch ties MS1's gate to vdd in the layout as well, and the fault rebuilds the LVS netlists and the layout. LVS still matches, the patched core stays dead, and `signoff run signoff/hoats.toml --only faults` catches both planted circuit faults.
+=======
+Drawing the buffer
+------------------
+
+layout/hoats_buffer.tcl draws the buffer in two parts. The lower band holds the resistor array, the input pair in its tail well, the nfet mirror and the output stage in a p+ ring, and the supply well with MT, MP6A and MP6B. The upper part holds the four 30 um MIM stacks in two rows, Cc over MCO and the input filter's capacitor over MCB. Every unit keeps the width and length bin of its schematic device, and xschem/hoats_buffer.sch is split the same way. These came up while it was drawn, each found by `signoff run signoff/hoats_core.toml --only drc,lvs`, by the buffer_offset row or by the channel benches, and none is left open except the outline.
+
+* Input pair in series units. MP1 and MP2 were first split into two 10 um by 4 um units in series, which keeps the width's bin. The buffer offset at tt moved from -0.80 to -0.52 mV (buffer_alone deck on the schematics, scratch run), because 4 um units fall in another length bin of the kit's models. Fix: two parallel 7.2 um by 11.52 um units, the same W/L in the same bin. The mirror keeps its split into two 3 um by 10 um units in series, which moves the offset by less than 0.01 mV, and the final schematic reads -0.79 mV at tt (same deck).
+* Stacked MIM units. The m3_1 generator always draws its bottom-plate contact, a via3 strip under metal4 along one side, so an m3_2 unit placed straight over it would join out to comp. Fix: each m3_2 unit is turned and set 2.3 um towards the outside of its stack, which keeps its metal4 plate 1 um from that strip and its MIM layer 1.34 um from it (cap2m.11). The right stack is the mirror image of the left one, and the two strips meet in one via stack between them, which also takes the top plates down to the bottom plates.
+* Via4 too small. The first middle via stack drew its via4 as a 0.8 um square, the size of the cut, and LVS found the m3_2 top plates on a net of their own. Fix: the via4 area is 1.18 um, the cut with its enclosure, as Magic draws its other contact types, and LVS then matched.
+* Plates cut in two. With the middle via stack between them, the two halves of each row's metal4 plate were separate nets in LVS. A metal4 bridge round the end of the via stack then failed cap2m.11, because its arms came within 1.34 um of the m3_2 units. Fix: the halves of comp meet in a metal4 loop below the out row, joined at the plates' outer corners. The right half of filtered comes down the right edge in metal2 and back along the band in metal4.
+* First DRC run. nwell.8 asks 2.0 um between HV n-wells, where the wells had 1.4 um. The resistor array stood 0.475 um from the tail well's n+ ring (poly.9 and rpm.3). The outer bottom-plate contacts of the two MIM rows were 1.59 um apart in metal5 (m5.2), and the middle metal4 pad was shorter than the contact strips beside it (m4.2). Fix: wells 2.0 um apart, the array 0.4 um further left, the rows 33 um apart and the pad as tall as the strips.
+* Supply rejection. The first clean layout gave 48.8 dB at 1 MHz at tt, where the same netlist with its wiring capacitors taken out gives 72.7 dB (psrr deck of `signoff sim`, extracted, and a scratch rerun of that deck). The output stage's gate node bias follows vdd through the 4 pF of MCB only, so a few femtofarads from bias to any other net shift MP6A and MP6B's current. Taking the capacitors out one at a time showed bias to vss (37 fF, mostly MCB's gates under the supply row's vss plate), bias to out (7.5 fF, its riser under the out plate) and out to vdd (9.5 fF, the vdd riser under the same plate). Fix: a metal2 sheet at vdd over MCB, and both risers moved outside the out plate, to the left and right edges. The rejection is 54.7 dB at tt (`signoff sim signoff/hoats.toml psrr`, extracted), against the 30 dB row. What remains is spread over many small couplings of bias, at roughly half a dB per femtofarad.
+* Not a failure: the wake-up at ss_cold settles in 17.3 us instead of 16.4 us and reads 0.26% 20 us after en rises, against 0.17% for the split schematic (`signoff sim signoff/hoats.toml wake_up`, extracted and with `--schematic`). The plates' edges add 300 fF from comp to out and 320 fF from filtered to vss (extracted), about 4% on Cc and on the filter capacitor, which slows both the input filter and the buffer. The start-up at ss_cold settles in 13.7 us with 0.06% (same run).
+* Outline. The cell is 71.4 um by 108.2 um (7,725 um2 from signoff's area figure), against a target of 65 um by 80 um. The four stacks alone take 70.3 um by 63.9 um, because each m3_2 unit sits 2.3 um off its m3_1 unit and the rows are 33 um apart, which the 2.0 um between MCO's and MCB's n-wells sets. The 3,200 um2 of MOS gate fills the area under them, so the active devices and the resistor array need a band of their own, 44 um tall with the 2.0 um well spacings. The channel then comes to about 12,600 um2 with the core's 4,867 um2, before the start-up.
+
+The buffer_offset row reads -0.79 mV at tt, -0.58 mV at ss_cold and -1.24 mV at ff_hot on the extracted cell. On the channel with the buffer extracted, the phase margin at ss_cold is 84.5 degrees (stability bench), the extraction error at tt is 0.57% at 27 C and 0.84% at 125 C (accuracy bench) and one reading's noise at ff_hot is 135.1 uV against the 150 uV row (model bench), each from `signoff sim signoff/hoats.toml` with `--samples 0`.
