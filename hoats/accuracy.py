@@ -7,14 +7,14 @@ from hoats.ngspice import SimulationError, alive, run
 from hoats.reference import SweepError, read_sweep, tangent_threshold
 
 ROOT = Path(__file__).resolve().parent.parent
+MACRO = re.compile(r"^\.subckt\s+hoats\s", re.I | re.M)
 
 # The reference is swept after the circuit's own values are read. Its mismatch is switched off
 # with MC_MM_SWITCH, which makes every device nominal, so nothing of the channel is read after it.
 DECK = """* accuracy at {corner}
 .include {header}
 .include {netlist}
-.include {root}/spice/hoats.spice
-.include {root}/benches/adc_input.spice
+{channel}.include {root}/benches/adc_input.spice
 
 * SUPPLY, CLOCK AND ENABLE
 vsupply supply 0 {{vdd}}
@@ -75,8 +75,12 @@ def channel_values(log):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "accuracy.sp"
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # The macro's configuration hands over the whole channel, extracted as one cell
+    channel = "" if MACRO.search(Path(netlist).read_text()) else f".include {ROOT}/spice/hoats.spice\n"
     deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER", "?"), header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+                                netlist=netlist, channel=channel, root=ROOT))
     try:
         log = run(folder, deck.name, "accuracy.log")
     except SimulationError as error:
