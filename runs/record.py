@@ -14,7 +14,7 @@ import klayout.db as db
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN = ("hoats_extractor", "hoats_offset", "hoats_feedback")
+DRAWN = ("hoats_extractor", "hoats_offset", "hoats_feedback", "hoats_startup", "hoats_buffer")
 CROSSING_BENCHES = ["accuracy", "line", "startup", "startup_slow", "stability", "core_step", "off_current", "wake_up",
                     "pulse_100ns", "pulse_2us", "model"]
 MISMATCH_POINTS = [("tt", None), ("ff_hot", "temp=125")]
@@ -66,10 +66,10 @@ def netlists(out):
 
 def header(title, command, label, source):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cells = {"extracted": "the drawn core cells extracted from their layout (capacitance only), start-up and buffer"
-                          " as schematics", "schematic": "every cell as its schematic",
-             "both": "each bench once with every cell as its schematic and once with the drawn core cells extracted"
-                     " from their layout (capacitance only)"}[label]
+    cells = {"extracted": "every cell of the channel extracted from its layout (capacitance only)",
+             "schematic": "every cell as its schematic",
+             "both": "each bench once with every cell as its schematic and once with every cell extracted"
+                     " from its layout (capacitance only)"}[label]
     return [f"# {title}", "", f"Made by runs/record.py on {stamp} from commit {source}. Netlists: {cells}.", "",
             f"Command: `{command}`", ""]
 
@@ -209,7 +209,7 @@ def drawn_nwells(cell):
 
 
 def estimated_nwells(cells, cell):
-    """One n-well per pfet of a cell not drawn yet, the device with WELL_MARGIN on every side, on its body net."""
+    """One n-well per pfet of a cell, the device with WELL_MARGIN on every side, on its body net."""
     start = cells.find(f".subckt {cell} ")
     end = cells.find(".ends", start)
     if start < 0 or end < 0:
@@ -271,7 +271,7 @@ def off_junctions(jobs):
              " an estimate. In a copy of the extracted netlist each n-well of the drawn hoats_offset and hoats_feedback"
              " gets that diode to vdd, sized from the layout: " +
              ", ".join(f"{cell} {area:.1f} um2 and {perimeter:.1f} um" for cell, (area, perimeter) in drawn.items()) +
-             f". Each pfet of the start-up and the buffer, not drawn yet, gets one on its body net, its size the"
+             f". Each pfet of the start-up and the buffer, whose n-wells sit on several nets, gets one on its body net, its size the"
              f" device's with {WELL_MARGIN:g} um on every side: " +
              ", ".join(f"{cell} {sum(well[1] for well in wells):.1f} um2 in all" for cell, wells in estimated.items()) +
              ". The extractor's deep n-wells are tied to vs and vo, which en low holds at vss, so they carry no current"
@@ -526,10 +526,75 @@ def model_mismatch(jobs):
     print(f"wrote {target}")
 
 
+# MACRO WIRING
+
+WIRED_NETS = ("vo", "vs", "v", "vogen", "pbias")
+LEAF_NETS = {  # leaf: its ports on the channel's nets, in port order
+    "hoats_extractor": ("vdd", "v", "vs", "vo", "vss"),
+    "hoats_offset": ("vdd", "vo", "vogen", "vss"),
+    "hoats_feedback": ("vdd", "vogen", "v", "pbias", "vss"),
+    "hoats_startup": ("vdd", "en", "v", "vo", "vogen", "pbias", "vss"),
+    "hoats_buffer": ("vdd", "en", "pbias", "vo", "vout", "vout", "vss"),
+}
+
+
+def extract(config, cells):
+    command = ["signoff", "extract", config, *cells]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"record: {' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return " ".join(command)
+
+
+def net_capacitance(cell, names=None):
+    """Total extracted capacitance (fF) on each net of a cell, its ports renamed by names."""
+    text = (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+    ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not ports:
+        sys.exit(f"record: build/extracted/{cell}.spice has no .subckt {cell}")
+    rename = dict(zip(ports.group(1).split(), names)) if names else {}
+    totals = {}
+    for first, second, value in re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M):
+        for net in (first, second):
+            net = rename.get(net, net)
+            totals[net] = totals.get(net, 0.0) + 1e15 * float(value)
+    return totals
+
+
+def outline(cell):
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "layout" / f"{cell}.gds"))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def wiring(jobs):
+    source = commit()
+    commands = [extract("signoff/hoats_core.toml", list(LEAF_NETS)), extract("signoff/hoats_macro.toml", ["hoats"])]
+    macro = net_capacitance("hoats")
+    leaves = {cell: net_capacitance(cell, names) for cell, names in LEAF_NETS.items()}
+    width, height = outline("hoats")
+    text = [f"# Macro size and inter-leaf wiring", "",
+            f"Made by runs/record.py on {datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}"
+            f" from commit {source}, from Magic's extraction with capacitance only.", "",
+            "Commands: " + " and ".join(f"`{command}`" for command in commands), "",
+            f"The macro hoats is {width:.2f} um by {height:.2f} um, {width * height:.0f} um2. The leaves' own outlines"
+            " add up to " + f"{sum(w * h for w, h in map(outline, LEAF_NETS)):.0f} um2.", "",
+            "Each net's capacitance is the sum of every extracted capacitor on it. The wiring adds the macro's figure"
+            " less the sum over the leaves, each extracted alone.", "",
+            "| Net | Leaves alone (fF) | Macro (fF) | Added by the wiring (fF) |", "|---|---|---|---|"]
+    for net in WIRED_NETS:
+        alone = sum(totals.get(net, 0.0) for totals in leaves.values())
+        text.append(f"| {net} | {alone:.1f} | {macro.get(net, 0.0):.1f} | {macro.get(net, 0.0) - alone:+.1f} |")
+    target = ROOT / "runs" / "macro_wiring.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=["crossings", "mismatch", "compare", "junctions", "tracking", "noise",
-                                           "noise-terms", "model-sweep", "model-mismatch"])
+                                           "noise-terms", "model-sweep", "model-mismatch", "wiring"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--name", default="noise_terms", help="file name of the noise-terms record in runs/")
     options = parser.parse_args()
@@ -537,7 +602,8 @@ def main():
         noise_terms(options.jobs, options.name)
         return
     records = {"crossings": crossings, "mismatch": mismatch, "compare": compare, "junctions": junctions,
-               "tracking": tracking, "noise": noise, "model-sweep": model_sweep, "model-mismatch": model_mismatch}
+               "tracking": tracking, "noise": noise, "model-sweep": model_sweep, "model-mismatch": model_mismatch,
+               "wiring": wiring}
     records[options.record](options.jobs)
 
 
