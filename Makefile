@@ -9,7 +9,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch noise-terms curve model-sweep model-mismatch-300 clean
+.PHONY: all netlists lvs-netlists layout test signoff check crossings mismatch-300 compare junctions tracking noise-switch noise-terms curve model-sweep model-mismatch-300 wiring clean
 
 all: netlists lvs-netlists layout
 
@@ -40,7 +40,7 @@ build/netlist/hoats.spice build/lvs/hoats.spice: $(LEAVES:%=xschem/%.sch) $(LEAV
 
 # One Magic run draws every cell. save must name the bare cell, so it runs from build/layout.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SOURCES := layout/draw.tcl layout/procs.tcl $(DRAWN:%=layout/%.tcl)
+LAYOUT_SOURCES := layout/draw.tcl layout/procs.tcl $(DRAWN:%=layout/%.tcl) layout/hoats.tcl layout/views.tcl
 
 layout: build/layout/drawn.stamp
 
@@ -48,7 +48,9 @@ build/layout/drawn.stamp: $(LAYOUT_SOURCES)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/draw.tcl > magic.log 2>&1
-	for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+	cd build/layout && $(MAGIC) ../../layout/views.tcl > views.log 2>&1
+	for cell in $(DRAWN) hoats; do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+	test -s build/layout/hoats.lef || { echo "no LEF for hoats, see build/layout/views.log" >&2; exit 1; }
 	test -s build/layout/hoats_extractor.units || { echo "no unit centres for hoats_extractor, see build/layout/magic.log" >&2; exit 1; }
 	touch $@
 
@@ -59,6 +61,7 @@ test: netlists lvs-netlists layout
 signoff: netlists lvs-netlists layout
 	signoff run signoff/hoats_core.toml
 	signoff run signoff/hoats.toml
+	signoff run signoff/hoats_macro.toml
 
 check: test signoff
 
@@ -91,6 +94,9 @@ model-sweep: netlists lvs-netlists layout
 
 model-mismatch-300: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py model-mismatch -j $(JOBS)
+
+wiring: netlists lvs-netlists layout
+	$(PYTHON) runs/record.py wiring
 
 # NOMINAL CURVE
 # hoats/nominal_curve.csv is generated here from the whole channel at tt, and committed.

@@ -10,7 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 HERE = Path(__file__).resolve().parent
-CELLS = ("hoats_extractor", "hoats_offset", "hoats_feedback")
+CELLS = ("hoats_extractor", "hoats_offset", "hoats_feedback", "hoats_startup", "hoats_buffer")
+MACRO = "hoats"
 COLORS = {  # GDS layer and datatype: fill colour
     (64, 18): 0x8000ff,  # deep n-well
     (64, 20): 0x00c000,  # n-well
@@ -21,7 +22,9 @@ COLORS = {  # GDS layer and datatype: fill colour
     (69, 20): 0xff00ff,  # metal 2
     (70, 20): 0x00ffff,  # metal 3
     (71, 20): 0xffff00,  # metal 4
+    (72, 20): 0xc08040,  # metal 5
     (89, 44): 0x808080,  # MIM cap
+    (97, 44): 0x606060,  # second MIM cap
 }
 PIXELS_PER_UM = 24
 
@@ -58,24 +61,43 @@ def render(gds, path):
     return box
 
 
+def leaves(gds):
+    """Name and outline of each leaf placed in the macro."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    return [(instance.cell.name, instance.dbbox()) for instance in layout.top_cell().each_inst()]
+
+
+def show(axis, gds, folder, title_size):
+    if not gds.exists():
+        fail(f"{gds} is missing, run make layout")
+    png = Path(folder) / f"{gds.stem}.png"
+    box = render(gds, png)
+    axis.imshow(plt.imread(png), extent=(box.left, box.right, box.bottom, box.top))
+    axis.set_title(f"{gds.stem}\n{box.width():.1f} x {box.height():.1f} um", fontsize=title_size)
+    axis.set_xlabel("um", fontsize=8)
+    axis.tick_params(labelsize=7)
+    return box
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds_folder", type=Path, nargs="?", default=HERE.parent / "build" / "layout")
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(1, len(CELLS), figsize=(10, 4.5),
-                                gridspec_kw={"width_ratios": [1.0, 2.3, 3.6]})
+    figure = plt.figure(figsize=(10, 9))
+    grid = figure.add_gridspec(2, len(CELLS), height_ratios=[2.2, 1.0])
     with tempfile.TemporaryDirectory() as folder:
-        for axis, cell in zip(axes, CELLS):
-            gds = args.gds_folder / f"{cell}.gds"
-            if not gds.exists():
-                fail(f"{gds} is missing, run make layout")
-            png = Path(folder) / f"{cell}.png"
-            box = render(gds, png)
-            axis.imshow(plt.imread(png), extent=(box.left, box.right, box.bottom, box.top))
-            axis.set_title(f"{cell}\n{box.width():.1f} x {box.height():.1f} um", fontsize=9)
-            axis.set_xlabel("um", fontsize=8)
-            axis.tick_params(labelsize=7)
+        macro = figure.add_subplot(grid[0, :])
+        gds = args.gds_folder / f"{MACRO}.gds"
+        show(macro, gds, folder, 10)
+        for name, box in leaves(gds):
+            macro.add_patch(plt.Rectangle((box.left, box.bottom), box.width(), box.height(), fill=False,
+                                          edgecolor="black", linewidth=1.0, linestyle="--"))
+            macro.text(box.left + 0.5, box.top - 0.5, name, fontsize=8, va="top",
+                       bbox={"facecolor": "white", "alpha": 0.7, "linewidth": 0})
+        for index, cell in enumerate(CELLS):
+            show(figure.add_subplot(grid[1, index]), args.gds_folder / f"{cell}.gds", folder, 8)
     figure.tight_layout()
     figure.savefig(HERE / "layout.png", dpi=80)
     plt.close(figure)

@@ -1,10 +1,12 @@
 # RUN
 # Draws the cells named in HOATS_CELLS, or every cell, from build/layout.
 # save must name the bare cell, and a stale .mag would be loaded and drawn over.
+# The macro's GDS and LEF come from a fresh Magic (layout/views.tcl), because a second
+# gds write in one session drops the high-resistance implant of the buffer's resistors.
 
 set here [file dirname [info script]]
 source [file join $here procs.tcl]
-set all {hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer}
+set all {hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer hoats}
 set cells [expr {[info exists env(HOATS_CELLS)] ? $env(HOATS_CELLS) : $all}]
 
 units microns
@@ -16,6 +18,6 @@ foreach cell $cells {
     draw_$cell
     save $cell
     writeall force {*}[cellname list children $cell]
-    gds write $cell
+    if {$cell ne "hoats"} {gds write $cell}
 }
 quit -noprompt
