@@ -43,6 +43,32 @@ Pins
      - output
      - buffered threshold voltage, about 0.63 to 0.87 V at tt, for the ADC's sampling input, and 0 V while en is low
 
+Physical views
+--------------
+
+The channel is one hard macro, hoats, 142.1 um by 108.2 um (15,382 um2), DRC and LVS clean as a whole (signoff/hoats_macro.toml). `make` builds its GDS (build/layout/hoats.gds) and LEF abstract (build/layout/hoats.lef, CLASS BLOCK, pins and obstructions) from Magic, and the netlists of its top schematic xschem/hoats.sch. xschem/hoats.sym is its symbol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+   * - vdd
+     - metal1
+     - top, full width
+   * - vss
+     - metal1
+     - bottom, full width
+   * - en
+     - metal4
+     - left, 2.4 um above the bottom edge
+   * - vout
+     - metal2
+     - right, 21 to 24.4 um above the bottom edge
+
+The macro uses metal1 to metal5, and the buffer's stacked MIM capacitors take most of its right half up to metal5. The LEF obstructs metal1 to metal4 over nearly the whole macro and metal5 over the buffer's capacitors, so the level above may cross the left half in metal5 only. Every substrate tap inside is on vss, which must be the local ground. The wiring between the leaves adds 30.5 fF to vo, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md, extracted).
+
 Operating conditions
 --------------------
 
@@ -77,7 +103,7 @@ The load is the ADC's sampling input, a transmission gate of g5v0d10v5 devices (
 Electrical characteristics
 --------------------------
 
-Every figure below says where it comes from. "Extracted" means the three drawn core cells are simulated from their extracted layout (capacitance only), with the start-up and the buffer as schematics. "Model" means the error model of hoats/model.py, built in the same run from block sweeps of that extracted core. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.97 V, -40 C) and ff_hot (ff, 3.63 V, 125 C), with the resistors and capacitors moving with the transistors. The model rows sweep -40 to 125 C at each corner's process and supply.
+Every figure below says where it comes from. "Extracted" means that all five leaves of the channel are simulated from their extracted layout (capacitance only), and "macro, extracted" that the whole macro is extracted as one cell, the wiring between the leaves included. "Model" means the error model of hoats/model.py, built in the same run from block sweeps of that extracted channel. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.97 V, -40 C) and ff_hot (ff, 3.63 V, 125 C), with the resistors and capacitors moving with the transistors. The model rows sweep -40 to 125 C at each corner's process and supply.
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
@@ -236,7 +262,7 @@ From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` 
 Conversion and one-point trim
 -----------------------------
 
-The firmware converts vout with the product's nominal curve, hoats/nominal_curve.csv, which gives vout at tt and 3.3 V from -55 to 145 C in 5 C steps. The table is made by `make curve` from the whole channel with the drawn core extracted, and it is committed.
+The firmware converts vout with the product's nominal curve, hoats/nominal_curve.csv, which gives vout at tt and 3.3 V from -55 to 145 C in 5 C steps. The table is made by `make curve` from the whole channel with every leaf extracted, and it is committed.
 
 1. At test, with the die at 27 C, take the mean of 16 readings of vout 10 us apart and store the trim offset = mean - 0.77240 V (the table's value at 27 C).
 2. In operation, read vout from the ADC code, V = code x full scale / 2^N, and subtract the trim offset.
@@ -316,7 +342,7 @@ Curves
 
 .. figure:: accuracy.png
 
-   Output and reference threshold against temperature at the three corners, accuracy bench, extracted core. doc/plots.py draws it from the signoff run of the results table.
+   Output and reference threshold against temperature at the three corners, accuracy bench, extracted. doc/plots.py draws it from the signoff run of the results table.
 
 .. figure:: temp_error.png
 
@@ -328,7 +354,7 @@ Curves
 
 .. figure:: startup.png
 
-   Start-up after a 10 us supply ramp at ss_cold, extracted core, from the same run (doc/plots.py).
+   Start-up after a 10 us supply ramp at ss_cold, extracted, from the same run (doc/plots.py).
 
 .. figure:: loop_gain.png
 
@@ -336,4 +362,4 @@ Curves
 
 .. figure:: layout.png
 
-   The three drawn core cells, from the GDS of `make layout` (doc/layout_plot.py).
+   The channel macro with its five leaves outlined, and each leaf alone, from the GDS of `make layout` (doc/layout_plot.py).

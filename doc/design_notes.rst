@@ -135,3 +135,12 @@ layout/hoats_buffer.tcl draws the buffer in two parts. The lower band holds the 
 * Outline. The cell is 71.4 um by 108.2 um (7,725 um2 from signoff's area figure), against a target of 65 um by 80 um. The four stacks alone take 70.3 um by 63.9 um, because each m3_2 unit sits 2.3 um off its m3_1 unit and the rows are 33 um apart, which the 2.0 um between MCO's and MCB's n-wells sets. The 3,200 um2 of MOS gate fills the area under them, so the active devices and the resistor array need a band of their own, 44 um tall with the 2.0 um well spacings. The channel then comes to about 12,600 um2 with the core's 4,867 um2, before the start-up.
 
 The buffer_offset row reads -0.79 mV at tt, -0.58 mV at ss_cold and -1.24 mV at ff_hot on the extracted cell. On the channel with the buffer extracted, the phase margin at ss_cold is 84.5 degrees (stability bench), the extraction error at tt is 0.57% at 27 C and 0.84% at 125 C (accuracy bench) and one reading's noise at ff_hot is 135.1 uV against the 150 uV row (model bench), each from `signoff sim signoff/hoats.toml` with `--samples 0`.
+
+Drawing the macro
+-----------------
+
+layout/hoats.tcl places the five leaves into one top cell, hoats, and wires them with straight metal. The buffer sets the macro's height (108.2 um). Left of it the feedback row stands on end, so that its five straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input to the offset generator's strap, and the start-up and the buffer take it in metal4 between vss lines. Every other connection is a metal4 line across the column onto a strap of the feedback row, which has no metal4 of its own. These came up while it was drawn, found by `signoff run signoff/hoats_macro.toml --only drc,lvs,lef`, and none is left open except the area.
+
+* Resistors lost their implant. The first macro GDS, written by the same Magic run that had written the buffer's GDS, left out the high-resistance implant (GDS layer 86/20) of the buffer's res_high_po units, and LVS read them as res_generic_po. A fresh Magic that loads the saved .mag and writes the GDS keeps it. Fix: layout/draw.tcl saves the macro only, and layout/views.tcl writes its GDS and LEF in a second Magic run. Every cell that appears in more than one GDS of `make layout` now has the same layers and shape counts in each.
+* Small metal3 pads. The via stacks onto the feedback row's pbias strap had 0.42 um metal3 pads under the 0.24 um2 minimum area (m3.6), and the en line's riser stopped at its corner's centre line, which left a metal4 notch under 0.3 um (m4.1). Fix: a 0.6 um metal3 patch along the strap under each stack, and the riser runs to the far edge of the line it turns into.
+* Area. A first placement with the feedback row along the bottom edge and the extractor, offset generator and start-up on a horizontal channel above it came to 97.5 um by 77 um for the core, DRC and LVS clean without the buffer. With the buffer (71.4 um by 108.2 um) beside it, the macro would have been 170.4 um by 108.2 um, about 18,400 um2. Standing the feedback row on end fills the buffer's height and gives 142.1 um by 108.2 um, 15,382 um2 (runs/macro_wiring.md). That is still over the 12,000 um2 that the plan allows the drawn channel, because the five leaves alone cover 12,991 um2 (signoff's area figures), of which the buffer takes 7,725 um2. The row macro_area prints the figure as a target and the miss stays in signoff/pending.

@@ -27,7 +27,7 @@ SHEET_ROWS = {  # row: parameter, condition, source
     "psrr_1mhz": ("Supply rejection", "1 MHz, every corner", "extracted"),
     "startup": ("Output error 20 us after a 10 us ramp passes 2.97 V", "every corner", "extracted"),
     "startup_slow_cold": ("Output error 20 us after a 1 ms ramp passes 2.97 V", "-40 C, every corner", "extracted"),
-    "buffer_phase_margin": ("Buffer phase margin", "switch and 2 pF, every corner", "schematic buffer, extracted core"),
+    "buffer_phase_margin": ("Buffer phase margin", "switch and 2 pF, every corner", "extracted"),
     "core_damping": ("Core ring 5 us after a 50 mV supply step", "every corner", "extracted"),
     "model_temp_error": ("Temperature error after the trim, with noise", "-40 to 125 C, every corner", "model"),
     "model_temp_error_mismatch": ("Temperature error after the trim, with noise",
@@ -41,6 +41,9 @@ SHEET_ROWS = {  # row: parameter, condition, source
     "pulse_100ns": ("Output error 20 us after a 100 ns pulse low on en", "every corner", "extracted"),
     "pulse_2us": ("Output error 20 us after a 2 us pulse low on en", "every corner", "extracted"),
 }
+LEAF_ROWS = (("hoats_extractor", "extractor_vo_shift"), ("hoats_offset", "offset_shift"),
+             ("hoats_feedback", "feedback_mirror"), ("hoats_startup", "startup_release"),
+             ("hoats_startup", "startup_fire"), ("hoats_buffer", "buffer_offset"))
 ACCURACY_RUNS = {  # folder: corner, temperature
     "ss_cold_temp_-40": ("ss_cold", -40), "ss_cold_temp_27": ("ss_cold", 27), "ss_cold_temp_125": ("ss_cold", 125),
     "tt_temp_-40": ("tt", -40), "tt_temp_27": ("tt", 27), "tt_temp_125": ("tt", 125),
@@ -139,7 +142,7 @@ def rst_table(header, rows):
     return lines
 
 
-def sheet(out, names, per_kelvin, cold, hot, models, area, commit, stamp):
+def sheet(out, names, per_kelvin, cold, hot, models, area, macro, commit, stamp):
     lines = (out / "spec" / "table.md").read_text().splitlines()
     rows = []
     for line in lines[2:]:
@@ -155,39 +158,67 @@ def sheet(out, names, per_kelvin, cold, hot, models, area, commit, stamp):
              ["Output", "tt, -40 C and 125 C", f"{cold:.4f} V and {hot:.4f} V", "-", "extracted", "printed"],
              ["Output noise, trim mean", "16 readings 10 us apart at 27 C, kT/C of 2 pF included, every corner",
               f"{worst_trim['trim_noise_uv']:.0f} uV rms", "-", ".noise estimate, extracted", "printed"],
-             ["Drawn core area", "three cells", f"{area:.0f} um2", "-", "layout", "printed"]]
-    text = [f"From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh "
-            f"clone of commit {commit}, finished {stamp}. The worst value of each row is given with where it "
-            "occurred. The status is signoff's own, which says \"on the schematic\" for every row while the start-up "
-            "and the buffer are still schematics.", ""]
+             ["Output against the reference threshold", "whole macro, every corner, -40, 27 and 125 C, before trim",
+              f"{macro[0]}", "4 %", "macro, extracted", "met"],
+             ["Drawn area", "five leaves", f"{area:.0f} um2", "-", "layout", "printed"],
+             ["Macro outline", "hoats", f"{macro[1]:.0f} um2", "12000 um2 target", "layout", "missed, printed"]]
+    text = [f"From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run "
+            f"signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit {commit}, finished {stamp}. The worst "
+            "value of each row is given with where it occurred. The status is signoff's own.", ""]
     return text + rst_table(["Parameter", "Condition", "Worst", "Limit", "Source", "Status"], rows)
 
 
+def load_report(folder, checks):
+    path = folder / "report.json"
+    if not path.exists():
+        fail(f"{path} is missing")
+    report = json.loads(path.read_text())
+    for name in checks:
+        if name not in report["checks"]:
+            fail(f"{path} has no {name} check")
+    return report
+
+
+def worst_and_limit(text):
+    found = re.match(r"(\S+ \S+) \((.*?)\)", text)
+    if not found:
+        fail(f"unread row text: {text}")
+    return found.groups()
+
+
 def core_table(core):
-    report_path = core / "report.json"
-    if not report_path.exists():
-        fail(f"{report_path} is missing")
-    report = json.loads(report_path.read_text())
+    report = load_report(core, ("drc", "lvs", "pex", "spec", "faults"))
     checks = report["checks"]
-    for name in ("drc", "lvs", "pex", "spec", "faults"):
-        if name not in checks:
-            fail(f"the core report has no {name} check")
     status = {(check, item["name"]): item["status"] for check in ("drc", "lvs") for item in checks[check]["items"]}
     rows = {item["name"]: item for item in checks["spec"]["items"]}
     figures = report["figures"]
     table = ["| Cell | DRC | LVS | Area (um2) | Wiring (fF) | Own row | Worst | Limit |", "|---|---|---|---|---|---|---|---|"]
-    for cell, row in (("hoats_extractor", "extractor_vo_shift"), ("hoats_offset", "offset_shift"),
-                      ("hoats_feedback", "feedback_mirror")):
+    for cell, row in LEAF_ROWS:
         if row not in rows or f"{cell}.area_um2" not in figures:
             fail(f"the core report lacks {cell} or its row {row}")
-        text = rows[row]["text"]
-        worst, limit = re.match(r"(\S+ \S+) \((.*?)\)", text).groups()
+        worst, limit = worst_and_limit(rows[row]["text"])
         table.append(f"| {cell} | {status.get(('drc', cell), 'missing')} | {status.get(('lvs', cell), 'missing')} |"
                      f" {figures[f'{cell}.area_um2']:.0f} | {figures[f'{cell}.wiring_fF']:.0f} | {row} | {worst} |"
                      f" {limit} |")
-    area = sum(figures[f"{cell}.area_um2"] for cell in ("hoats_extractor", "hoats_offset", "hoats_feedback"))
-    table += ["", f"The drawn core covers {area:.0f} um2 in all, from signoff's area figures."]
+    area = sum(figures[f"{cell}.area_um2"] for cell in dict(LEAF_ROWS))
+    table += ["", f"The five leaves cover {area:.0f} um2 in all, from signoff's area figures."]
     return report["verdict"], table, caught(checks["faults"]), area
+
+
+def macro_table(folder):
+    report = load_report(folder, ("drc", "lvs", "lef", "pex", "spec", "faults"))
+    checks = report["checks"]
+    rows = {item["name"]: item for item in checks["spec"]["items"]}
+    figures = report["figures"]
+    if "macro_extraction" not in rows or "hoats.area_um2" not in figures:
+        fail("the macro report lacks its row or its area")
+    worst, limit = worst_and_limit(rows["macro_extraction"]["text"])
+    table = ["| Check | Result |", "|---|---|"]
+    table += [f"| {name.upper() if name != 'lef' else 'LEF'} | {checks[name]['status']} |" for name in ("drc", "lvs", "lef")]
+    table += [f"| Area | {figures['hoats.area_um2']:.0f} um2 (target at most 12000, printed only) |",
+              f"| Wiring | {figures['hoats.wiring_fF']:.0f} fF, leaves and the wiring between them |",
+              f"| macro_extraction | {worst} ({limit}), {rows['macro_extraction']['status']} |"]
+    return report["verdict"], table, caught(checks["faults"]), worst, figures["hoats.area_um2"]
 
 
 def caught(check):
@@ -234,20 +265,24 @@ def main():
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     verdict, core, faults, area = core_table(args.run / "build" / "signoff" / "hoats_core")
+    macro_verdict, macro, macro_faults, macro_worst, macro_area = macro_table(args.run / "build" / "signoff" / "hoats_macro")
     per_kelvin, cold, hot = slope(out)
     text = [BEGIN, "",
-            f"These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run "
-            f"by .ci/run in a fresh clone of commit {commit}, finished {stamp} on this machine, with the verdicts "
-            f"SIGNOFF {verdict} and SIGNOFF {report['verdict']}.", "",
-            "The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their "
-            "layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so "
-            "signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built "
-            "in each run from block sweeps of that same extracted core.", "",
+            f"These figures come from `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and "
+            f"`signoff run signoff/hoats_macro.toml` as run by .ci/run in a fresh clone of commit {commit}, finished "
+            f"{stamp} on this machine, with the verdicts SIGNOFF {verdict}, SIGNOFF {report['verdict']} and SIGNOFF "
+            f"{macro_verdict}.", "",
+            "The five leaves are simulated as extracted from their layout with capacitance, so signoff reports each "
+            "channel row as met on the extracted layout. The macro's row simulates the whole macro extracted as one "
+            "cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run "
+            "from block sweeps of that same extracted channel.", "",
             f"The output falls by {-per_kelvin:.3f} mV/K at tt, from {cold:.4f} V at -40 C to {hot:.4f} V at 125 C "
-            "(accuracy bench, extracted core).", "",
-            "Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted "
+            "(accuracy bench, extracted).", "",
+            "Drawn leaves, each with its own rows at the three corners (signoff/hoats_core.toml), and the planted "
             f"layout fault ({faults}):", ""]
     text += core
+    text += ["", f"The macro (signoff/hoats_macro.toml) and its planted layout fault ({macro_faults}):", ""]
+    text += macro
     text += ["", "Channel rows (signoff/hoats.toml):", ""]
     text += spec_table(out, row_names(args.run))
     if "faults" not in report["checks"]:
@@ -281,7 +316,8 @@ def main():
         fail("the datasheet has no markers for the results")
     head, rest = datasheet.split(SHEET_BEGIN, 1)
     _, tail = rest.split(SHEET_END, 1)
-    lines = sheet(out, row_names(args.run), per_kelvin, cold, hot, models, area, commit, stamp)
+    lines = sheet(out, row_names(args.run), per_kelvin, cold, hot, models, area, (macro_worst, macro_area), commit,
+                  stamp)
     args.datasheet.write_text(head + SHEET_BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + SHEET_END + tail)
 
 

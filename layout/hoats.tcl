@@ -174,10 +174,10 @@ proc draw_hoats {} {
 
     # PORTS AND NET NAMES
     # vs stays inside the extractor, so its name goes on a patch over the extractor's own strap.
-    port_label vdd metal1 0 [lindex $vdd_strap 1] 0.8 $top 1
+    port_label vdd metal1 {*}$vdd_strap 1
     port_label en metal4 0 [expr {$en_y - 0.21}] 0.4 [expr {$en_y + 0.21}] 2
     port_label vout metal2 {*}$vout_edge 3
-    port_label vss metal1 0 0 0.8 0.785 4
+    port_label vss metal1 {*}$vss_strap 4
     port_label v metal4 58.0 [expr {$e_v_y - 0.21}] 58.4 [expr {$e_v_y + 0.21}]
     port_label vo metal3 [expr {$vo_x - 0.2}] 40.0 [expr {$vo_x + 0.2}] 40.4
     port_label vogen metal3 40.0 [expr {$o_vogen_y - 0.25}] 40.4 [expr {$o_vogen_y + 0.25}]

@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, draws 8.5 uA at typical and under 2 nA with its enable pin low (results below). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise, the wake-up and the ADC's tracking time.
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, draws 8.5 uA at typical and under 2 nA with its enable pin low (results below). The channel is delivered as one hard macro, hoats, with its GDS, LEF abstract, xschem symbol and netlist. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise, the wake-up and the ADC's tracking time.
 
 ## Design
 
@@ -10,7 +10,7 @@ The all-off state is a second equilibrium. A static start-up pulls pbias low whi
 
 The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two further measures deal with the noise that bypasses the input filter. The output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), because the core's noise on pbias otherwise reaches vout around the buffer's loop. And 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 132 uV rms at tt, worst over temperature (results below).
 
-The pin en (3.3 V domain, high for on) switches the channel off. With en low, hoats_startup holds pbias at vdd and pulls v, vo and vogen to vss, an nfet in series with the injector's source keeps the injector off, and hoats_buffer pulls vout to vss, so the ADC reads zero, far below any valid output. With en high the injector restarts the core as at power-up. The drawn core cells did not change.
+The pin en (3.3 V domain, high for on) switches the channel off. With en low, hoats_startup holds pbias at vdd and pulls v, vo and vogen to vss, an nfet in series with the injector's source keeps the injector off, and hoats_buffer pulls vout to vss, so the ADC reads zero, far below any valid output. With en high the injector restarts the core as at power-up.
 
 ```
  en ─────────────────────────────────────────┬─────────────────────┐
@@ -56,13 +56,26 @@ The same run writes the channel centre of every extractor unit, from the same or
 
 Each deep n-well and its n-well ring are tied to the p-well's own net, vs under Q1 and vo under Q3. The p-well junction then sits at zero bias and carries no supply ripple into those high-impedance nodes. vss is the only net that taps the substrate. The extractor's vdd port is a metal3 strap that no device uses.
 
-![The three drawn core cells](doc/layout.png)
+### The channel macro
+
+layout/hoats.tcl places the five leaves into one top cell, hoats, 142.1 um by 108.2 um (15,382 um2). The buffer takes the right side and sets the height. Left of it the feedback row stands on end, so that its vdd, v, pbias, vogen and vss straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input up to the offset generator, and reaches the start-up and the buffer in metal4 between vss lines. Every other connection is a straight metal4 line onto a feedback strap. vss is one strap along the bottom edge and vdd one along the top, each leaf's own supply straps reach them, and every substrate tap of every leaf is on vss. `make layout` writes build/layout/hoats.gds and the LEF abstract build/layout/hoats.lef (pins and obstructions, from Magic's `lef write -hide`), both from layout/views.tcl.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| vdd | metal1 | top, full width |
+| vss | metal1 | bottom, full width |
+| en | metal4 | left, 2.4 um above the bottom edge |
+| vout | metal2 | right, where the buffer's inn and out meet |
+
+The wiring between the leaves adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md, extracted). The macro is over the 12,000 um2 that the plan allows the drawn channel, because the five leaves alone cover 12,991 um2, 7,725 um2 of it the buffer (signoff/pending, doc/design_notes.rst).
+
+![The channel macro and its five leaves](doc/layout.png)
 
 doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 ## Views
 
-Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym and so on), with its pins in the order of the leaf's .subckt line. xschem/hoats.sch is the channel's top schematic. It places the five leaves directly, on the nets of spice/hoats.spice with hoats_core flattened, and xschem/hoats.sym is its symbol (vdd, en, vout, vss). `make netlists` and `make lvs-netlists`, both part of `make`, write build/netlist/hoats.spice and build/lvs/hoats.spice, each holding the .subckt of hoats and of every leaf. xschem takes a cell's port order from a symbol of the same name, so moving a pin in a symbol changes that leaf's .subckt line as well. tests/test_views.py holds the top schematic to the SPICE levels and every symbol to its schematic's pins. The benches still read spice/hoats.spice.
+Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym and so on), with its pins in the order of the leaf's .subckt line. xschem/hoats.sch is the channel's top schematic. It places the five leaves directly, on the nets of spice/hoats.spice with hoats_core flattened, and xschem/hoats.sym is its symbol (vdd, en, vout, vss). `make netlists` and `make lvs-netlists`, both part of `make`, write build/netlist/hoats.spice and build/lvs/hoats.spice, each holding the .subckt of hoats and of every leaf. xschem takes a cell's port order from a symbol of the same name, so moving a pin in a symbol changes that leaf's .subckt line as well. tests/test_views.py holds the top schematic to the SPICE levels and every symbol to its schematic's pins. The benches read spice/hoats.spice, and signoff/hoats_macro.toml takes build/lvs/hoats.spice as the macro's LVS netlist.
 
 ## Results
 
@@ -155,7 +168,7 @@ Time of each bench in the same run, summed over its runs. The spec check took 89
 
 <!-- end: written by doc/results_table.py -->
 
-The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy and model logs. All of them simulate the extracted core with the start-up and buffer as schematics, and the temperature error comes from the model built on it.
+The plots below are drawn by doc/plots.py, which reruns the decks that the same signoff run left in build/signoff and reads the accuracy and model logs. All of them simulate the channel with every leaf extracted, and the temperature error comes from the model built on it.
 
 ![Output and reference threshold against temperature at the three corners](doc/accuracy.png)
 
@@ -171,16 +184,17 @@ At ss_cold the injector holds v near 2.65 V until it releases at 17.8 us, 6.8 us
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet. Two configurations are run by CI.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds the rows not met yet and the parts not built yet. Three configurations are run by CI.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the three drawn cells, one row on each cell alone at the three corners, and the planted layout fault |
-| signoff/hoats.toml | models | every row of the specification on the whole channel, with the drawn cells extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors), a ten-sample fixed-seed mismatch run at tt, five model samples at each corner, and the two planted circuit faults |
+| signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the five drawn leaves, rows on each leaf alone at the three corners, and the planted layout fault |
+| signoff/hoats.toml | models | every row of the specification on the whole channel, with every leaf extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors), a ten-sample fixed-seed mismatch run at tt, five model samples at each corner, and the two planted circuit faults |
+| signoff/hoats_macro.toml | analog | DRC, LVS against the hierarchical netlist of xschem/hoats.sch, extraction and LEF of the whole macro, the accuracy row on the whole extracted channel (leaves and the wiring between them) at the three corners and -40, 27 and 125 C, the macro's area as a printed target, and the macro's planted layout fault |
 
-signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each cell at the closed loop's operating point of its corner (loop_v, loop_vs and loop_vo in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages and the feedback mirror's error.
+signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail. buffer_input_at_vss moves the via of the buffer's input line in the macro from the vo track onto the vss track beside it, so LVS of hoats must fail.
 
 The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. The trim reading is the mean of 16 readings 10 us apart, whose noise the model takes from the .noise spectrum at 27 C through the response of that average, and the temperature error adds 3 sigma of one reading and of that mean. At the corner's own temperature the bench also splits one reading's noise into terms (core, buffer, input filter, flicker and the hold capacitor's kT/C), and it counts the device fits that end with a parameter on its bound (bound_fits, doc/design_notes.rst). Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
 
@@ -222,7 +236,7 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 
     make check
 
-`make check` draws the core (`make layout`), runs the unit tests of the reference extraction and the model (tests/) with the gradient case printed, then runs `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest, matplotlib and klayout from PyPI), checks that ngspice, xschem, magic, netgen, klayout and signoff are present, runs `make check` and prints signoff/pending.
+`make check` builds the netlists, draws the leaves and the macro (`make layout`, which also writes the macro's LEF), runs the unit tests of the reference extraction, the model and the views (tests/) with the gradient case printed, then runs `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml`. .ci/run installs what it needs (make, patch and git from Debian, numpy, scipy, pytest, matplotlib and klayout from PyPI), checks that ngspice, xschem, magic, netgen, klayout and signoff are present, runs `make check` and prints signoff/pending.
 
 ## Files
 
