@@ -109,8 +109,8 @@ After the first channel was built, the changes since the first review (the start
    * - R10
      - Split pfet units leave their model bin and shift pbias, so the extracted buffer runs about 9% less current.
      - moderate
-     - Every unit keeps its schematic width and length. No unit is split.
-     - idd and stability on the extracted core against the schematic, runs/extracted_against_schematic.md.
+     - Every unit keeps a width inside its schematic device's model bin, and a device split in layout is split the same way in its schematic. The core's units are not split. The buffer's pair is two parallel 7.2 um by 11.52 um units a side (the W/L of 10/8, in the same bin), its mirror two 3 um by 10 um units in series a side, and its MOS capacitors 27 um by 14.8 um units.
+     - idd and stability on the extracted channel against the schematic, runs/extracted_against_schematic.md. buffer_offset on the buffer alone (signoff/hoats_core.toml).
      - Met. The extracted core draws 8.543 uA at tt, as the schematic does, and the phase margin moves by less than 0.1 degree at each corner.
    * - R11
      - The deep n-well at vdd couples supply ripple into vs through the p-well junction (about 29 fF), which costs the 1 MHz rejection several dB.

@@ -31,7 +31,7 @@ proc draw_hoats {} {
     place_leaf hoats_offset $ox $oy
     place_leaf hoats_extractor $ex $ey
     place_leaf hoats_startup $sx $sy
-    place_leaf hoats_feedback $fx $fy 90
+    place_leaf hoats_feedback $fx $fy 90   ;# clockwise, vss strap towards the channel
     place_leaf hoats_buffer $bx $by
 
     # Feedback straps, now vertical over the row's length
