@@ -24,8 +24,8 @@ NOISE_BAND = ("1", "1g")
 NOISE_TERMS = "noise_terms.txt"
 TRIM_SPECTRUM = "trim_spectrum.dat"
 
-# Noise terms by instance path; the filter resistor's units are named RF in the buffer
-NOISE_GROUPS = (("filter", r"^xdut\.xbuffer\.xrf"), ("buffer", r"^xdut\.xbuffer\."),
+# Noise terms by instance path. The filter's resistors are found in the netlist (filter_units).
+NOISE_GROUPS = (("filter", None), ("buffer", r"^xdut\.xbuffer\."),
                 ("core", r"^xdut\.(xcore|xstartup)\."), ("bench", r""))
 TERM_KINDS = r"(?P<kind>1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)"
 DEVICE_TERMS = (re.compile(r"^onoise_total\.m\.(?P<path>.+)\.m\w+\." + TERM_KINDS + "$"),  # transistors
@@ -282,7 +282,7 @@ def characterise(folder, index, temp_c, loop, bounds):
     return fits, offset, Feedback(returned, v, conductance), residual
 
 
-def noise_terms(folder, total):
+def noise_terms(folder, total, filter_paths):
     """Output noise at the corner's temperature by group of devices, thermal and flicker apart, in V rms.
     The terms must add up to ngspice's own total."""
     path = folder / NOISE_TERMS
@@ -312,7 +312,10 @@ def noise_terms(folder, total):
         if term["kind"] == "1overf":
             squares["flicker"] += share
         else:
-            group = next(group for group, where in NOISE_GROUPS if re.search(where, term["path"]))
+            if any(term["path"].startswith(f"{unit}.") for unit in filter_paths):
+                group = "filter"
+            else:
+                group = next(group for group, where in NOISE_GROUPS[1:] if re.search(where, term["path"]))
             squares[group] += share
     found = sum(squares.values())
     if not abs(found - total ** 2) <= 0.01 * total ** 2:
@@ -325,6 +328,33 @@ def drain_effect_pct(folder, index, vs):
     at_vo = np.interp(vs, *sweep(folder, f"q4_{index}.dat"))
     at_v = np.interp(vs, *sweep(folder, f"q4_drain_at_v_{index}.dat"))
     return 100 * (at_v / at_vo - 1)
+
+
+def filter_units(netlist):
+    """Instance paths of the input filter's resistors in the channel deck. An extracted buffer numbers its
+    devices, so the chain is traced from inp to filtered through nets that only two resistors share."""
+    body = re.search(r"^\.subckt\s+hoats_buffer\s.*?\n(.*?)^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    if not body:
+        fail(f"{netlist} has no hoats_buffer")
+    resistors, uses = {}, {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        model_at = next((index for index, word in enumerate(words) if word.lower().startswith("sky130_")), None)
+        if not words or words[0][0] not in "xX" or model_at is None:
+            continue
+        for node in words[1:model_at]:
+            uses[node] = uses.get(node, 0) + 1
+        if "res_high_po" in words[model_at].lower():
+            resistors[words[0].lower()] = words[1:3]
+    chain, net = [], "inp"
+    while net != "filtered":
+        steps = [name for name, ends in resistors.items() if net in ends and name not in chain]
+        if len(steps) != 1 or (chain and uses.get(net) != 2):
+            fail(f"hoats_buffer's input filter is not one series chain at net {net}")
+        chain.append(steps[0])
+        first, second = resistors[steps[0]]
+        net = second if first == net else first
+    return {f"{PLACES['hoats_buffer'][0]}.{name}" for name in chain}
 
 
 def main():
@@ -371,7 +401,7 @@ def main():
         noise_k = model.noise_kelvin(np.array([row["noise"] for row in rows]), trim_noise, curve, temp_c)
     except ModelError as error:
         fail(str(error))
-    terms = noise_terms(folder, noise[temps.index(corner_c)])
+    terms = noise_terms(folder, noise[temps.index(corner_c)], filter_units(os.environ["SIGNOFF_NETLIST"]))
 
     # TABLE OF THE RUN
     names = ["temp_c", "vout_channel_v", "vout_model_v", "vo_model_v", "buffer_offset_mv", "error_c",

@@ -389,13 +389,59 @@ onoise_total_rsupply_thermal = 1.0e-08
 """
 
 
+FILTER = {"xdut.xbuffer.xrf1"}
+
+# Buffers cut down to their resistors, as xschem and as Magic's extraction name them
+SCHEMATIC_FILTER = """.subckt hoats_buffer vdd en pbias inp inn out vss
+XRF1A rf1 inp vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
+XRF1B filter1 rf1 vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
+XRF2A filtered filter1 vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
+XRZ comp first vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
+XMP1 first filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 L=8 W=10 nf=1 m=1
+.ends
+"""
+EXTRACTED_FILTER = """.subckt hoats_buffer vdd en pbias inp inn out vss
+X1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=30
+X7 net_2_5 filtered vss sky130_fd_pr__res_high_po_0p35 l=30
+X28 net_1_8 inp vss sky130_fd_pr__res_high_po_0p35 l=30
+X30 net_12_6 bias vss sky130_fd_pr__res_high_po_0p35 l=30
+X31 net_1_8 net_2_5 vss sky130_fd_pr__res_high_po_0p35 l=30
+X40 first filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=11.52
+.ends
+"""
+
+
+def test_filter_units_from_the_schematic(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_FILTER)
+    assert model_bench.filter_units(tmp_path / "cells.spice") == {"xdut.xbuffer.xrf1a", "xdut.xbuffer.xrf1b",
+                                                                   "xdut.xbuffer.xrf2a"}
+
+
+def test_filter_units_from_the_extracted_buffer(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_FILTER)
+    assert model_bench.filter_units(tmp_path / "cells.spice") == {"xdut.xbuffer.x28", "xdut.xbuffer.x31",
+                                                                   "xdut.xbuffer.x7"}
+
+
+def test_filter_units_with_a_branch_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_FILTER.replace("X30 net_12_6 bias", "X30 net_1_8 bias"))
+    with pytest.raises(SystemExit):
+        model_bench.filter_units(tmp_path / "cells.spice")
+
+
+def test_filter_units_without_the_buffer_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt hoats_offset vdd vo vogen vss\n.ends\n")
+    with pytest.raises(SystemExit):
+        model_bench.filter_units(tmp_path / "cells.spice")
+
+
 def write_terms(tmp_path, text):
     (tmp_path / model_bench.NOISE_TERMS).write_text(text)
     return tmp_path
 
 
 def test_noise_terms_by_group(tmp_path):
-    terms = model_bench.noise_terms(write_terms(tmp_path, TERMS), 43.58899e-6)
+    terms = model_bench.noise_terms(write_terms(tmp_path, TERMS), 43.58899e-6, FILTER)
     assert terms["core"] == pytest.approx(30e-6, rel=1e-6)
     assert terms["buffer"] == pytest.approx(math.hypot(20e-6, 20e-6), rel=1e-6)
     assert terms["filter"] == pytest.approx(10e-6, rel=1e-6)
@@ -404,15 +450,15 @@ def test_noise_terms_by_group(tmp_path):
 
 def test_noise_terms_that_miss_the_total_fail(tmp_path):
     with pytest.raises(SystemExit):
-        model_bench.noise_terms(write_terms(tmp_path, TERMS), 50e-6)
+        model_bench.noise_terms(write_terms(tmp_path, TERMS), 50e-6, FILTER)
 
 
 def test_noise_terms_with_a_garbled_value_fail(tmp_path):
     with pytest.raises(SystemExit):
         model_bench.noise_terms(write_terms(tmp_path, TERMS.replace("xrz.x0.rbody_thermal = 2.0e-05",
-                                                                    "xrz.x0.rbody_thermal = two")), 43.58899e-6)
+                                                                    "xrz.x0.rbody_thermal = two")), 43.58899e-6, FILTER)
 
 
 def test_noise_terms_missing_fail(tmp_path):
     with pytest.raises(SystemExit):
-        model_bench.noise_terms(tmp_path, 50e-6)
+        model_bench.noise_terms(tmp_path, 50e-6, FILTER)
