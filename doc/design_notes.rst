@@ -144,4 +144,8 @@ layout/hoats.tcl places the five leaves into one top cell, hoats, and wires them
 * Resistors lost their implant. The first macro GDS, written by the same Magic run that had written the buffer's GDS, left out the high-resistance implant (GDS layer 86/20) of the buffer's res_high_po units, and LVS read them as res_generic_po. A fresh Magic that loads the saved .mag and writes the GDS keeps it. Fix: layout/draw.tcl saves the macro only, and layout/views.tcl writes its GDS and LEF in a second Magic run. Every cell that appears in more than one GDS of `make layout` now has the same layers and shape counts in each.
 * Small metal3 pads. The via stacks onto the feedback row's pbias strap had 0.42 um metal3 pads under the 0.24 um2 minimum area (m3.6), and the en line's riser stopped at its corner's centre line, which left a metal4 notch under 0.3 um (m4.1). Fix: a 0.6 um metal3 patch along the strap under each stack, and the riser runs to the far edge of the line it turns into.
 * Area. A first placement with the feedback row along the bottom edge and the extractor, offset generator and start-up on a horizontal channel above it came to 97.5 um by 77 um for the core, DRC and LVS clean without the buffer. With the buffer (71.4 um by 108.2 um) beside it, the macro would have been 170.4 um by 108.2 um, about 18,400 um2. Standing the feedback row on end fills the buffer's height and gives 142.1 um by 108.2 um, 15,382 um2 (runs/macro_wiring.md). That is still over the 12,000 um2 that the plan allows the drawn channel, because the five leaves alone cover 12,991 um2 (signoff's area figures), of which the buffer takes 7,725 um2. The row macro_area prints the figure as a target and the miss stays in signoff/pending.
+
+Records on the extracted channel
+--------------------------------
+
 * Filter noise term lost. With the buffer extracted, the noise record gave the input filter's resistors 0.0 uV and the buffer the rest (runs/noise_terms.md of commit 1df62fc), because the model bench found them by their schematic names, which Magic's netlist replaces by numbers. Fix: hoats/model_bench.py traces the filter from inp to filtered through nets that only two resistors share, in whichever netlist it is given, and fails where the chain branches. The total was right all along, as the terms must add up to ngspice's own.
