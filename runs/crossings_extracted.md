@@ -1,19 +1,19 @@
 # Crossing corners, extracted
 
-Made by runs/record.py on 2026-12-24 04:15 UTC from commit d04e5fa. Netlists: the drawn core cells extracted from their layout (capacitance only), start-up and buffer as schematics.
+Made by runs/record.py on 2026-12-24 07:08 UTC from commit 1df62fc. Netlists: every cell of the channel extracted from its layout (capacitance only).
 
-Command: `signoff sim runs/crossings.toml accuracy line startup startup_slow stability core_step off_current wake_up pulse_100ns pulse_2us model -j 7`
+Command: `signoff sim runs/crossings.toml accuracy line startup startup_slow stability core_step off_current wake_up pulse_100ns pulse_2us model -j 6`
 
 | Corner | extraction | line_regulation | startup | startup_settle_time | startup_slow | startup_slow_settle_time | buffer_phase_margin | core_damping | off_current | wake_up | wake_up_settle_time | pulse_100ns | pulse_2us | reading_noise |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | max 4 | max 3 | max 1 | max 20 | max 1 | max 20 | min 55 | max 5 | max 100 | max 1 | max 20 | max 1 | max 1 | max 150 |
-| ss_cold_high | 0.3892 | 0.2539 | 0.03727 | 12.97 | 0.02165 | -238.6 | 85.43 | 0.4471 | 0.5101 | 0.1274 | 15.93 | 0.008083 | 0.07493 | 127.2 |
-| ff_hot_low | 0.8901 | 0.1397 | 0.003283 | 7.425 | 8.304e-05 | -277.4 | 76.5 | 0.5003 | 1.464 | 0.00463 | 12.61 | 0.001198 | 0.006468 | 137.7 |
-| ss_hot_low | 0.8224 | 0.162 | 0.2292 | 13.02 | 4.585e-05 | -221.2 | 79.93 | 0.746 | 1.236 | 0.3159 | 17.29 | 0.03422 | 0.2223 | 127.7 |
-| ff_cold_high | 0.4081 | 0.2501 | 0.0004854 | 8.65 | 0.02382 | -262.9 | 81.24 | 0.2826 | 0.5095 | 0.004061 | 11.79 | 0.0003315 | 0.002948 | 137.2 |
-| ss_cold_low_passives | 0.4164 | 0.2539 | 0.0007534 | 9.431 | 8.204e-06 | -296.1 | 79.18 | 0.456 | 0.4563 | 0.007478 | 12.79 | 0.0002024 | 0.004881 | 139.7 |
-| ff_hot_high_passives | 0.8397 | 0.1653 | 0.1662 | 13.67 | 0.01884 | -207.2 | 82.82 | 0.5888 | 1.543 | 0.2551 | 16.74 | 0.03867 | 0.1477 | 125.6 |
-| sf_cold_low | 0.4622 | 0.2602 | 0.005426 | 10.12 | 4.899e-05 | -327 | 83.15 | 0.499 | 0.4472 | 0.02626 | 13.58 | 0.002107 | 0.01727 | 131.6 |
-| fs_hot_high | 0.7058 | 0.1572 | 0.03945 | 11.59 | 0.01586 | -187.9 | 78.63 | 0.5395 | 1.242 | 0.05213 | 15.63 | 0.01014 | 0.03393 | 132 |
+| ss_cold_high | 0.3879 | 0.2547 | 0.07214 | 14.24 | 0.02029 | -238.1 | 85.06 | 1.474 | 0.5118 | 0.2172 | 16.81 | 0.01238 | 0.1222 | 125.6 |
+| ff_hot_low | 0.905 | 0.1428 | 0.002413 | 8.319 | 5.064e-05 | -263.7 | 76.19 | 1.529 | 1.472 | 0.0227 | 13.11 | 0.0005581 | 0.001116 | 135.5 |
+| ss_hot_low | 0.8317 | 0.1646 | 0.2374 | 14.1 | 9.169e-05 | -158.2 | 79.6 | 2.318 | 1.244 | 0.2131 | 17.75 | 0.03521 | 0.2678 | 126 |
+| ff_cold_high | 0.408 | 0.251 | 0.001184 | 9.749 | 0.02124 | -262.7 | 80.91 | 0.8723 | 0.5132 | 0.007494 | 12.5 | 0.000592 | 0.005245 | 135.1 |
+| ss_cold_low_passives | 0.415 | 0.2547 | 0.001473 | 10.37 | 1.125e-05 | -295.9 | 78.85 | 1.223 | 0.461 | 0.01371 | 13.51 | 0.0001799 | 0.008389 | 137.5 |
+| ff_hot_high_passives | 0.8553 | 0.1687 | 0.1836 | 14.02 | 0.01582 | -200.5 | 82.45 | 1.926 | 1.551 | 0.2234 | 17.33 | 0.04068 | 0.1159 | 124 |
+| sf_cold_low | 0.4624 | 0.2613 | 0.01002 | 11.1 | 4.579e-05 | -322 | 82.78 | 1.458 | 0.4505 | 0.04631 | 14.34 | 0.002842 | 0.0288 | 129.8 |
+| fs_hot_high | 0.7125 | 0.1594 | 0.01098 | 12.52 | 0.01307 | -176 | 78.31 | 1.77 | 1.251 | 0.04557 | 16.35 | 0.01027 | 0.02297 | 130.1 |
 
 Missed: none. signoff sim exited with 0.
