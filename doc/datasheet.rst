@@ -275,7 +275,7 @@ The trim removes the offset of process, supply and mismatch. What remains is the
 Noise
 -----
 
-The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF is added. The input filter and the 7.3 pF Miller capacitor take the core's and the buffer's white noise down near 110 to 160 kHz, and the bias filter of the output stage keeps the core's noise on pbias from reaching vout around the buffer's loop. One reading then has about 115 uV rms at tt and 27 C and 137 uV at worst (ff, 3.63 V, 125 C), against 256 and 309 uV without the filters. The terms of one reading at the three corners, from the model bench of commit d04e5fa (record runs/noise_terms.md, extracted core, beside runs/noise_terms_unfiltered.md for the channel without the filters):
+The output noise is a .noise estimate with the 2 pF hold capacitor placed directly on vout, because the kit gives the fully-on switch negative thermal noise (runs/noise_switch_closed.md holds one run through the closed switch). The noise is integrated from 1 Hz to 1 GHz, and the kT/C of the 2 pF is added. The input filter and the 7.3 pF Miller capacitor take the core's and the buffer's white noise down near 110 to 160 kHz, and the bias filter of the output stage keeps the core's noise on pbias from reaching vout around the buffer's loop. One reading then has about 113 uV rms at tt and 27 C and 135 uV at worst (ff, 3.63 V, 125 C), against 256 and 309 uV without the filters. The terms of one reading at the three corners, from the model bench of commit 797ceeb (record runs/noise_terms.md, extracted, beside runs/noise_terms_unfiltered.md for the channel without the filters, commit d04e5fa):
 
 .. list-table::
    :header-rows: 1
@@ -285,39 +285,39 @@ The output noise is a .noise estimate with the 2 pF hold capacitor placed direct
      - ss_cold, -40 C
      - ff_hot, 125 C
    * - core and start-up devices, thermal
-     - 69.6
-     - 56.5
-     - 87.6
+     - 69.2
+     - 56.2
+     - 87.0
    * - buffer devices and resistors, thermal
-     - 59.3
-     - 51.3
-     - 71.6
+     - 56.6
+     - 48.9
+     - 68.4
    * - input filter resistor
-     - 14.7
+     - 14.6
      - 12.8
-     - 17.0
+     - 16.9
    * - flicker, every device
-     - 50.4
-     - 46.2
-     - 54.6
+     - 50.2
+     - 45.9
+     - 54.4
    * - kT/C of the 2 pF
      - 45.5
      - 40.1
      - 52.4
 
-The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below a few kilohertz are common to those readings, so the mean's noise follows from the .noise spectrum through the response of the 16-reading average, |H(f)| = |sin(16 pi f T) / (16 sin(pi f T))| with T = 10 us, and the kT/C of each reading adds independently. The mean has 45.5 to 45.6 uV rms at the three corners, where one reading divided by four would give 29 uV. The model's temperature error adds 3 sigma of one reading and of the trim's mean, which is 0.28 to 0.30 K. Averaging readings in operation as well lowers the white part of one reading's share.
+The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below a few kilohertz are common to those readings, so the mean's noise follows from the .noise spectrum through the response of the 16-reading average, |H(f)| = |sin(16 pi f T) / (16 sin(pi f T))| with T = 10 us, and the kT/C of each reading adds independently. The mean has 45.1 to 45.3 uV rms at the three corners, where one reading divided by four would give 29 uV. The model's temperature error adds 3 sigma of one reading and of the trim's mean, which is 0.28 to 0.29 K. Averaging readings in operation as well lowers the white part of one reading's share.
 
 Wake-up and off state
 ---------------------
 
-With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 42 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout falls below 50 mV within about 0.3 us of en falling (scratch run), and the off_current row checks that it reads below 50 mV while the current is read.
+With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 47 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout falls below 50 mV within about 0.3 us of en falling (scratch run), and the off_current row checks that it reads below 50 mV while the current is read.
 
 After en rises, vout is within 1% of its final value 12.0 to 16.4 us after the edge at the three corners and at most 17.3 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
 
 ADC tracking time
 -----------------
 
-The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted core, commit d04e5fa).
+The ADC's switch must stay closed long enough for the hold capacitor to settle within 0.1 mV of vout. benches/tracking.sp starts the hold node at 0 V and at vdd and closes the switch through 1 kOhm with a 5 ns edge (record runs/tracking.md, extracted, commit 1df62fc).
 
 .. list-table::
    :header-rows: 1
@@ -326,16 +326,16 @@ The ADC's switch must stay closed long enough for the hold capacitor to settle w
      - From 0 V (us)
      - From vdd (us)
    * - tt, 3.3 V, 27 C
-     - 6.00
-     - 4.77
+     - 6.14
+     - 4.97
    * - ss_cold, 2.97 V, -40 C
-     - 7.90
-     - 5.32
+     - 8.06
+     - 5.51
    * - ff_hot, 3.63 V, 125 C
-     - 4.71
-     - 4.32
+     - 4.90
+     - 4.52
 
-A tracking time of 8 us covers every corner. The 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes, and the slower buffer then restores vout, so the tracking time grew less than the buffer's bandwidth fell. Successive readings of one channel start near the last value and settle sooner.
+A tracking time of 8.5 us covers every corner. The 4.3 pF on vout supplies most of the hold capacitor's charge when the switch closes, and the slower buffer then restores vout, so the tracking time grew less than the buffer's bandwidth fell. Successive readings of one channel start near the last value and settle sooner.
 
 Curves
 ------

@@ -206,25 +206,27 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 |---|---|---|
 | make crossings | runs/crossings_extracted.md (runs/crossings_schematic.md is the schematic record of commit c9eb9c1, before the core was drawn) | accuracy, line, startup, startup_slow, stability, core_step, off_current, wake_up, pulse_100ns, pulse_2us and the model's noise at the eight crossings of runs/crossings.toml (ss cold at high supply, ff hot at low supply, ss hot at low supply, ff cold at high supply, each process with the other passives, sf cold at low supply, fs hot at high supply) |
 | make mismatch-300 | runs/mismatch_300_extracted.md (runs/mismatch_300_schematic.md is the schematic record of commit c9eb9c1) | the accuracy bench over 300 fixed-seed samples at tt and at ff_hot 125 C |
-| make compare | runs/extracted_against_schematic.md | idd, stability, psrr, core_step and startup with every cell as schematic and with the drawn cells extracted |
+| make compare | runs/extracted_against_schematic.md | idd, stability, psrr, core_step and startup with every cell as schematic and with every leaf extracted |
 | make junctions | runs/psrr_junctions.md, runs/off_current_junctions.md | psrr with the kit's deep n-well to substrate diodes added to a copy of the extracted netlist, and off_current with that diode standing in for every n-well's junction |
 | make tracking | runs/tracking.md | tracking at the three corners of signoff/hoats.limits.toml, with the hold capacitor starting at 0 V and at vdd |
 | make noise-switch | runs/noise_switch_closed.md | noise_switch at the same corners, through the closed ADC switch and with the 2 pF directly on vout |
 | make noise-terms | runs/noise_terms.md (runs/noise_terms_unfiltered.md is the channel without its filters) | the model bench at the same corners, one reading's noise by term |
 | make model-sweep | runs/model_sweep.md | the model bench in 5 C steps from -40 to 125 C at the three corners, model against the transistors |
 | make model-mismatch-300 | runs/model_mismatch_300_extracted.md | the model bench over 300 fixed-seed samples at tt and at ff_hot |
+| make wiring | runs/macro_wiring.md | Magic's extraction of every leaf and of the macro, the macro's size and the capacitance that the wiring between the leaves adds to vo, vs, v, vogen and pbias |
 
-The records of this state of the design say the following. Each figure names its record, and every one of them was made on the extracted core at commit d04e5fa.
+The records of this state of the design say the following. Each figure names its record. All of them simulate the channel with every leaf extracted (capacitance only), at commit 1df62fc, except the noise terms (commit 797ceeb, the same circuit with the filter's resistors traced in the extracted buffer) and the macro's wiring (commit 609d54b).
 
-* Every row is met at the eight crossings. The worst extraction error is 0.89% (ff at 125 C and 2.97 V), the longest start-up settle time is 13.7 us after t0 (ff at 125 C with the high passives) and the longest wake-up 17.3 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.7 us of margin to the 20 us window. The least phase margin is 76.5 degrees, the largest core ring 0.75%, the largest off current 1.54 nA and the largest noise of one reading 139.7 uV (runs/crossings_extracted.md).
-* Over 300 samples the error is +0.60% +/- 0.56% (one sigma) at tt and +0.87% +/- 0.72% at ff_hot 125 C, with a worst sample of 2.63% and a mean plus three sigma of 3.03% against the 4% limit. The output's sigma is 5.2 mV, of which the buffer offset is 2.1 mV, down from 2.5 mV with the longer nfet mirror (runs/mismatch_300_extracted.md).
-* The extracted core draws the schematic's 8.54 uA and keeps its phase margin within 0.02 degree. Its 1 MHz rejection is 63.9 to 75.9 dB, against 62.6 to 63.9 dB for the schematics (runs/extracted_against_schematic.md).
-* The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.9 dB (runs/psrr_junctions.md). The same diode standing in for every n-well's junction, which the models leave out, raises the off current at ff_hot from 1.5 to about 42 nA, under the 100 nA row (runs/off_current_junctions.md).
-* The hold capacitor settles within 0.1 mV of vout at most 7.90 us after the switch closes when it starts at 0 V (ss_cold), and at most 5.32 us after when it starts at vdd (ss_cold). The ADC must therefore track for at least 7.90 us (runs/tracking.md).
-* One reading's noise at the corner's own temperature is 114.8 uV rms at tt, 98.6 uV at ss_cold and 137.2 uV at ff_hot, of which the core's devices give 56 to 88 uV, the buffer's 51 to 72 uV, the input filter's resistor 13 to 17 uV, flicker 46 to 55 uV and the hold capacitor's kT/C 40 to 52 uV. The worst over -40 to 125 C is 131.9 uV at tt and 137.2 uV at ff_hot, and the trim's mean of 16 readings has 45.5 to 45.6 uV (runs/noise_terms.md). Without the filters the same figures were 256.3, 217.3 and 308.7 uV (runs/noise_terms_unfiltered.md).
-* With the 2 pF directly on vout and without kT/C, the integrated noise from 1 Hz to 1 GHz is 105.4 uV rms at tt, 90.1 uV at ss_cold and 126.8 uV at ff_hot. Through the closed switch the figures read within 1 uV of these, but the kit gives the fully-on switch negative thermal noise, so the model bench keeps its estimate with the 2 pF directly on vout (runs/noise_switch_closed.md).
-* The model follows the whole channel on transistors within 18 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
-* Over 300 samples the model's temperature error after the trim, with 3 sigma of the noise of one reading and of the trim's mean, is 0.36 +/- 0.05 C at tt and 0.41 +/- 0.07 C at ff_hot, with a worst sample of 0.60 C against 5 C. Without noise the worst sample reads 0.30 C off, and the noise adds 0.29 to 0.30 K, so the 0.5 C target holds at the nominal corners (0.30 to 0.41 C) but not in every sample (runs/model_mismatch_300_extracted.md). Without the filters the mean was 0.89 C at tt.
+* Every row is met at the eight crossings. The worst extraction error is 0.91% (ff at 125 C and 2.97 V), the longest start-up settle time is 14.2 us after t0 (ss at -40 C and 3.63 V) and the longest wake-up 17.8 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.2 us of margin to the 20 us window. The least phase margin is 76.2 degrees, the largest core ring 2.3%, the largest off current 1.55 nA and the largest noise of one reading 137.5 uV (runs/crossings_extracted.md).
+* Over 300 samples the error is +0.62% +/- 0.54% (one sigma) at tt and +0.91% +/- 0.69% at ff_hot 125 C, with a worst sample of 2.96% and a mean plus three sigma of 2.98% against the 4% limit. The output's sigma is 5.1 mV, of which the buffer offset is 1.7 mV, down from 2.1 mV now that each side of the input pair is two 7.2 um by 11.52 um units (runs/mismatch_300_extracted.md).
+* The extracted channel draws the schematic's 8.55 uA and keeps its phase margin within 0.03 degree. Its 1 MHz rejection is 52.1 to 56.3 dB, against 61.4 to 62.7 dB for the schematics, because the buffer's bias node couples to vss, out and vdd in the layout (doc/design_notes.rst). The core's ring 5 us after a supply step grows from 0.5 to 0.6% on the schematics to 1.4 to 1.8% extracted, against the 5% row (runs/extracted_against_schematic.md).
+* The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.1 dB (runs/psrr_junctions.md). The same diode standing in for every n-well's junction, which the models leave out, raises the off current at ff_hot from 1.5 to about 47 nA, under the 100 nA row (runs/off_current_junctions.md).
+* The hold capacitor settles within 0.1 mV of vout at most 8.06 us after the switch closes when it starts at 0 V (ss_cold), and at most 5.51 us after when it starts at vdd (ss_cold). The ADC must therefore track for at least 8.06 us (runs/tracking.md).
+* One reading's noise at the corner's own temperature is 113.1 uV rms at tt, 97.1 uV at ss_cold and 135.1 uV at ff_hot, of which the core's devices give 56 to 87 uV, the buffer's 49 to 68 uV, the input filter's resistors 13 to 17 uV, flicker 46 to 54 uV and the hold capacitor's kT/C 40 to 52 uV. The worst over -40 to 125 C is 130.0 uV at tt and 135.1 uV at ff_hot, and the trim's mean of 16 readings has 45.1 to 45.3 uV (runs/noise_terms.md). Without the filters the same figures were 256.3, 217.3 and 308.7 uV (runs/noise_terms_unfiltered.md, commit d04e5fa, core extracted and start-up and buffer as schematics).
+* With the 2 pF directly on vout and without kT/C, the integrated noise from 1 Hz to 1 GHz is 103.5 uV rms at tt, 88.4 uV at ss_cold and 124.5 uV at ff_hot. Through the closed switch the figures read within 1 uV of these, but the kit gives the fully-on switch negative thermal noise, so the model bench keeps its estimate with the 2 pF directly on vout (runs/noise_switch_closed.md).
+* The model follows the whole channel on transistors within 19 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
+* Over 300 samples the model's temperature error after the trim, with 3 sigma of the noise of one reading and of the trim's mean, is 0.36 +/- 0.05 C at tt and 0.40 +/- 0.07 C at ff_hot, with a worst sample of 0.70 C against 5 C. Without noise the worst sample reads 0.41 C off, and the noise adds 0.28 to 0.29 K, so the 0.5 C target holds at the nominal corners (0.30 to 0.40 C) but not in every sample (runs/model_mismatch_300_extracted.md).
+* The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
 
 ## Use
 
