@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` in .ci/run on a fresh clone of commit 4f4836c, finished 2026-12-24 05:41 UTC. The worst value of each row is given with where it occurred. The status is signoff's own, which says "on the schematic" for every row while the start-up and the buffer are still schematics.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 296a1ec, finished 2026-12-24 08:26 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -120,118 +120,118 @@ From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` 
      - Status
    * - Output against the reference threshold
      - tt, 27 C, before trim
-     - 0.5726 % (tt)
+     - 0.5741 % (tt)
      - at most 4
      - extracted
-     - met on the schematic
+     - met
    * - Output against the reference threshold
      - every corner, -40, 27 and 125 C, before trim
-     - 0.8397 % (ff_hot temp=125)
+     - 0.8553 % (ff_hot temp=125)
      - at most 4
      - extracted
-     - met on the schematic
+     - met
    * - Output against the reference threshold
      - tt, 10 mismatch samples
-     - 1.2691 % (tt sample 1)
+     - 1.1033 % (tt sample 1)
      - at most 4
      - extracted
-     - met on the schematic
+     - met
    * - Output against the reference threshold, tight target
      - every corner and temperature
-     - 0.8397 % (ff_hot temp=125)
+     - 0.8553 % (ff_hot temp=125)
      - at most 2
      - extracted
-     - met on the schematic (stretch)
+     - met (stretch)
    * - Output change
      - 2.97 to 3.63 V, every corner
-     - 0.2539 mV (ss_cold)
+     - 0.2547 mV (ss_cold)
      - at most 3
      - extracted
-     - met on the schematic
+     - met
    * - Supply current
      - tt, 3.3 V, 27 C, switch clocked
-     - 8.5431 uA (tt)
+     - 8.5457 uA (tt)
      - at most 12
      - extracted
-     - met on the schematic
+     - met
    * - Supply rejection
      - 1 MHz, every corner
-     - 63.873 dB (ss_cold)
+     - 52.145 dB (ff_hot)
      - at least 30
      - extracted
-     - met on the schematic (stretch)
+     - met (stretch)
    * - Output error 20 us after a 10 us ramp passes 2.97 V
      - every corner
-     - 0.033894 % (ss_cold)
+     - 0.062244 % (ss_cold)
      - at most 1
      - extracted
-     - met on the schematic
+     - met
    * - Output error 20 us after a 1 ms ramp passes 2.97 V
      - -40 C, every corner
-     - 0.023821 % (ff_hot temp=-40)
+     - 0.02124 % (ff_hot temp=-40)
      - at most 1
      - extracted
-     - met on the schematic
+     - met
    * - Buffer phase margin
      - switch and 2 pF, every corner
-     - 76.798 deg (ff_hot)
+     - 76.47 deg (ff_hot)
      - at least 55
-     - schematic buffer, extracted core
-     - met on the schematic
+     - extracted
+     - met
    * - Temperature error after the trim, with noise
      - -40 to 125 C, every corner
-     - 0.4064 C (ff_hot)
+     - 0.3955 C (ff_hot)
      - at most 5
      - model
-     - met on the schematic
+     - met
    * - Temperature error after the trim, with noise
      - -40 to 125 C, 5 mismatch samples at each corner
-     - 0.4975 C (ss_cold sample 5)
+     - 0.4982 C (ff_hot sample 3)
      - at most 5
      - model
-     - met on the schematic
+     - met
    * - Model against the transistors
      - vout, -40 to 125 C, every corner
-     - 0.0179 mV (ff_hot)
+     - 0.0189 mV (ff_hot)
      - at most 4
      - model against extracted
-     - met on the schematic
+     - met
    * - Core ring 5 us after a 50 mV supply step
      - every corner
-     - 0.56704 % (ss_cold)
+     - 1.7765 % (ss_cold)
      - at most 5
      - extracted
-     - met on the schematic
+     - met
    * - Output noise, one reading
      - 1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C, every corner
-     - 137.18 uV (ff_hot)
+     - 135.06 uV (ff_hot)
      - at most 150
      - .noise estimate, extracted
-     - met on the schematic
+     - met
    * - Supply current with en low
      - 30 to 50 us after en falls, every corner
-     - 1.5347 nA (ff_hot)
+     - 1.5431 nA (ff_hot)
      - at most 100
      - extracted
-     - met on the schematic
+     - met
    * - Output error 20 us after en rises
      - from the off state, every corner
-     - 0.16046 % (ss_cold)
+     - 0.26796 % (ss_cold)
      - at most 1
      - extracted
-     - met on the schematic
+     - met
    * - Output error 20 us after a 100 ns pulse low on en
      - every corner
-     - 0.006871 % (ss_cold)
+     - 0.0091202 % (ss_cold)
      - at most 1
      - extracted
-     - met on the schematic
+     - met
    * - Output error 20 us after a 2 us pulse low on en
      - every corner
-     - 0.083295 % (ss_cold)
+     - 0.13196 % (ss_cold)
      - at most 1
      - extracted
-     - met on the schematic
+     - met
    * - Output slope
      - tt, -40 to 125 C
      - -1.425 mV/K
@@ -240,22 +240,34 @@ From `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_core.toml` 
      - printed
    * - Output
      - tt, -40 C and 125 C
-     - 0.8669 V and 0.6318 V
+     - 0.8669 V and 0.6319 V
      - -
      - extracted
      - printed
    * - Output noise, trim mean
      - 16 readings 10 us apart at 27 C, kT/C of 2 pF included, every corner
-     - 46 uV rms
+     - 45 uV rms
      - -
      - .noise estimate, extracted
      - printed
-   * - Drawn core area
-     - three cells
-     - 4867 um2
+   * - Output against the reference threshold
+     - whole macro, every corner, -40, 27 and 125 C, before trim
+     - 0.8553 %
+     - 4 %
+     - macro, extracted
+     - met
+   * - Drawn area
+     - five leaves
+     - 12992 um2
      - -
      - layout
      - printed
+   * - Macro outline
+     - hoats
+     - 15382 um2
+     - 12000 um2 target
+     - layout
+     - missed, printed
 
 .. end: written by doc/results_table.py
 
@@ -312,7 +324,7 @@ Wake-up and off state
 
 With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 47 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout falls below 50 mV within about 0.3 us of en falling (scratch run), and the off_current row checks that it reads below 50 mV while the current is read.
 
-After en rises, vout is within 1% of its final value 12.0 to 16.4 us after the edge at the three corners and at most 17.3 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
+After en rises, vout is within 1% of its final value 12.5 to 17.3 us after the edge at the three corners and at most 17.8 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
 
 ADC tracking time
 -----------------

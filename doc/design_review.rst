@@ -111,13 +111,13 @@ After the first channel was built, the changes since the first review (the start
      - moderate
      - Every unit keeps a width inside its schematic device's model bin, and a device split in layout is split the same way in its schematic. The core's units are not split. The buffer's pair is two parallel 7.2 um by 11.52 um units a side (the W/L of 10/8, in the same bin), its mirror two 3 um by 10 um units in series a side, and its MOS capacitors 27 um by 14.8 um units.
      - idd and stability on the extracted channel against the schematic, runs/extracted_against_schematic.md. buffer_offset on the buffer alone (signoff/hoats_core.toml).
-     - Met. The extracted core draws 8.543 uA at tt, as the schematic does, and the phase margin moves by less than 0.1 degree at each corner.
+     - Met. The extracted channel draws 8.546 uA at tt, as the schematics do, and the phase margin moves by less than 0.05 degree at each corner (runs/extracted_against_schematic.md, commit 1df62fc). buffer_offset reads -0.58 to -1.24 mV on the extracted buffer, against -0.57 to -1.33 mV for the schematic before the split.
    * - R11
      - The deep n-well at vdd couples supply ripple into vs through the p-well junction (about 29 fF), which costs the 1 MHz rejection several dB.
      - moderate
      - Each deep n-well and its ring are tied to the p-well's own net (vs for Q1, vo for Q3), so that junction sits at zero bias.
      - psrr, core_step and the start-up rows on the extracted core in every CI run. runs/psrr_junctions.md adds the kit's deep n-well diodes to a copy of the extracted netlist.
-     - Met. The worst rejection on the extracted core is 32.56 dB (ff_hot), and 32.58 dB with the junction diodes added. core_damping and both start-up rows are met on the extracted core.
+     - Met. The worst rejection on the extracted channel is 52.14 dB (ff_hot), and 52.21 dB with the junction diodes added (runs/psrr_junctions.md, commit 1df62fc). core_damping and both start-up rows are met on the extracted channel.
 
 Review of the noise, the enable, the drawn channel and the multi-site version
 ------------------------------------------------------------------------------

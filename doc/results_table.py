@@ -41,6 +41,7 @@ SHEET_ROWS = {  # row: parameter, condition, source
     "pulse_100ns": ("Output error 20 us after a 100 ns pulse low on en", "every corner", "extracted"),
     "pulse_2us": ("Output error 20 us after a 2 us pulse low on en", "every corner", "extracted"),
 }
+AREA_TARGET = 12000  # um2, the plan's allowance for the drawn channel
 LEAF_ROWS = (("hoats_extractor", "extractor_vo_shift"), ("hoats_offset", "offset_shift"),
              ("hoats_feedback", "feedback_mirror"), ("hoats_startup", "startup_release"),
              ("hoats_startup", "startup_fire"), ("hoats_buffer", "buffer_offset"))
@@ -159,9 +160,10 @@ def sheet(out, names, per_kelvin, cold, hot, models, area, macro, commit, stamp)
              ["Output noise, trim mean", "16 readings 10 us apart at 27 C, kT/C of 2 pF included, every corner",
               f"{worst_trim['trim_noise_uv']:.0f} uV rms", "-", ".noise estimate, extracted", "printed"],
              ["Output against the reference threshold", "whole macro, every corner, -40, 27 and 125 C, before trim",
-              f"{macro[0]}", "4 %", "macro, extracted", "met"],
+              f"{macro[0]}", "4 %", "macro, extracted", "met" if macro[2] == "pass" else "missed"],
              ["Drawn area", "five leaves", f"{area:.0f} um2", "-", "layout", "printed"],
-             ["Macro outline", "hoats", f"{macro[1]:.0f} um2", "12000 um2 target", "layout", "missed, printed"]]
+             ["Macro outline", "hoats", f"{macro[1]:.0f} um2", f"{AREA_TARGET} um2 target", "layout",
+              "met, printed" if macro[1] <= AREA_TARGET else "missed, printed"]]
     text = [f"From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run "
             f"signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit {commit}, finished {stamp}. The worst "
             "value of each row is given with where it occurred. The status is signoff's own.", ""]
@@ -215,10 +217,11 @@ def macro_table(folder):
     worst, limit = worst_and_limit(rows["macro_extraction"]["text"])
     table = ["| Check | Result |", "|---|---|"]
     table += [f"| {name.upper() if name != 'lef' else 'LEF'} | {checks[name]['status']} |" for name in ("drc", "lvs", "lef")]
-    table += [f"| Area | {figures['hoats.area_um2']:.0f} um2 (target at most 12000, printed only) |",
+    table += [f"| Area | {figures['hoats.area_um2']:.0f} um2 (target at most {AREA_TARGET}, printed only) |",
               f"| Wiring | {figures['hoats.wiring_fF']:.0f} fF, leaves and the wiring between them |",
               f"| macro_extraction | {worst} ({limit}), {rows['macro_extraction']['status']} |"]
-    return report["verdict"], table, caught(checks["faults"]), worst, figures["hoats.area_um2"]
+    return (report["verdict"], table, caught(checks["faults"]),
+            (worst, figures["hoats.area_um2"], rows["macro_extraction"]["status"]))
 
 
 def caught(check):
@@ -265,15 +268,15 @@ def main():
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     verdict, core, faults, area = core_table(args.run / "build" / "signoff" / "hoats_core")
-    macro_verdict, macro, macro_faults, macro_worst, macro_area = macro_table(args.run / "build" / "signoff" / "hoats_macro")
+    macro_verdict, macro, macro_faults, macro_row = macro_table(args.run / "build" / "signoff" / "hoats_macro")
     per_kelvin, cold, hot = slope(out)
     text = [BEGIN, "",
             f"These figures come from `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and "
             f"`signoff run signoff/hoats_macro.toml` as run by .ci/run in a fresh clone of commit {commit}, finished "
             f"{stamp} on this machine, with the verdicts SIGNOFF {verdict}, SIGNOFF {report['verdict']} and SIGNOFF "
             f"{macro_verdict}.", "",
-            "The five leaves are simulated as extracted from their layout with capacitance, so signoff reports each "
-            "channel row as met on the extracted layout. The macro's row simulates the whole macro extracted as one "
+            "The five leaves are simulated as extracted from their layout with capacitance, and the status column "
+            "gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one "
             "cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run "
             "from block sweeps of that same extracted channel.", "",
             f"The output falls by {-per_kelvin:.3f} mV/K at tt, from {cold:.4f} V at -40 C to {hot:.4f} V at 125 C "
@@ -316,8 +319,7 @@ def main():
         fail("the datasheet has no markers for the results")
     head, rest = datasheet.split(SHEET_BEGIN, 1)
     _, tail = rest.split(SHEET_END, 1)
-    lines = sheet(out, row_names(args.run), per_kelvin, cold, hot, models, area, (macro_worst, macro_area), commit,
-                  stamp)
+    lines = sheet(out, row_names(args.run), per_kelvin, cold, hot, models, area, macro_row, commit, stamp)
     args.datasheet.write_text(head + SHEET_BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + SHEET_END + tail)
 
 

@@ -8,7 +8,7 @@ Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is 
 
 The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
 
-The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two further measures deal with the noise that bypasses the input filter. The output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), because the core's noise on pbias otherwise reaches vout around the buffer's loop. And 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 132 uV rms at tt, worst over temperature (results below).
+The output's noise bandwidth is narrowed for the core and the buffer together. A 200 kOhm res_high_po and 7.3 pF of stacked MIM filter vo ahead of the buffer's input, outside the core loop (pole near 110 kHz). A 7.3 pF Cc brings the buffer's unity gain down to about 160 kHz. Two further measures deal with the noise that bypasses the input filter. The output stage's current sources take pbias through 268 kOhm into 4 pF of pfet gate capacitance to vdd (pole near 150 kHz), because the core's noise on pbias otherwise reaches vout around the buffer's loop. And 4.3 pF of pfet capacitance in accumulation loads vout, which lowers the wideband noise of the output stage and the nulling resistor. One reading's noise falls from 293 to 130 uV rms at tt, worst over temperature (results below).
 
 The pin en (3.3 V domain, high for on) switches the channel off. With en low, hoats_startup holds pbias at vdd and pulls v, vo and vogen to vss, an nfet in series with the injector's source keeps the injector off, and hoats_buffer pulls vout to vss, so the ADC reads zero, far below any valid output. With en high the injector restarts the core as at power-up.
 
@@ -81,90 +81,104 @@ Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run signoff/hoats_core.toml` and `signoff run signoff/hoats.toml` as run by .ci/run in a fresh clone of commit 4f4836c, finished 2026-12-24 05:41 UTC on this machine, with the verdicts SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` as run by .ci/run in a fresh clone of commit 296a1ec, finished 2026-12-24 08:26 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
 
-The drawn core cells (hoats_extractor, hoats_offset, hoats_feedback) are simulated as extracted from their layout with capacitance. The start-up and the buffer are not drawn and are simulated as schematics, so signoff reports each channel row as met on the schematic. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted core.
+The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
-The output falls by 1.425 mV/K at tt, from 0.8669 V at -40 C to 0.6318 V at 125 C (accuracy bench, extracted core).
+The output falls by 1.425 mV/K at tt, from 0.8669 V at -40 C to 0.6319 V at 125 C (accuracy bench, extracted).
 
-Drawn cells, each with its own row at the three corners (signoff/hoats_core.toml), and the planted layout fault (q4_drain_open caught):
+Drawn leaves, each with its own rows at the three corners (signoff/hoats_core.toml), and the planted layout fault (q4_drain_open caught):
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) | Own row | Worst | Limit |
 |---|---|---|---|---|---|---|---|
 | hoats_extractor | pass | pass | 644 | 51 | extractor_vo_shift | 2.7027 mV | at most 5 |
 | hoats_offset | pass | pass | 2690 | 204 | offset_shift | 9.723544 UT | at least 8, at most 12 |
 | hoats_feedback | pass | pass | 1533 | 119 | feedback_mirror | -1.151391 % | at least -2, at most 2 |
+| hoats_startup | pass | pass | 399 | 69 | startup_release | 0.01941732 nA | at least -2, at most 2 |
+| hoats_startup | pass | pass | 399 | 69 | startup_fire | 39.9063 uA | at least 10 |
+| hoats_buffer | pass | pass | 7725 | 1619 | buffer_offset | -0.5843888 mV | at least -3, at most 1 |
 
-The drawn core covers 4867 um2 in all, from signoff's area figures.
+The five leaves cover 12992 um2 in all, from signoff's area figures.
+
+The macro (signoff/hoats_macro.toml) and its planted layout fault (buffer_input_at_vss caught):
+
+| Check | Result |
+|---|---|
+| DRC | pass |
+| LVS | pass |
+| LEF | pass |
+| Area | 15382 um2 (target at most 12000, printed only) |
+| Wiring | 2140 fF, leaves and the wiring between them |
+| macro_extraction | 0.8553 % (at most 4), pass |
 
 Channel rows (signoff/hoats.toml):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| extraction_tt | at most 4 | 0.5726 | % | tt | met on the schematic |
-| extraction | at most 4 | 0.8397 | % | ff_hot temp=125 | met on the schematic |
-| extraction_mismatch | at most 4 | 1.2691 | % | tt sample 1 | met on the schematic |
-| extraction_2pct | at most 2 | 0.8397 | % | ff_hot temp=125 | met on the schematic (stretch) |
-| line_regulation | at most 3 | 0.2539 | mV | ss_cold | met on the schematic |
-| supply_current | at most 12 | 8.5431 | uA | tt | met on the schematic |
-| psrr_1mhz | at least 30 | 63.873 | dB | ss_cold | met on the schematic (stretch) |
-| startup | at most 1 | 0.033894 | % | ss_cold | met on the schematic |
-| startup_slow_cold | at most 1 | 0.023821 | % | ff_hot temp=-40 | met on the schematic |
-| buffer_phase_margin | at least 55 | 76.798 | deg | ff_hot | met on the schematic |
-| model_temp_error | at most 5 | 0.4064 | C | ff_hot | met on the schematic |
-| model_temp_error_mismatch | at most 5 | 0.4975 | C | ss_cold sample 5 | met on the schematic |
-| model_match | at most 4 | 0.0179 | mV | ff_hot | met on the schematic |
-| core_damping | at most 5 | 0.56704 | % | ss_cold | met on the schematic |
-| reading_noise | at most 150 | 137.18 | uV | ff_hot | met on the schematic |
-| off_current | at most 100 | 1.5347 | nA | ff_hot | met on the schematic |
-| wake_up | at most 1 | 0.16046 | % | ss_cold | met on the schematic |
-| pulse_100ns | at most 1 | 0.006871 | % | ss_cold | met on the schematic |
-| pulse_2us | at most 1 | 0.083295 | % | ss_cold | met on the schematic |
+| extraction_tt | at most 4 | 0.5741 | % | tt | met |
+| extraction | at most 4 | 0.8553 | % | ff_hot temp=125 | met |
+| extraction_mismatch | at most 4 | 1.1033 | % | tt sample 1 | met |
+| extraction_2pct | at most 2 | 0.8553 | % | ff_hot temp=125 | met (stretch) |
+| line_regulation | at most 3 | 0.2547 | mV | ss_cold | met |
+| supply_current | at most 12 | 8.5457 | uA | tt | met |
+| psrr_1mhz | at least 30 | 52.145 | dB | ff_hot | met (stretch) |
+| startup | at most 1 | 0.062244 | % | ss_cold | met |
+| startup_slow_cold | at most 1 | 0.02124 | % | ff_hot temp=-40 | met |
+| buffer_phase_margin | at least 55 | 76.47 | deg | ff_hot | met |
+| model_temp_error | at most 5 | 0.3955 | C | ff_hot | met |
+| model_temp_error_mismatch | at most 5 | 0.4982 | C | ff_hot sample 3 | met |
+| model_match | at most 4 | 0.0189 | mV | ff_hot | met |
+| core_damping | at most 5 | 1.7765 | % | ss_cold | met |
+| reading_noise | at most 150 | 135.06 | uV | ff_hot | met |
+| off_current | at most 100 | 1.5431 | nA | ff_hot | met |
+| wake_up | at most 1 | 0.26796 | % | ss_cold | met |
+| pulse_100ns | at most 1 | 0.0091202 | % | ss_cold | met |
+| pulse_2us | at most 1 | 0.13196 | % | ss_cold | met |
 
 Planted circuit faults: startup_gate_at_vdd caught; q4_five_units caught.
 
-Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge for the wake-up: startup ff_hot 8.7 us, startup ss_cold 12.9 us, startup tt 10.5 us, startup_slow ff_hot at -40 -262.9 us, startup_slow ss_cold at -40 -294.4 us, startup_slow tt at -40 -277.7 us, wake_up ff_hot 12.0 us, wake_up ss_cold 16.4 us, wake_up tt 14.2 us.
+Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge for the wake-up: startup ff_hot 9.2 us, startup ss_cold 14.0 us, startup tt 11.6 us, startup_slow ff_hot at -40 -262.7 us, startup_slow ss_cold at -40 -293.8 us, startup_slow tt at -40 -277.1 us, wake_up ff_hot 12.5 us, wake_up ss_cold 17.3 us, wake_up tt 15.0 us.
 
 Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with 3 sigma of the reading's and the trim mean's noise, the same without noise, the noise of one reading and of the trim's mean of 16 readings, and the model against the whole channel on transistors):
 
 | Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise, trim mean (uV rms) | Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3016 | 0.0133 | 131.9 | 45.51 | 0.2883 | 0.0174 | -1.425 | 1.271 |
-| ss_cold | 0.3726 | -0.0925 | 127.7 | 45.6 | 0.2802 | 0.0167 | -1.424 | 1.221 |
-| ff_hot | 0.4064 | 0.1076 | 137.2 | 45.65 | 0.2988 | 0.0179 | -1.427 | 1.329 |
+| tt | 0.2973 | 0.0128 | 130 | 45.14 | 0.2845 | 0.0164 | -1.425 | 1.271 |
+| ss_cold | 0.3629 | -0.0862 | 126 | 45.26 | 0.2768 | 0.0177 | -1.423 | 1.221 |
+| ff_hot | 0.3955 | 0.1009 | 135.1 | 45.24 | 0.2945 | 0.0189 | -1.426 | 1.329 |
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
 | Corner | Temp (C) | v (V) | vs (V) | vout (V) | Reference (V) | Error (%) | Overdrive (mV) | Buffer offset (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | -40 | 2.172 | 1.086 | 0.8892 | 0.8856 | 0.4164 | 196.3 | -0.572 |
-| ss_cold | 27 | 2.095 | 1.048 | 0.7948 | 0.7902 | 0.5747 | 252.1 | -0.764 |
-| ss_cold | 125 | 1.97 | 0.9849 | 0.6543 | 0.649 | 0.8224 | 329.4 | -1.168 |
-| tt | -40 | 2.134 | 1.067 | 0.8669 | 0.8634 | 0.4114 | 199.3 | -0.598 |
-| tt | 27 | 2.057 | 1.028 | 0.7724 | 0.768 | 0.5726 | 255.2 | -0.799 |
-| tt | 125 | 1.932 | 0.9659 | 0.6318 | 0.6266 | 0.8286 | 332.8 | -1.242 |
-| ff_hot | -40 | 2.095 | 1.047 | 0.8446 | 0.8412 | 0.4081 | 202.2 | -0.626 |
-| ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5729 | 258.3 | -0.836 |
-| ff_hot | 125 | 1.894 | 0.9468 | 0.6093 | 0.6042 | 0.8397 | 336.2 | -1.329 |
+| ss_cold | -40 | 2.172 | 1.086 | 0.8892 | 0.8856 | 0.415 | 196.3 | -0.584 |
+| ss_cold | 27 | 2.095 | 1.048 | 0.7948 | 0.7902 | 0.5753 | 252.1 | -0.759 |
+| ss_cold | 125 | 1.97 | 0.9849 | 0.6544 | 0.649 | 0.8317 | 329.4 | -1.108 |
+| tt | -40 | 2.134 | 1.067 | 0.8669 | 0.8634 | 0.4106 | 199.3 | -0.605 |
+| tt | 27 | 2.057 | 1.028 | 0.7724 | 0.768 | 0.5741 | 255.2 | -0.787 |
+| tt | 125 | 1.932 | 0.9659 | 0.6319 | 0.6266 | 0.8406 | 332.8 | -1.167 |
+| ff_hot | -40 | 2.095 | 1.047 | 0.8446 | 0.8412 | 0.408 | 202.2 | -0.627 |
+| ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5756 | 258.3 | -0.816 |
+| ff_hot | 125 | 1.894 | 0.9468 | 0.6094 | 0.6042 | 0.8553 | 336.2 | -1.235 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 89 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 59 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 211 |
+| accuracy | 20 | 138 |
 | core_step | 3 | 9 |
-| idd | 1 | 3 |
-| line | 3 | 10 |
-| model | 18 | 361 |
-| off_current | 3 | 10 |
-| psrr | 3 | 2 |
-| pulse_100ns | 3 | 11 |
-| pulse_2us | 3 | 10 |
-| stability | 3 | 2 |
-| startup | 3 | 3 |
-| startup_slow | 3 | 2 |
-| wake_up | 3 | 8 |
-| all | | 640 |
+| idd | 1 | 2 |
+| line | 3 | 9 |
+| model | 18 | 226 |
+| off_current | 3 | 8 |
+| psrr | 3 | 1 |
+| pulse_100ns | 3 | 7 |
+| pulse_2us | 3 | 7 |
+| stability | 3 | 1 |
+| startup | 3 | 2 |
+| startup_slow | 3 | 1 |
+| wake_up | 3 | 6 |
+| all | | 419 |
 
 <!-- end: written by doc/results_table.py -->
 
@@ -180,7 +194,7 @@ The plots below are drawn by doc/plots.py, which reruns the decks that the same 
 
 ![Output noise density at 27 C with the 2 pF on vout, at the three corners](doc/noise.png)
 
-At ss_cold the injector holds v near 2.65 V until it releases at 17.8 us, 6.8 us after t0 (11 us), with vogen at 0.78 V of its final 1.09 V. v then settles at 2.16 to 2.17 V, and vout, behind the input filter and the slower buffer, enters the 1% band 12.9 us after t0, so 7.1 us before the start-up row reads it (startup bench of the same run, the release time from a rerun of its deck with the node kick saved).
+At ss_cold the injector holds v near 2.63 V until it releases at 18.2 us, 7.2 us after t0 (11 us), with vogen at 0.81 V of its final 1.09 V. v then settles at 2.17 V, and vout, behind the input filter and the slower buffer, enters the 1% band 14.0 us after t0, so 6.0 us before the start-up row reads it (startup bench of the same run, extracted, the release time from a rerun of its deck with the node kick saved).
 
 ## Sign-off
 
