@@ -49,8 +49,8 @@ build/layout/drawn.stamp: $(LAYOUT_SOURCES)
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/draw.tcl > magic.log 2>&1
 	cd build/layout && $(MAGIC) ../../layout/views.tcl > views.log 2>&1
-	for cell in $(DRAWN) hoats; do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
-	test -s build/layout/hoats.lef || { echo "no LEF for hoats, see build/layout/views.log" >&2; exit 1; }
+	for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/magic.log" >&2; exit 1; }; done
+	for view in gds lef; do test -s build/layout/hoats.$$view || { echo "no $$view of hoats, see build/layout/views.log" >&2; exit 1; }; done
 	test -s build/layout/hoats_extractor.units || { echo "no unit centres for hoats_extractor, see build/layout/magic.log" >&2; exit 1; }
 	touch $@
 

@@ -24,9 +24,8 @@ NOISE_BAND = ("1", "1g")
 NOISE_TERMS = "noise_terms.txt"
 TRIM_SPECTRUM = "trim_spectrum.dat"
 
-# Noise terms by instance path. The filter's resistors are found in the netlist (filter_units).
-NOISE_GROUPS = (("filter", None), ("buffer", r"^xdut\.xbuffer\."),
-                ("core", r"^xdut\.(xcore|xstartup)\."), ("bench", r""))
+# Noise terms by instance path, after the filter's resistors, which filter_units finds in the netlist
+NOISE_GROUPS = (("buffer", r"^xdut\.xbuffer\."), ("core", r"^xdut\.(xcore|xstartup)\."), ("bench", r""))
 TERM_KINDS = r"(?P<kind>1overf|thermal|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)"
 DEVICE_TERMS = (re.compile(r"^onoise_total\.m\.(?P<path>.+)\.m\w+\." + TERM_KINDS + "$"),  # transistors
                 re.compile(r"^onoise_total_r\.(?P<path>.+)_" + TERM_KINDS + "$"),  # kit resistors
@@ -290,8 +289,7 @@ def noise_terms(folder, total, filter_paths):
         text = path.read_text()
     except OSError:
         fail(f"ngspice wrote no {path}")
-    squares = {name: 0.0 for name, _ in NOISE_GROUPS}
-    squares["flicker"] = 0.0
+    squares = {name: 0.0 for name in ("filter", *dict(NOISE_GROUPS), "flicker")}
     for name, value in re.findall(r"^(onoise_total\S+) = (\S+)\s*$", text, re.M):
         term = None
         for pattern in DEVICE_TERMS:
@@ -315,7 +313,7 @@ def noise_terms(folder, total, filter_paths):
             if any(term["path"].startswith(f"{unit}.") for unit in filter_paths):
                 group = "filter"
             else:
-                group = next(group for group, where in NOISE_GROUPS[1:] if re.search(where, term["path"]))
+                group = next(group for group, where in NOISE_GROUPS if re.search(where, term["path"]))
             squares[group] += share
     found = sum(squares.values())
     if not abs(found - total ** 2) <= 0.01 * total ** 2:
