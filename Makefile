@@ -1,6 +1,6 @@
 PYTHON ?= python3
 LEAVES := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer
-INTERFACE_LEAVES := hoats_shifter hoats_alive
+INTERFACE_LEAVES := hoats_shifter hoats_alive hoats_filter
 CELLS := $(LEAVES) $(INTERFACE_LEAVES) hoats
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer

@@ -4,5 +4,5 @@
 .subckt hoats vdd en vout vss
 xcore vdd v vs vo vogen pbias vss hoats_core
 xstartup vdd en v vo vogen pbias vss hoats_startup
-xbuffer vdd en pbias vo vout vout vss hoats_buffer
+xbuffer vdd en pbias vo filtered filtered vout vout vss hoats_buffer
 .ends hoats

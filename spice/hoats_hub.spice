@@ -23,8 +23,9 @@ xswitch0 vo0 gate0 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 a
 xswitch1 vo1 gate1 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xswitch2 vo2 gate2 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xswitch3 vo3 gate3 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xswitch4 vo4 gate4 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xswitch4 filtered4 gate4 mux vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 
-* SHARED BUFFER, INPUT FILTER INSIDE
-xbuffer vdd en pbias mux fb vout vss hoats_buffer
+* SHARED BUFFER
+* Its own input filter serves the hub's core, whose filtered output goes through switch4 like a site's.
+xbuffer vdd en pbias vo4 filtered4 mux fb vout vss hoats_buffer
 .ends hoats_hub

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The buffer runs at unity gain with inn and out on vout, and vo reaches its inp through the buffer's own input filter.} -800 -250 0 0 0.3 0.3 {}
+T {The buffer runs at unity gain with inn and out on vout, and vo reaches its input pair through the buffer's own input filter, filtered tied to gate.} -800 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -800 -70 0 0 {name=p2 lab=en}
 C {iopin.sym} -800 -40 0 0 {name=p3 lab=vout}
@@ -42,3 +42,5 @@ C {lab_pin.sym} 280 420 0 0 {name=l25 lab=vo}
 C {lab_pin.sym} 280 460 0 0 {name=l26 lab=vout}
 C {lab_pin.sym} 520 400 0 1 {name=l27 lab=vout}
 C {lab_pin.sym} 400 500 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 360 500 0 0 {name=l29 lab=filtered}
+C {lab_pin.sym} 440 500 0 1 {name=l30 lab=filtered}

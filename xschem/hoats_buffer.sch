@@ -8,6 +8,8 @@ C {iopin.sym} -200 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=pen lab=en}
 C {iopin.sym} -200 -70 0 0 {name=p2 lab=pbias}
 C {iopin.sym} -200 -40 0 0 {name=p3 lab=inp}
+C {iopin.sym} -300 -40 0 0 {name=p7 lab=filtered}
+C {iopin.sym} -300 -10 0 0 {name=p8 lab=gate}
 C {iopin.sym} -200 -10 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 20 0 0 {name=p5 lab=out}
 C {iopin.sym} -200 50 0 0 {name=p6 lab=vss}
@@ -100,6 +102,7 @@ C {lab_pin.sym} 1070 530 0 1 {name=lo12 lab=vss}
 C {lab_pin.sym} 1070 500 0 1 {name=lo22 lab=vss}
 T {27 um by 14.8 um, the gate area of a 20 um square reshaped to sit under the CC stacks. Accumulation, well at vss, 4.3 pF in all. The extra load lowers the wideband noise of MN5 and RZ, which goes as kT over the output capacitance.} 580 560 0 0 0.2 0.2 {}
 T {Input filter, outside the loop, pole near 110 kHz} -900 150 0 0 0.3 0.3 {}
+T {filtered and gate are separate pins, so that a mux can sit between them. The single channel ties them.} -900 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -860 400 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} -860 370 0 1 {name=lf13 lab=filtered}
 C {lab_pin.sym} -860 430 0 1 {name=lf14 lab=vss}
@@ -141,13 +144,13 @@ C {lab_pin.sym} -390 820 0 1 {name=lb34 lab=vdd}
 T {27 um by 14.8 um, the gate area of a 20 um square reshaped to sit under the CF stacks. Gate capacitors to vdd, 4 pF in all. The bias follows vdd at high frequency, so the supply rejection holds.} -880 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP1A L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=ls1 lab=first}
-C {lab_pin.sym} -20 -100 0 0 {name=ls2 lab=filtered}
+C {lab_pin.sym} -20 -100 0 0 {name=ls2 lab=gate}
 C {lab_pin.sym} 20 -130 0 1 {name=ls3 lab=tail}
 C {lab_pin.sym} 20 -100 0 1 {name=ls4 lab=tail}
 T {half of MP1 (10/8) as one of two parallel 7.2/11.52 units, same W/L and the same model bin, A B B A in layout} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 150 -100 0 0 {name=MP1B L=11.52 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 170 -70 0 1 {name=ls5 lab=first}
-C {lab_pin.sym} 130 -100 0 0 {name=ls6 lab=filtered}
+C {lab_pin.sym} 130 -100 0 0 {name=ls6 lab=gate}
 C {lab_pin.sym} 170 -130 0 1 {name=ls7 lab=tail}
 C {lab_pin.sym} 170 -100 0 1 {name=ls8 lab=tail}
 T {other half of MP1} 190 -120 0 0 0.2 0.2 {}

@@ -23,6 +23,12 @@ T {pbias} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=inp dir=inout}
 L 4 -120 20 -100 20 {}
 T {inp} -95 14 0 0 0.2 0.2 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=filtered dir=inout}
+L 4 -40 80 -40 100 {}
+T {filtered} -35 64 0 0 0.2 0.2 {}
+B 5 37.5 97.5 42.5 102.5 {name=gate dir=inout}
+L 4 40 80 40 100 {}
+T {gate} 45 64 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=inn dir=inout}
 L 4 -120 60 -100 60 {}
 T {inn} -95 54 0 0 0.2 0.2 {}
