@@ -1,0 +1,137 @@
+"""Runs the multi-site version's long records outside CI and writes them as Markdown into runs/."""
+import argparse
+import datetime
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from record import ROOT, SAMPLES, commit, netlists, read_values, simulate
+
+CROSSINGS = ROOT / "runs" / "crossings_multi.toml"
+CROSSING_BENCHES = ["site_accuracy", "mux_step", "multi_startup", "multi_startup_slow", "power_up", "route_coupling"]
+MISMATCH_POINTS = [("tt", None), ("ff_hot", "temp=125")]
+SELECTIONS = range(5)
+CORE_NAMES = ["site 0", "site 1", "site 2", "site 3", "hub"]
+LIMIT_PCT = 4.0
+
+
+def header(title, command, label, source):
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cells = {"extracted": "the five drawn leaves extracted from their layouts (capacitance only), the filter, level"
+                          " shifter and alive leaves as schematics",
+             "schematic": "every cell as its schematic"}[label]
+    return [f"# {title}", "", f"Made by runs/record_multi.py on {stamp} from commit {source}. Netlists: {cells}.", "",
+            f"Command: `{command}`", ""]
+
+
+def meets(value, kind, bound):
+    return value <= bound if kind == "max" else value >= bound
+
+
+# CROSSINGS
+
+def crossings(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "crossings_multi"
+    command, status = simulate([str(CROSSINGS.relative_to(ROOT)), *CROSSING_BENCHES], out, jobs)
+    label = netlists(out)
+    config = tomllib.loads(CROSSINGS.read_text())
+    limits = {spec["name"]: ("max", spec["max"]) if "max" in spec else ("min", spec["min"]) for spec in config["spec"]}
+    corners = [corner["name"] for corner in config["corner"]]
+    table = {(row["row"], row["where"]): float(row["value"]) for row in read_values(out)}
+    lines = header(f"Multi-site crossing corners, {label}", command, label, source)
+    lines += ["vccd sits at 1.62 V where vdd is 2.97 V and at 1.98 V where vdd is 3.63 V.", "",
+              "| Corner | " + " | ".join(limits) + " |", "|---" * (len(limits) + 1) + "|",
+              "| limit | " + " | ".join(f"{kind} {bound:g}" for kind, bound in limits.values()) + " |"]
+    misses = []
+    for corner in corners:
+        cells = []
+        for name, (kind, bound) in limits.items():
+            value = table.get((name, corner))
+            if value is None:
+                cells.append("no figure")
+                misses.append(f"{name} at {corner}: no figure")
+            elif meets(value, kind, bound):
+                cells.append(f"{value:.4g}")
+            else:
+                cells.append(f"{value:.4g} (missed)")
+                misses.append(f"{name} at {corner}: {value:.4g} against {kind} {bound:g}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "Missed: " + ("; ".join(misses) if misses else "none") + f". signoff sim exited with {status}."]
+    target = ROOT / "runs" / f"crossings_multi_{label}.md"
+    target.write_text("\n".join(lines) + "\n")
+    print(f"wrote {target}")
+
+
+# MISMATCH
+
+def selections(log):
+    """vout and reference threshold of every selection, as printed by one sample of site_accuracy."""
+    values = dict(re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M))
+    try:
+        return np.array([[float(values[f"selection{k}_{name}"]) for name in ("vout_v", "vt_ref_v")]
+                         for k in SELECTIONS])
+    except (KeyError, ValueError):
+        sys.exit(f"record: {log} lacks a selection's figure")
+
+
+def mismatch(jobs):
+    source = commit()
+    labels = set()
+    commands = []
+    results = []
+    for corner, at in MISMATCH_POINTS:
+        out = ROOT / "build" / "records" / f"site_mismatch_{corner}"
+        arguments = ["signoff/hoats_multi.toml", "site_accuracy", "--corner", corner, "--samples", str(SAMPLES)]
+        if at:
+            arguments += ["--at", at]
+        command, status = simulate(arguments, out, jobs)
+        commands.append(command + ("" if status == 0 else f" (exited with {status})"))
+        labels.add(netlists(out))
+        logs = sorted((out / "spec" / "site_accuracy").glob("*_sample_*/command.log"))
+        if len(logs) != SAMPLES:
+            sys.exit(f"record: {len(logs)} of {SAMPLES} samples at {corner} printed a log")
+        figures = np.array([selections(log) for log in logs])  # sample, selection, (vout, reference)
+        error = 100 * (figures[:, :, 0] - figures[:, :, 1]) / figures[:, :, 1]
+        results.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), error, figures[:, :, 0]))
+    if len(labels) != 1:
+        sys.exit("record: the two points ran on different netlists")
+    label = labels.pop()
+    text = header(f"Site accuracy through the mux over {SAMPLES} mismatch samples, {label}", " and ".join(commands),
+                  label, source)
+    text += ["Each sample reads the five cores through the mux, one selection at a time, each against the reference"
+             " threshold at its own source voltage. The error is (vout - reference) / reference with its sign.", "",
+             "| Point | Worst core: mean abs error (%) | Sigma (%) | Worst sample (%) | mean + 3 sigma (%) | Against 4% |",
+             "|---|---|---|---|---|---|"]
+    for point, error, _ in results:
+        worst = np.abs(error).max(axis=1)
+        spread = worst.mean() + 3 * worst.std(ddof=1)
+        text.append(f"| {point} | {worst.mean():.3f} | {worst.std(ddof=1):.3f} | {worst.max():.3f} | {spread:.3f} |"
+                    f" {'met' if spread <= LIMIT_PCT else 'missed'} |")
+    text += ["", "Each core's own error, mean and sigma over the samples (%):", "",
+             "| Point | " + " | ".join(CORE_NAMES) + " |", "|---" * (len(CORE_NAMES) + 1) + "|"]
+    for point, error, _ in results:
+        text.append(f"| {point} | " + " | ".join(f"{column.mean():+.3f} +/- {column.std(ddof=1):.3f}"
+                                                  for column in error.T) + " |")
+    text += ["", "Spread between the cores of one sample, the highest vout less the lowest, which each core's own trim"
+             " offset removes:", "", "| Point | Mean (mV) | Sigma (mV) | Worst sample (mV) |", "|---|---|---|---|"]
+    for point, _, vout in results:
+        spread = 1000 * (vout.max(axis=1) - vout.min(axis=1))
+        text.append(f"| {point} | {spread.mean():.2f} | {spread.std(ddof=1):.2f} | {spread.max():.2f} |")
+    target = ROOT / "runs" / f"site_mismatch_300_{label}.md"
+    target.write_text("\n".join(text) + "\n")
+    print(f"wrote {target}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    options = parser.parse_args()
+    {"crossings": crossings, "mismatch": mismatch}[options.record](options.jobs)
+
+
+if __name__ == "__main__":
+    main()
