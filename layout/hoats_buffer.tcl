@@ -154,7 +154,7 @@ proc draw_hoats_buffer {} {
         }
     }
 
-    # Drains to mirror on a bar between MP2A and MP2B and to first above the row, gates to filtered and inn
+    # Drains to mirror on a bar between MP2A and MP2B and to first above the row, gates to the gate and inn lines
     set drain_y [expr {$p_y + $p_row}]
     set first_y2 [expr {$drain_y + 0.8}]
     rect metal2 $pair_x(MP2A) [expr {$drain_y - 0.15}] $pair_x(MP2B) [expr {$drain_y + 0.15}]
@@ -162,11 +162,11 @@ proc draw_hoats_buffer {} {
         rect metal2 [expr {$pair_x($name) - 0.15}] $drain_y [expr {$pair_x($name) + 0.15}] $first_y2
     }
     rect metal2 [expr {$pair_x(MP1A) - 0.15}] [expr {$first_y2 - 0.15}] [expr {$pair_x(MP1B) + 0.15}] [expr {$first_y2 + 0.15}]
-    set filtered_y [expr {$p_y + 2.0}]
+    set pair_gate_y [expr {$p_y + 2.0}]
     set inn_y [expr {$p_y - 2.0}]
-    foreach name {MP1A MP1B} {via [expr {$pair_x($name) + 3.92}] $filtered_y 1 2 0.32}
+    foreach name {MP1A MP1B} {via [expr {$pair_x($name) + 3.92}] $pair_gate_y 1 2 0.32}
     foreach name {MP2A MP2B} {via [expr {$pair_x($name) + 3.92}] $inn_y 1 2 0.32}
-    rect metal2 20.0 [expr {$filtered_y - 0.15}] [expr {$pair_x(MP1B) + 4.08}] [expr {$filtered_y + 0.15}]
+    rect metal2 20.0 [expr {$pair_gate_y - 0.15}] [expr {$pair_x(MP1B) + 4.08}] [expr {$pair_gate_y + 0.15}]
     rect metal2 [expr {$pair_x(MP2A) + 3.76}] [expr {$inn_y - 0.15}] $width [expr {$inn_y + 0.15}]
 
     # first: pair, mirror row, output stage gates and RZ on one metal3 line
@@ -192,13 +192,17 @@ proc draw_hoats_buffer {} {
     via $x [expr {$n_y + $n_row}] 1 2 0.32
     via $x $n_y 2 3 0.37
 
-    # filtered: RF3 head, CF plate and the pair's gates
+    # filtered: RF3B head and CF plate, out to the left edge
+    # gate: the pair's gates, out to the left edge across the filtered riser
+    # The two leave the cell apart, so that a mux can sit between them. The channel macro ties them.
+    set filtered_y [expr {$pair_gate_y + 1.0}]
     via $rx(6) $r_bottom 1 2 0.32
     rect metal2 [expr {$rx(6) - 0.15}] $r_bottom [expr {$rx(6) + 0.15}] 39.15
     rect metal2 0.85 38.85 [expr {$rx(6) + 0.15}] 39.15
     via $rx(6) $filtered_y 2 3 0.37
-    via 20.0 $filtered_y 2 3 0.37
-    rect metal3 $rx(6) [expr {$filtered_y - 0.185}] 20.0 [expr {$filtered_y + 0.185}]
+    rect metal3 0 [expr {$filtered_y - 0.185}] $rx(6) [expr {$filtered_y + 0.185}]
+    via 20.0 $pair_gate_y 2 3 0.37
+    rect metal3 0 [expr {$pair_gate_y - 0.185}] 20.0 [expr {$pair_gate_y + 0.185}]
 
     # SUPPLY WELL ROW
     # MT between the two output-stage current sources, dummies at the ends, and the enable inverter's pfet
@@ -433,7 +437,9 @@ proc draw_hoats_buffer {} {
     port_label en metal4 0 2.0 1 2.4 2
     port_label pbias metal3 0 [expr {$pbias_y - 0.15}] 1 [expr {$pbias_y + 0.15}] 3
     port_label inp metal2 0 [expr {$r_bottom - 0.1}] 1 [expr {$r_bottom + 0.1}] 4
-    port_label inn metal2 [expr {$width - 1}] [expr {$inn_y - 0.1}] $width [expr {$inn_y + 0.1}] 5
-    port_label out metal2 [expr {$width - 1}] 23.9 $width 24.1 6
-    port_label vss metal1 0 0.1 1 0.5 7
+    port_label filtered metal3 0 [expr {$filtered_y - 0.15}] 1 [expr {$filtered_y + 0.15}] 5
+    port_label gate metal3 0 [expr {$pair_gate_y - 0.15}] 1 [expr {$pair_gate_y + 0.15}] 6
+    port_label inn metal2 [expr {$width - 1}] [expr {$inn_y - 0.1}] $width [expr {$inn_y + 0.1}] 7
+    port_label out metal2 [expr {$width - 1}] 23.9 $width 24.1 8
+    port_label vss metal1 0 0.1 1 0.5 9
 }
