@@ -12,7 +12,7 @@ venable enable_source 0 {vdd}
 renable enable_source en 1k
 
 * BUFFER WITH INN ON OUT, ADC SWITCH CLOSED INTO 2 PF
-xdut vdd en pbias inp out out 0 hoats_buffer
+xdut vdd en pbias inp filtered filtered out out 0 hoats_buffer
 xadc out vdd 0 vdd 0 adc_input
 
 .control

@@ -15,7 +15,7 @@ renable enable_source en 1k
 * CHANNEL, LOOP BROKEN BETWEEN OUT AND INN
 xcore vdd v vs vo vogen pbias 0 hoats_core
 xstartup vdd en v vo vogen pbias 0 hoats_startup
-xbuffer vdd en pbias vo inn vout 0 hoats_buffer
+xbuffer vdd en pbias vo filtered filtered inn vout 0 hoats_buffer
 vinject inn vout dc 0 ac 0
 iinject 0 vout dc 0 ac 0
 xadc vout clk clkb vdd 0 adc_input

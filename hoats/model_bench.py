@@ -90,7 +90,7 @@ vv_f f_v 0 2
 .end
 """
 
-BUFFER = """xbuffer vdd vdd b_pbias b_inp b_out b_out 0 hoats_buffer
+BUFFER = """xbuffer vdd vdd b_pbias b_inp b_filtered b_filtered b_out b_out 0 hoats_buffer
 xhold b_out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=2 m=2
 
 * BUFFER PORTS
@@ -330,12 +330,17 @@ def drain_effect_pct(folder, index, vs):
 
 def filter_units(netlist):
     """Instance paths of the input filter's resistors in the channel deck. An extracted buffer numbers its
-    devices, so the chain is traced from inp to filtered through nets that only two resistors share."""
-    body = re.search(r"^\.subckt\s+hoats_buffer\s.*?\n(.*?)^\.ends", Path(netlist).read_text(), re.M | re.S | re.I)
+    devices, so the chain is traced from the inp port to the filtered port through nets that only two
+    resistors share."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"^\.subckt\s+hoats_buffer\s+(.*?)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         fail(f"{netlist} has no hoats_buffer")
+    ports = body.group(1).split()
+    if "inp" not in ports or "filtered" not in ports:
+        fail(f"hoats_buffer in {netlist} has no inp and filtered ports")
     resistors, uses = {}, {}
-    for line in body.group(1).splitlines():
+    for line in body.group(2).splitlines():
         words = line.split()
         model_at = next((index for index, word in enumerate(words) if word.lower().startswith("sky130_")), None)
         if not words or words[0][0] not in "xX" or model_at is None:

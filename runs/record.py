@@ -593,7 +593,7 @@ LEAF_NETS = {  # leaf: its ports on the channel's nets, in port order
     "hoats_offset": ("vdd", "vo", "vogen", "vss"),
     "hoats_feedback": ("vdd", "vogen", "v", "pbias", "vss"),
     "hoats_startup": ("vdd", "en", "v", "vo", "vogen", "pbias", "vss"),
-    "hoats_buffer": ("vdd", "en", "pbias", "vo", "vout", "vout", "vss"),
+    "hoats_buffer": ("vdd", "en", "pbias", "vo", "filtered", "filtered", "vout", "vout", "vss"),
 }
 
 

@@ -392,21 +392,22 @@ onoise_total_rsupply_thermal = 1.0e-08
 FILTER = {"xdut.xbuffer.xrf1"}
 
 # Buffers cut down to their resistors, as xschem and as Magic's extraction name them
-SCHEMATIC_FILTER = """.subckt hoats_buffer vdd en pbias inp inn out vss
+SCHEMATIC_FILTER = """.subckt hoats_buffer vdd en pbias inp filtered gate inn out vss
 XRF1A rf1 inp vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
 XRF1B filter1 rf1 vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
 XRF2A filtered filter1 vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
 XRZ comp first vss sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
-XMP1 first filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 L=8 W=10 nf=1 m=1
+XMP1 first gate tail tail sky130_fd_pr__pfet_g5v0d10v5 L=8 W=10 nf=1 m=1
 .ends
 """
-EXTRACTED_FILTER = """.subckt hoats_buffer vdd en pbias inp inn out vss
+EXTRACTED_FILTER = """.subckt hoats_buffer vdd en pbias inp filtered gate inn
++ out vss
 X1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=30
 X7 net_2_5 filtered vss sky130_fd_pr__res_high_po_0p35 l=30
 X28 net_1_8 inp vss sky130_fd_pr__res_high_po_0p35 l=30
 X30 net_12_6 bias vss sky130_fd_pr__res_high_po_0p35 l=30
 X31 net_1_8 net_2_5 vss sky130_fd_pr__res_high_po_0p35 l=30
-X40 first filtered tail tail sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=11.52
+X40 first gate tail tail sky130_fd_pr__pfet_g5v0d10v5 w=7.2 l=11.52
 .ends
 """
 
@@ -425,6 +426,13 @@ def test_filter_units_from_the_extracted_buffer(tmp_path):
 
 def test_filter_units_with_a_branch_fail(tmp_path):
     (tmp_path / "cells.spice").write_text(EXTRACTED_FILTER.replace("X30 net_12_6 bias", "X30 net_1_8 bias"))
+    with pytest.raises(SystemExit):
+        model_bench.filter_units(tmp_path / "cells.spice")
+
+
+def test_filter_units_without_the_filtered_port_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_FILTER.replace("inp filtered gate inn", "inp inn")
+                                          .replace("first gate tail", "first filtered tail"))
     with pytest.raises(SystemExit):
         model_bench.filter_units(tmp_path / "cells.spice")
 

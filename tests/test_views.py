@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist"
 LVS = ROOT / "build" / "lvs"
 LEAVES = ("hoats_extractor", "hoats_offset", "hoats_feedback", "hoats_startup", "hoats_buffer")
+INTERFACE_LEAVES = ("hoats_shifter", "hoats_alive", "hoats_filter")
 
 
 def read(path):
@@ -87,7 +88,7 @@ def test_channel_schematic_matches_the_spice_levels():
 
 # xschem takes a top cell's port order from a symbol of the same name, so the pins are held to the
 # schematic's own pin order as well.
-@pytest.mark.parametrize("cell", LEAVES + ("hoats",))
+@pytest.mark.parametrize("cell", LEAVES + INTERFACE_LEAVES + ("hoats",))
 def test_symbol_pins_follow_the_subckt_ports(cell):
     ports = subcircuits(read(NETLIST / f"{cell}.spice"))[cell][0]
     pins = symbol_pins(ROOT / "xschem" / f"{cell}.sym")
