@@ -187,7 +187,7 @@ proc draw_hoats {} {
     port_label v metal4 58.0 [expr {$e_v_y - 0.21}] 58.4 [expr {$e_v_y + 0.21}]
     port_label vo metal3 [expr {$vo_x - 0.2}] 40.0 [expr {$vo_x + 0.2}] 40.4
     port_label vogen metal3 40.0 [expr {$o_vogen_y - 0.25}] 40.4 [expr {$o_vogen_y + 0.25}]
-    port_label filtered metal3 [expr {$bx}] [expr {$b_gate_y + 0.3}] [expr {$bx + 0.4}] [expr {$b_filtered_y - 0.3}]
+    port_label filtered metal3 $bx [expr {$b_gate_y + 0.3}] [expr {$bx + 0.4}] [expr {$b_filtered_y - 0.3}]
     port_label pbias metal4 62.0 [expr {$b_pbias_y - 0.21}] 62.4 [expr {$b_pbias_y + 0.21}]
     rect metal1 [expr {$ex + 2.0}] [expr {$ey + 7.1}] [expr {$ex + 2.4}] [expr {$ey + 7.5}]
     port_label vs metal1 [expr {$ex + 2.0}] [expr {$ey + 7.1}] [expr {$ex + 2.4}] [expr {$ey + 7.5}]
