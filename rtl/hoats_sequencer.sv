@@ -2,7 +2,7 @@
 module hoats_sequencer #(
     parameter int BBM_CYCLES = 10,       // 1 us break before make
     parameter int STARTUP_CYCLES = 300,  // 30 us of enable and alive, longer than the 20 us wake-up
-    parameter int SETTLE_CYCLES = 600    // 60 us, 1.2 times the worst mux settling of 48.9 us
+    parameter int SETTLE_CYCLES = 100    // 10 us, the mux_settle limit, 1.2 times a settling of up to 8.3 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -88,16 +88,16 @@ module hoats_sequencer #(
       end else if (state == BREAK) begin
         ready <= 1'b0;
         if (gap_done) begin
-          if (selected <= 3'd4) begin
-            state <= CLOSED;
-            switch_on <= 5'b00001 << selected;
-          end
+          // A select of 5 to 7 closes the hub's own switch, because the mux node would drift
+          // while every switch is open and make the next select a large step.
+          state <= CLOSED;
+          switch_on <= (selected <= 3'd4) ? 5'b00001 << selected : HUB;
         end else gap <= gap + 1'b1;
       end else begin
         // closed: settle count, restarted while the 3.3 V domain is down
         if (!alive_sync) settle <= '0;
         else if (!settle_done) settle <= settle + 1'b1;
-        ready <= running && startup_done && settle_done;
+        ready <= running && startup_done && settle_done && (selected <= 3'd4);
       end
     end
   end

@@ -6,7 +6,7 @@ module sequencer_harness #(
     parameter bit DEFAULTS = 1'b1,  // the RTL's own counts, which must equal those below
     parameter int BBM = 10,
     parameter int STARTUP = 300,
-    parameter int SETTLE = 600,
+    parameter int SETTLE = 100,
     parameter int unsigned SEED = 32'h1b873593
 ) (
     input  logic clk,
@@ -76,20 +76,20 @@ module sequencer_harness #(
   int unsigned cycle;
   logic alive_first, alive_seen;  // the model's own synchroniser
   logic was_enabled;
-  logic [2:0] goal;  // switch to close after the gap, 5 to 7 for none
+  logic [2:0] goal;  // select to close after the gap, 5 to 7 for the hub's own switch
   int unsigned opened_at, run_from, settle_from;
   logic running, run_counting, settling, settle_counting, change;
   logic expected_sensor_en, expected_ready;
   logic [4:0] expected_switch, previous_switch;
 
   // DIRECT TRACKERS AND COVERAGE
-  int unsigned run_edges, closed_edges, open_cycles, enabled_edges;
+  int unsigned run_edges, closed_edges, open_cycles, enabled_edges, held_edges;
   logic [4:0] last_switch;
   logic last_alive, last_ready;
   logic [2:0] last_sel;
-  int unsigned ready_rises, alive_drops_at_ready, gap_selects, out_of_range;
+  int unsigned ready_rises, alive_drops_at_ready, gap_selects, out_of_range, hub_parks;
   int unsigned short_enables, long_enables, enables_in_gap;
-  int unsigned model_errors, overlap_errors, gap_errors, ready_errors, enable_errors;
+  int unsigned model_errors, overlap_errors, gap_errors, ready_errors, enable_errors, park_errors;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,6 +107,7 @@ module sequencer_harness #(
       run_edges = 0;
       closed_edges = 0;
       enabled_edges = 0;
+      held_edges = 0;
       last_alive = 1'b1;
       last_sel = 3'd0;
     end else begin
@@ -120,6 +121,8 @@ module sequencer_harness #(
       if (!enable && was_enabled && enabled_edges < BBM) short_enables++;
       if (!enable && was_enabled && enabled_edges > READY_DELAY) long_enables++;
       enabled_edges = enable ? enabled_edges + 1 : 0;
+      held_edges = enable && was_enabled && sel == last_sel ? held_edges + 1 : (enable ? 1 : 0);
+      if (sel > 3'd4 && held_edges == BBM + 1) hub_parks++;
       last_alive = alive;
       last_sel = sel;
 
@@ -135,8 +138,8 @@ module sequencer_harness #(
         expected_switch = '0;
         opened_at = cycle;
         goal = enable ? sel : 3'd4;
-      end else if (expected_switch == '0 && goal <= 3'd4 && cycle - opened_at >= BBM) begin
-        expected_switch = 5'b00001 << goal;
+      end else if (expected_switch == '0 && cycle - opened_at >= BBM) begin
+        expected_switch = goal <= 3'd4 ? 5'b00001 << goal : HUB;
       end
 
       // start-up count while enable and alive, settle count while a switch is closed
@@ -154,7 +157,7 @@ module sequencer_harness #(
 
       expected_sensor_en = enable;
       expected_ready = run_counting && cycle - run_from >= STARTUP
-                       && settle_counting && cycle - settle_from >= SETTLE;
+                       && settle_counting && cycle - settle_from >= SETTLE && goal <= 3'd4;
       was_enabled = enable;
       alive_seen = alive_first;
       alive_first = alive;
@@ -173,8 +176,8 @@ module sequencer_harness #(
 
   initial begin
     failures = 0;
-    {model_errors, overlap_errors, gap_errors, ready_errors, enable_errors} = '0;
-    {ready_rises, alive_drops_at_ready, gap_selects, out_of_range} = '0;
+    {model_errors, overlap_errors, gap_errors, ready_errors, enable_errors, park_errors} = '0;
+    {ready_rises, alive_drops_at_ready, gap_selects, out_of_range, hub_parks} = '0;
     {short_enables, long_enables, enables_in_gap} = '0;
   end
 
@@ -220,6 +223,11 @@ module sequencer_harness #(
         fail(ready_errors, $sformatf("ready with enable %b, alive %b, switch_on %b, %0d running and %0d closed cycles",
                                      enable, alive_seen, switch_on, run_edges, closed_edges));
 
+      // a select of 5 to 7 closes the hub's own switch after the gap and never raises ready
+      if (enable && sel > 3'd4 && held_edges > BBM && (switch_on !== HUB || ready !== 1'b0))
+        fail(park_errors, $sformatf("switch_on %b, ready %b with select %0d held %0d cycles", switch_on, ready, sel,
+                                    held_edges));
+
       // enable low drops sensor_en and ready at the first edge
       if (!enable && (sensor_en !== 1'b0 || ready !== 1'b0))
         fail(enable_errors, $sformatf("sensor_en %b, ready %b with enable low", sensor_en, ready));
@@ -262,11 +270,12 @@ module sequencer_harness #(
     tally("alive_drops_at_ready", alive_drops_at_ready);
     tally("gap_selects", gap_selects);
     tally("out_of_range", out_of_range);
+    tally("hub_parks", hub_parks);
     tally("short_enables", short_enables);
     tally("long_enables", long_enables);
     tally("enables_in_gap", enables_in_gap);
-    $display("%s: %0d model, %0d overlap, %0d gap, %0d ready and %0d enable failures", NAME, model_errors,
-             overlap_errors, gap_errors, ready_errors, enable_errors);
+    $display("%s: %0d model, %0d overlap, %0d gap, %0d ready, %0d enable and %0d out-of-range failures", NAME,
+             model_errors, overlap_errors, gap_errors, ready_errors, enable_errors, park_errors);
   endtask
 
 endmodule
@@ -283,9 +292,9 @@ module hoats_sequencer_tb;
   always #50 clk = !clk;  // 10 MHz
 
   // A changed default in the RTL shows as a failure of the product's harness, which keeps the counts
-  // of the rules. The short counts give many more sequences in the same run. Their start-up count
-  // is longer than the gap and the settle count together, so it decides when ready rises after
-  // enable and after alive returns, which the product's counts never let it do.
+  // of the rules. The short counts give many more sequences in the same run. Their settle count is
+  // longer than the start-up count, so it decides when ready rises after enable and after alive
+  // returns, which the product's counts never let it do.
   int product_failures, short_failures;
 
   sequencer_harness #(.NAME("product")) product (.clk, .rst_n, .failures(product_failures));
@@ -294,8 +303,8 @@ module hoats_sequencer_tb;
       .NAME("short"),
       .DEFAULTS(1'b0),
       .BBM(3),
-      .STARTUP(30),
-      .SETTLE(12),
+      .STARTUP(12),
+      .SETTLE(30),
       .SEED(32'hcc9e2d51)
   ) short (
       .clk,
