@@ -19,9 +19,8 @@ vclockb clockb_source 0 0
 rclockb clockb_source clkb 1k
 
 * HOUSEKEEPING CONTROLLER, 10 MHZ CLOCK
-* reset released 3 us after vccd is up; selections 0, 1, 0, 1, 0, 2, 3, 4, 5, and after the second power-up
-* 5, then 3 once the cores have woken. d_cosim cannot take back a rejected step, and a switch closing
-* while every core wakes from en made ngspice reject one there.
+* reset released 3 us after vccd is up; selections 0, 1, 0, 1, 0, 2, 3, 4 and 5, and after the second
+* power-up 5 and then 3. A select of 5 closes the hub's own switch, so the 3 starts from a held mux node.
 vreset reset_level 0 dc 0 pwl(0 0 14u 0 14.02u 1.8 800u 1.8 800.02u 0 883u 0 883.02u 1.8)
 venable enable_level 0 dc 0 pwl(0 0 16u 0 16.02u 1.8 800u 1.8 800.02u 0 885u 0 885.02u 1.8)
 vsel0 sel0_level 0 dc 0 pwl(0 0 120u 0 120.02u 1.8 200u 1.8 200.02u 0 280u 0 280.02u 1.8 360u 1.8 360.02u 0
@@ -48,9 +47,11 @@ xroute3 site_vo3 vo3 return3 0 hoats_route
 
 .control
 save v(vout) v(ready) v(supply) v(logic_supply) v(xhub.gate0) v(xhub.gate1) v(xhub.gate2) v(xhub.gate3) v(xhub.gate4)
++ v(vo0) v(vo1) v(vo2) v(vo3) v(xhub.filtered4) v(xhub.mux)
 tran 20n 990u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata sequenced.dat v(vout) v(ready) v(supply) v(logic_supply) v(xhub.gate0) v(xhub.gate1) v(xhub.gate2) v(xhub.gate3) v(xhub.gate4)
++ v(vo0) v(vo1) v(vo2) v(vo3) v(xhub.filtered4) v(xhub.mux)
 .endc
 .end

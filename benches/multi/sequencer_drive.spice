@@ -9,9 +9,12 @@ ainputs [reset enable alive sel2 sel1 sel0] [reset_bit enable_bit alive_bit sel2
 .model threshold adc_bridge in_low=0.6 in_high=0.9
 
 * SEQUENCER, FIRST LISTED IS THE VECTOR'S TOP BIT
+* Outputs leave 30 ns after the clock edge, longer than the deck's 20 ns largest step. With a shorter
+* delay d_cosim cuts the analog step back to deliver an output, and if ngspice then rejects the cut
+* step it must go back past Icarus's time, which d_cosim cannot do.
 asequencer [clk_bit reset_bit enable_bit alive_bit sel2_bit sel1_bit sel0_bit]
 + [sensor_en_bit on4_bit on3_bit on2_bit on1_bit on0_bit ready_bit] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer"] delay=30n
 
 * OUTPUT DRIVERS ON VCCD
 aoutputs [sensor_en_bit on4_bit on3_bit on2_bit on1_bit on0_bit ready_bit]
