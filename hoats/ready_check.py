@@ -110,23 +110,12 @@ def buffer_offset(trace, found, steady):
     return float(difference[ends.index(longest)]), float(difference.max() - difference.min())
 
 
-def held_reference(inside):
-    """For every sample of a window, the index of the steady sample whose core output stands as its reference.
-
-    A sample with steady supplies is its own reference. During a sag the core's own output moves
-    with the supply, so the reference is held at the last steady sample before it, or at the first
-    after it where the window starts in a sag."""
-    index = np.arange(len(inside))
-    if not inside.any():
-        return index
-    last_steady = np.maximum.accumulate(np.where(inside, index, -1))
-    first_steady = int(np.flatnonzero(inside)[0])
-    return np.where(last_steady >= 0, last_steady, first_steady)
-
-
 def ready_error(trace, level, steady_share, gate_level=1.0):
     """Worst distance of vout from the selected core's filtered output plus the buffer's offset while ready is high.
 
+    The core's output is taken at the window's last sample with steady supplies, where it has settled.
+    The switch drags the core's own output when it closes, and a sag or a dip moves it as well, so an
+    instantaneous comparison would follow the core through the very errors that ready must cover.
     Returns the worst with the supplies steady, the worst anywhere, the time with ready high and the
     supplies not steady, the number of windows and the buffer's offset with its spread, all in V and s."""
     steady = steady_supplies(trace, steady_share)
@@ -139,7 +128,8 @@ def ready_error(trace, level, steady_share, gate_level=1.0):
         span = slice(first, last + 1)
         core = trace[CORES[selected_core(trace, first, last, steady, gate_level)]][span]
         inside = steady[span]
-        reference = core[held_reference(inside)] + offset
+        settled = int(np.flatnonzero(inside)[-1]) if inside.any() else -1
+        reference = core[settled] + offset
         distance = np.abs(trace["vout"][span] - reference)
         worst_any = max(worst_any, float(distance.max()))
         if inside.any():

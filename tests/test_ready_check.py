@@ -63,6 +63,18 @@ def test_steady_and_wrong_vout_is_seen():
     assert np.abs(window - np.median(window)).max() == 0  # what the median of the window saw
 
 
+def test_core_dragged_by_its_switch():
+    # site 2's output is still 0.3 mV low from the switch's charge when ready rises, and vout follows it
+    step, selection, ready = two_windows(0, 2)
+    data = trace(selection, ready)
+    drag = np.where(step >= 110, -0.3e-3 * np.exp(-(step - 110.0) / 2), 0.0)
+    for name in ("filtered2", "mux", "vout"):
+        data[name] = data[name] + drag
+    steady, _, _, _, offset, _ = ready_error(data, 0.9, 0.01)
+    assert offset == pytest.approx(OFFSET)
+    assert steady == pytest.approx(0.3e-3, rel=1e-3)
+
+
 def test_wrong_switch_closed():
     # gate 2 is high, but vout follows core 3
     step, selection, ready = two_windows(0, 2)
