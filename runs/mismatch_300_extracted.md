@@ -1,8 +1,8 @@
 # Accuracy over 300 mismatch samples, extracted
 
-Made by runs/record.py on 2026-12-24 07:06 UTC from commit 1df62fc. Netlists: every cell of the channel extracted from its layout (capacitance only).
+Made by runs/record.py on 2026-12-24 16:21 UTC from commit fab620a. Netlists: every cell of the channel extracted from its layout (capacitance only).
 
-Command: `signoff sim signoff/hoats.toml accuracy --corner tt --samples 300 -j 6 and signoff sim signoff/hoats.toml accuracy --corner ff_hot --samples 300 --at temp=125 -j 6`
+Command: `signoff sim signoff/hoats.toml accuracy --corner tt --samples 300 -j 3 and signoff sim signoff/hoats.toml accuracy --corner ff_hot --samples 300 --at temp=125 -j 3`
 
 | Point | Mean error (%) | Sigma error (%) | Worst error (%) | abs(mean) + 3 sigma (%) | Against 4% | Sigma vout (mV) | Sigma buffer offset (mV) |
 |---|---|---|---|---|---|---|---|
