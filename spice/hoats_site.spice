@@ -5,6 +5,6 @@ xstartup vdd en v core_vo vogen pbias vss hoats_startup
 xfilter core_vo vo vss hoats_filter
 
 * ROUTE TO THE HUB
-* 2 mm of metal3 between grounded neighbours, a wire load until the site is drawn
+* 2 mm of metal3 between grounded neighbours, lumped at the site's end of the route
 croute vo vss 0.4p
 .ends hoats_site
