@@ -48,7 +48,7 @@ xsite3 vdd en site_vo3 return3 hoats_site
 xroute3 site_vo3 vo3 return3 0 hoats_route
 
 .control
-save v(vout) v(vo0) v(xhub.vo4) v(xsite0.v) v(xhub.v) v(xsite2.v) v(xsite3.v) v(xsite0.xstartup.kick) v(xhub.xstartup.kick) v(supply)
+save v(vout) v(vo0) v(xhub.filtered4) v(xsite0.v) v(xhub.v) v(xsite2.v) v(xsite3.v) v(xsite0.xstartup.kick) v(xhub.xstartup.kick) v(supply)
 set worst = 0
 set alive = 1
 
@@ -60,14 +60,14 @@ foreach target 0 4
     set kick_node = xsite0.xstartup.kick
   else
     set site = hub
-    set vo_node = xhub.vo4
+    set vo_node = xhub.filtered4
     set v_node = xhub.v
     set kick_node = xhub.xstartup.kick
   end
 
   * BUFFER OFFSET, TARGET SELECTED
-  * The settled vout differs from the target's vo by the buffer's own offset (about 0.8 mV at tt),
-  * so the band is centred on the target's vo before its switch closes plus that offset.
+  * The settled vout differs from the target's filtered output by the buffer's own offset (about 0.8 mV at tt),
+  * so the band is centred on that output before its switch closes plus that offset.
   alterparam target = $target
   alterparam reference = 1
   reset
