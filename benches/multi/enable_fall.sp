@@ -33,7 +33,8 @@ xdut vdd vccd sensor_en switch_on0 switch_on1 switch_on2 switch_on3 switch_on4 v
 xadc vout clk clkb vdd 0 adc_input
 
 .control
-save v(vout) v(xdut.site_vo0) v(xdut.site_vo1) v(xdut.site_vo2) v(xdut.site_vo3) v(xdut.xhub.vo4)
+save v(vout) v(xdut.site_vo0) v(xdut.site_vo1) v(xdut.site_vo2) v(xdut.site_vo3) v(xdut.xhub.filtered4)
++ v(xdut.xsite0.core_vo) v(xdut.xsite1.core_vo) v(xdut.xsite2.core_vo) v(xdut.xsite3.core_vo) v(xdut.xhub.vo4)
 + v(xdut.xhub.v) v(xdut.xsite0.v) v(xdut.xsite1.v) v(xdut.xsite2.v) v(xdut.xsite3.v)
 tran 10n 15u 0 20n
 
@@ -55,8 +56,10 @@ foreach node xdut.xhub.v xdut.xsite0.v xdut.xsite1.v xdut.xsite2.v xdut.xsite3.v
 end
 
 * HIGHEST OUTPUT 10 US AFTER THE ENABLE FALLS
+* each core's own vo, and each filtered output that the mux reads
 set highest = 0
-foreach node vout xdut.site_vo0 xdut.site_vo1 xdut.site_vo2 xdut.site_vo3 xdut.xhub.vo4
+foreach node vout xdut.site_vo0 xdut.site_vo1 xdut.site_vo2 xdut.site_vo3 xdut.xhub.filtered4
++ xdut.xsite0.core_vo xdut.xsite1.core_vo xdut.xsite2.core_vo xdut.xsite3.core_vo xdut.xhub.vo4
   meas tran level find v($node) at=15u
   echo $node at 10 us: $&level V
   if level > $highest

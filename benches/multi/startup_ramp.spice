@@ -26,8 +26,14 @@ xdut vdd vccd sensor_en switch_on0 switch_on1 switch_on2 switch_on3 switch_on4 v
 xadc vout clk clkb vdd 0 adc_input
 
 .control
-save v(vout) v(xdut.site_vo0) v(xdut.site_vo1) v(xdut.site_vo2) v(xdut.site_vo3) v(xdut.xhub.vo4)
-+ v(xdut.xsite0.v) v(xdut.xsite1.v) v(xdut.xsite2.v) v(xdut.xsite3.v) v(xdut.xhub.v) v(supply) v(ramp_probe)
+* vout, each core's own vo and each filtered output that the mux reads
+set outputs = ( vout xdut.xsite0.core_vo xdut.xsite1.core_vo xdut.xsite2.core_vo xdut.xsite3.core_vo xdut.xhub.vo4
++ xdut.site_vo0 xdut.site_vo1 xdut.site_vo2 xdut.site_vo3 xdut.xhub.filtered4 )
+set cores = ( xdut.xsite0.v xdut.xsite1.v xdut.xsite2.v xdut.xsite3.v xdut.xhub.v )
+save v(supply) v(ramp_probe)
+foreach node $outputs $cores
+  save v($node)
+end
 
 * FINAL STATE, OPERATING POINT AT FULL SUPPLY
 op
@@ -35,19 +41,18 @@ let level = v(supply)
 set vdd_final = $&level
 let level = v(ramp_probe)
 set ramp = $&level
-let finals = vector(6)
-let finals[0] = v(vout)
-let finals[1] = v(xdut.site_vo0)
-let finals[2] = v(xdut.site_vo1)
-let finals[3] = v(xdut.site_vo2)
-let finals[4] = v(xdut.site_vo3)
-let finals[5] = v(xdut.xhub.vo4)
-let cores = vector(5)
-let cores[0] = v(xdut.xsite0.v)
-let cores[1] = v(xdut.xsite1.v)
-let cores[2] = v(xdut.xsite2.v)
-let cores[3] = v(xdut.xsite3.v)
-let cores[4] = v(xdut.xhub.v)
+let finals = vector(11)
+let cores_final = vector(5)
+let index = 0
+foreach node $outputs
+  let finals[index] = v($node)
+  let index = index + 1
+end
+let index = 0
+foreach node $cores
+  let cores_final[index] = v($node)
+  let index = index + 1
+end
 set final_plot = $curplot
 
 * RAMP
@@ -60,40 +65,29 @@ if share > 1
 end
 let t0 = 1u + $ramp * share
 let t20 = t0 + 20u
-meas tran vout_t20 find v(vout) at=$&t20
-meas tran vo0_t20 find v(xdut.site_vo0) at=$&t20
-meas tran vo1_t20 find v(xdut.site_vo1) at=$&t20
-meas tran vo2_t20 find v(xdut.site_vo2) at=$&t20
-meas tran vo3_t20 find v(xdut.site_vo3) at=$&t20
-meas tran vo4_t20 find v(xdut.xhub.vo4) at=$&t20
 let last = length(time) - 1
 let finals = {$final_plot}.finals
-let cores = {$final_plot}.cores
-let at_t20 = vector(6)
-let at_t20[0] = vout_t20
-let at_t20[1] = vo0_t20
-let at_t20[2] = vo1_t20
-let at_t20[3] = vo2_t20
-let at_t20[4] = vo3_t20
-let at_t20[5] = vo4_t20
-let at_end = vector(6)
-let at_end[0] = v(vout)[last]
-let at_end[1] = v(xdut.site_vo0)[last]
-let at_end[2] = v(xdut.site_vo1)[last]
-let at_end[3] = v(xdut.site_vo2)[last]
-let at_end[4] = v(xdut.site_vo3)[last]
-let at_end[5] = v(xdut.xhub.vo4)[last]
+let cores_final = {$final_plot}.cores_final
+let at_t20 = vector(11)
+let at_end = vector(11)
+let index = 0
+foreach node $outputs
+  meas tran level_t20 find v($node) at=$&t20
+  let at_t20[index] = level_t20
+  let at_end[index] = v($node)[last]
+  let index = index + 1
+end
 let cores_end = vector(5)
-let cores_end[0] = v(xdut.xsite0.v)[last]
-let cores_end[1] = v(xdut.xsite1.v)[last]
-let cores_end[2] = v(xdut.xsite2.v)[last]
-let cores_end[3] = v(xdut.xsite3.v)[last]
-let cores_end[4] = v(xdut.xhub.v)[last]
+let index = 0
+foreach node $cores
+  let cores_end[index] = v($node)[last]
+  let index = index + 1
+end
 
 * no figure from a dead core
 * Comparisons inside let are written gt and lt, because ngspice takes > there as a redirection.
 let vout_live = (finals[0] gt 0.4) & (finals[0] lt 1.2) & (at_end[0] gt 0.4) & (at_end[0] lt 1.2)
-let cores_live = (vecmin(cores) gt 1.2) & (vecmax(cores) lt 2.8) & (vecmin(cores_end) gt 1.2) & (vecmax(cores_end) lt 2.8)
+let cores_live = (vecmin(cores_final) gt 1.2) & (vecmax(cores_final) lt 2.8) & (vecmin(cores_end) gt 1.2) & (vecmax(cores_end) lt 2.8)
 if vout_live & cores_live
   let error_t20 = vecmax(abs(at_t20 - finals) / finals)
   let error_end = vecmax(abs(at_end - finals) / finals)
