@@ -10,7 +10,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 XSCHEM = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc
 UNCOMMENT = sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
 
-.PHONY: all netlists lvs-netlists layout cosim test signoff check crossings mismatch-300 compare junctions tracking noise-switch noise-terms curve model-sweep model-mismatch-300 wiring psrr-sweep clean
+.PHONY: all netlists lvs-netlists layout cosim test signoff check crossings mismatch-300 compare junctions tracking noise-switch noise-terms curve model-sweep model-mismatch-300 wiring psrr-sweep multi-crossings multi-mismatch-300 clean
 
 all: netlists lvs-netlists layout cosim
 
@@ -111,6 +111,12 @@ model-mismatch-300: netlists lvs-netlists layout
 
 wiring: netlists lvs-netlists layout
 	$(PYTHON) runs/record.py wiring
+
+multi-crossings: netlists lvs-netlists layout
+	$(PYTHON) runs/record_multi.py crossings -j $(JOBS)
+
+multi-mismatch-300: netlists lvs-netlists layout
+	$(PYTHON) runs/record_multi.py mismatch -j $(JOBS)
 
 # NOMINAL CURVE
 # hoats/nominal_curve.csv is generated here from the whole channel at tt, and committed.

@@ -132,7 +132,7 @@ def main():
     except (SimulationError, ReadError) as error:
         fail(str(error))
 
-    errors = {}
+    errors, thresholds = {}, {}
     for k in SELECTIONS:
         point = values[k]
         if not alive(point["vout"], point["v"]):
@@ -143,6 +143,7 @@ def main():
         except SweepError as error:
             fail(f"selection {k}: {error}")
         errors[k] = 100 * abs(point["vout"] - threshold) / threshold
+        thresholds[k] = threshold
 
     selection, error_pct = worst(errors)
     print(f"error_pct = {error_pct:.4f}")
@@ -150,6 +151,7 @@ def main():
     for k in SELECTIONS:
         print(f"selection{k}_error_pct = {errors[k]:.4f}")
         print(f"selection{k}_vout_v = {values[k]['vout']:.6f}")
+        print(f"selection{k}_vt_ref_v = {thresholds[k]:.6f}")
 
 
 if __name__ == "__main__":
