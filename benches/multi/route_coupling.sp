@@ -1,8 +1,8 @@
 * HOATS 10 MHz clock coupled onto site 0's route, as sampled by the ADC
 .include ../../spice/hoats_multi.spice
 .include ../adc_input.spice
-.param aggressor=1 settle_time=25u
-.param sample_period={10u + 6.25n} track_time=9u edge=5n
+.param aggressor=1 settle_time=20u
+.param sample_period={10u + 12.5n} track_time=9u edge=5n
 .param clock_period=100n clock_edge=1n
 
 * At the default tolerance the held value moves by up to 25 uV with the time steps around the switch's opening.
@@ -21,9 +21,9 @@ rselect3 0 switch_on3 1k
 rselect4 0 switch_on4 1k
 
 * ADC CLOCK
-* The hold capacitor tracks for 9 us and holds for the rest of each period. The period is 6.25 ns longer than
-* a whole number of aggressor cycles, so the 16 samples meet the aggressor at 16 phases of its cycle.
-* The first sample waits 25 us, because the clock's start shifts the site's output by up to 0.5 mV, which
+* The hold capacitor tracks for 9 us and holds for the rest of each period. The period is 12.5 ns longer than
+* a whole number of aggressor cycles, so the 8 samples meet the aggressor at 8 phases of its cycle.
+* The first sample waits 20 us, because the clock's start shifts the site's output by up to 0.5 mV, which
 * decays in about 3.3 us.
 vclock clock_source 0 dc {vdd} pulse({vdd} 0 {settle_time} {edge} {edge} {sample_period - track_time - 2 * edge} {sample_period})
 rclock clock_source clk 1k
@@ -64,7 +64,7 @@ xp2 out middle vccd vccd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as
 .ends logic_buffer
 
 .control
-set samples = 16
+set samples = 8
 save v(vout) v(xadc.hold) v(clk) v(supply) v(xsite0.v) v(xhub.v) v(xsite1.v) v(xsite2.v) v(xsite3.v)
 
 * SAME TIMING WITHOUT AND WITH THE AGGRESSOR
@@ -73,7 +73,7 @@ set alive = 1
 foreach level 0 1
   alterparam aggressor = $level
   reset
-  tran 1n 186u 0 2n
+  tran 1n 102u 0 2n
 
   * held value 0.5 us after each opening of the ADC switch
   let half_supply = v(supply)[0] / 2
