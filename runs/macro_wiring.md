@@ -1,6 +1,6 @@
 # Macro size and inter-leaf wiring
 
-Made by runs/record.py on 2026-12-24 07:00 UTC from commit 609d54b, from Magic's extraction with capacitance only.
+Made by runs/record.py on 2026-12-24 17:57 UTC from commit 5bda038, from Magic's extraction with capacitance only.
 
 Commands: `signoff extract signoff/hoats_core.toml hoats_extractor hoats_offset hoats_feedback hoats_startup hoats_buffer` and `signoff extract signoff/hoats_macro.toml hoats`
 
