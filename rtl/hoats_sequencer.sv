@@ -2,7 +2,7 @@
 module hoats_sequencer #(
     parameter int BBM_CYCLES = 10,       // 1 us break before make
     parameter int STARTUP_CYCLES = 300,  // 30 us of enable and alive, longer than the 20 us wake-up
-    parameter int SETTLE_CYCLES = 100    // 10 us, the mux_settle limit, 1.2 times a settling of up to 8.3 us
+    parameter int SETTLE_CYCLES = 105    // 10.5 us, 1.2 times the worst mux settling of 8.7 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
