@@ -372,15 +372,15 @@ A supply ripple of 10 mV near 200 kHz therefore moves vout by up to 120 uV, abou
 The multi-site version
 ----------------------
 
-Four sites share one buffer. Each site is the channel's core and start-up, placed beside a PA or synthesizer, and sends its vo to the hub in metal3 between the two tracks of its own ground return. The hub holds a fifth core, which biases the shared buffer and reads the hub's own temperature, five nfet pass switches ahead of the buffer's input filter, level shifters from the 1.8 V domain and the alive output. Every site and the hub follow one enable.
+Four sites share one buffer. Each site is the channel's core and start-up with an input filter of its own (200 kOhm into 7.3 pF, as the buffer's), placed beside a PA or synthesizer, and sends its filtered vo to the hub in metal3 between the two tracks of its own ground return. The hub holds a fifth core, which biases the shared buffer and reads the hub's own temperature through the buffer's own filter, five nfet pass switches between the filtered outputs and the buffer's input pair, level shifters from the 1.8 V domain and the alive output. Every site and the hub follow one enable. Because every filter sits ahead of its switch, a select shares charge only between the mux node and the selected filter, and the selected core's loop hardly moves.
 
 ::
 
-    site 0..3 (core + start-up)            hub
-    vo  ── 2 mm metal3 ──────────────────► switch0..3 ─┐
-    vss ── star return, both sides of vo ─► vss         ├─ mux ─► RC ─► buffer ─► vout
-    en  ◄───────────────────────────────── en           │              ▲ pbias
-                       own core ─ vo4 ───► switch4 ─────┘  own core ───┘
+    site 0..3 (core + start-up + RC)       hub
+    vo  ── 2 mm metal3 ──────────────────► switch0..3 ──────┐
+    vss ── star return, both sides of vo ─► vss              ├─ mux ─► buffer ─► vout
+    en  ◄───────────────────────────────── en                │           ▲ pbias
+                       own core ─ vo4 ─ RC ► switch4 ────────┘ own core ─┘
                        own core's vogen ─► alive (vccd)
           sensor_en, switch_on0..4 (vccd) ─► level shifters ─► en, switch gates (3.3 V)
 
@@ -407,7 +407,7 @@ Four sites share one buffer. Each site is the channel's core and start-up, place
      - high closes the switch of site 0 to 3
    * - switch_on4
      - input, vccd
-     - high closes the switch of the hub's own core. It must be high whenever sensor_en is low, so the filter rests at 0 V.
+     - high closes the switch of the hub's own core. It must be high whenever sensor_en is low or no core is selected, so the mux node rests on the hub's filter.
    * - vout
      - output, vdd
      - the selected core's threshold, into the ADC's switch and 2 pF, 0 V with sensor_en low
@@ -437,7 +437,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - from the hub's alive pin, through a two-stage synchroniser
    * - sel[2:0]
      - input
-     - 0 to 3 a site, 4 the hub's own core, 5 to 7 none
+     - 0 to 3 a site, 4 the hub's own core, 5 to 7 none (the hub's own switch closes and ready stays low)
    * - sensor_en, switch_on[4:0]
      - outputs
      - to the hub's pins of the same names
@@ -458,8 +458,8 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - 300
      - 30 us
    * - settle (SETTLE_CYCLES), from the switch closing, restarted while alive is low
-     - 600
-     - 60 us
+     - 105
+     - 10.5 us
 
 ::
 
@@ -470,7 +470,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     switch_on0 _____|1us|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________
     switch_on1 ____________________________________|1us|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
-    ready      ________|<- max(30 us of alive, 60 us) ->|/‾‾‾‾\_|<- 1 us + 60 us ->|/‾‾‾‾\___________
+    ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.5 us ->|/‾‾‾‾\___________
 
 The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, only switch_on4 is high. With a site selected from power-up, vout and every vo are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new site's settled value within the mux_settle figure below (at most 50 us at every corner, 48.9 us at worst for a full-scale step onto a site at ss_cold), so the sequencer's settle count of 60 us covers it and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.2 mV of the selected core's settled value at every rising ready and while ready is high with the supplies steady, and the first ready comes 70 to 88 us after the later supply passes its lowest level (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls, which takes up to 9 us on a sag at the slew of the 10 us ramp, so a reading taken while vdd is below 2.97 V is not valid even with ready high. Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 

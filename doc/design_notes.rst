@@ -174,6 +174,22 @@ rtl/hoats_sequencer.sv, its bench and reset test, its flow and the sequenced ben
 * Gap count wrapped at zero. The gap counter was compared with `COUNT_BITS'(BBM_CYCLES - 1)`, which at a count of 0 wraps to 1023, so the planted fault bbm_count_zero would have given a gap of 1024 cycles instead of none, and would have made the sequencer safer rather than broken. Fix: the comparison is made in int. A count of 0 now leaves the one cycle that the change of state itself takes (100 ns), which the self-checking bench flags at once.
 * Reset straight onto the hub. The first RTL reset switch_on to the hub's own switch, so a reset in operation moved the switches from a site to the hub with no gap. Fix: reset opens every switch, and the hub's own closes after the gap, as when enable falls. The bench's model and its gap check count reset as open.
 * Ready high over a collapsed supply. In the sequenced bench, with vdd dipping to 0.5 V, ready stayed high for 8.6 us after the dip began at tt (scratch run of the deck), because the hub's vogen decays for about 9 us and alive followed it. Fix: MA5 in hoats_alive, an nfet gated by vdd in series with the sense device, drops alive once vdd falls below a threshold voltage, 1.1 us after a dip with a 1 us edge (same deck). A sag at the slew of the 10 us supply ramp moves vout by 0.9 mV before vdd leaves its range and keeps ready high for 7.4 to 8.6 us with vdd below 2.97 V, so the figure ready_accuracy reads vout only while both supplies are within 1% of their level. The same figure over the whole dip is printed by the stretch row ready_accuracy_dip and stays open in signoff/pending, because a brown-out detector near 2.8 V is not built.
-* d_cosim cannot take back a step. The code model advances Icarus to each analog time point and has no way back, so a step that ngspice rejects after an output event ends the run with "time reversal in Icarus Shim VPI". It happened when a switch closed 1 us after enable, while all five cores woke from en, at 50 ns, 20 ns and 10 ns steps depending on the corner. The bench now closes the switch of the second power-up 20 us after enable, once the cores have woken, and the first power-up keeps the select from power-up. The wake with a site selected is covered by the source-driven start-up benches.
+* d_cosim cannot take back a step. The code model advances Icarus to each analog time point and has no way back, so a step that ngspice rejects after an output event ends the run with "time reversal in Icarus Shim VPI". It happened when a switch closed 1 us after enable, while all five cores woke from en, at 50 ns, 20 ns and 10 ns steps depending on the corner. The bench first closed the switch of the second power-up 20 us after enable, once the cores had woken. That no longer helps since a select of 5 to 7 closes the hub's switch 1 us after enable (see below), and the fix is now in the model: every sequencer output leaves 30 ns after its clock edge (delay=30n), longer than the bench's largest step of 20 ns, so no analog step is ever cut for an output event.
 * Flow report stage. The first corner report called `sta::find_corner`, which this OpenSTA no longer has, and the rerun reported success with an empty report because make took the failed stage as done. Fix: the hook uses `worst_slack` with `-corner`, and the bench empties its work folder before every run.
 * Not a failure: at 25% utilisation on a 100.6 um square die the router clears its first 85 violations in four iterations, and hold repair after the clock tree fixes ten hold misses at the 0.1 ns margin.
+
+The filter at every core
+------------------------
+
+The input filter moved from behind the switches to every core (hoats_filter at each site, the buffer's own filter for the hub's core), with the buffer's filter output and its input pair's gate on pins of their own. Figures come from `signoff sim` of each bench, the drawn leaves extracted unless said otherwise, and the interface leaves and the filter as schematics.
+
+* Accumulation at ff_hot. The filter's MOS capacitors are pfets with their well at vss and their gate on the output, as the buffer's output load. At ff and 125 C their flat-band point nears the signal range, and one unit keeps only 81% of its capacitance at 0.55 V (88% at 0.61 V, ff_hot's working vo), against 98 to 99% at tt and ss (scratch .ac runs of one unit). Fix: the pfets carry only 36% of the 7.3 pF, under two 24 um MIM stacks that carry the rest, so the filter spans 6.25 to 7.92 pF over the corners and the range, inside the 6.43 to 8.16 pF of the all-MIM filter it replaces. Its pole is 118 kHz at tt and 135 to 146 kHz at ff_hot (scratch runs of the filter alone).
+* Buffer's gate port at the wrong height. The buffer's script reuses gate_y for the enable stack and the capacitor gates, so the first gate label landed on the wrong line. Fix: the pair's gate line is pair_gate_y. LVS of the buffer and of the macro both pass, and with the macro's tie bar removed its LVS fails on filtered, as it should.
+* The hub's own core settles slowest. The select shares the mux node's charge (about 0.15 pF) with the selected filter, a dip of about 7 mV that the filter's 200 kOhm refills from the core's vo in 5 us. At the hub that core also biases the buffer, and its pbias moves by +6.5 mV and then -1.7 mV over about 10 us, so the buffer's currents move while vout settles. A step up onto the hub takes 8.7 us at ss_cold against 5.6 us onto a site (mux_step, extracted). In a scratch run that biased the buffer from a separate, unloaded core, the hub case took 5.4 us, the same as a site. We kept the circuit, because the fixes are a sixth core (area and current) or an RC on the tail's bias (wake-up time and supply rejection), and the row is met at every corner.
+* Route coupling and the time step. In the route coupling bench the ADC's held value moved by up to 25 uV from one sample to the next with no aggressor at all, because the charge that the opening switch injects into the hold capacitor depends on where the time steps fall. Fix: the deck runs at reltol 1e-5, which brings that spread to 2 to 4 uV at about the same run time. mux_step gives 8.126 us against 8.122 us at the default tolerance (ss_cold, schematic), so the other decks keep it.
+* Where the coupling lands. 5 fF at the hub's end of the route puts each edge's charge onto the mux node and the input pair's gate, while at the site's end the filter's 7.7 pF takes it. At tt vout ripples by 203 uV peak to peak with the coupling at the hub's end against 47 uV at the site's end, so the bench couples at the hub's end. The held samples move by at most 21 uV (ff_hot).
+* Start-up and power-up slower. Every core now charges its own 7.3 pF through 200 kOhm from its vo as it starts, the hub's core included, which ran unloaded while its switch was open. alive's delay at ss_cold rose from 5.5 to 10.3 us, the start-up error 20 us after t0 from 0.27 to 0.45%, and the highest output 10 us after the enable falls from 5.2 to 14.4 mV (schematic runs at ss_cold against the same benches of commit 1b38d46). Each is still within its row, and the start-up and enable-fall benches now read every core's own vo and every filtered output.
+* Ready check blind to the switch's drag. The first check against the core's filtered output compared both at the same instant. Closing the switch onto site 0 from the 0.55 V stand-in pulls the site's filtered output down by 4.7 mV at ss_cold, and it was still 0.21 mV off when ready rose, with vout following it, so the check read 0.098 mV where vout was 0.304 mV from the site's settled value (sequenced bench, schematic). Fix: each window is judged against the core's filtered output at the window's last sample with steady supplies, where it has settled, which also catches a core still recovering when ready rises after a dip.
+* Offset taken by rounding noise. The buffer's offset is one figure for the run, vout less the mux node at the end of the longest ready window. Nine windows are 68.9 us long, so a float comparison of their lengths picked one by rounding. Fix: lengths are compared to the nanosecond and the earliest of equals wins.
+* Planted logic fault with fuzz. The patch bbm_count_zero took the SETTLE_CYCLES line as context, so it applied only with fuzz 2 once that line changed. Fix: the patch is refreshed with every change of the counts, and applies cleanly.
+

@@ -216,3 +216,73 @@ With the channel's final circuit built, the multi-site version was revised and r
      - Each site's vss is a star return from the hub, run on both sides of its vo, and its substrate taps are its only contact with the local ground.
      - ground_shift row at every corner (bench ground_shift, 5 mV lift through 500 Ohm of substrate).
      - Met. The star return is two 6 um metal3 tracks (8 Ohm), so vout moves by 0.079 mV, against 0.5 mV. The row holds for any substrate resistance above 72 Ohm.
+
+Review of the multi-site version as built
+-----------------------------------------
+
+With the multi-site version and its sequencer built on the five drawn leaves, steps 7 and 8 of the plan were reviewed on the landed netlists, benches, RTL and notes, with three probe decks at the three corners: the mux bench's step with the filter moved to each site, a 1 ms ramp of vccd with vdd up, and a slow fall of vdd on the single channel. The filter at every core (R23, R28, R29) is built. The supply rejection across the band and the supply-good alive (R24 to R26, R30, R31) come next, and the drawn site and hub macros (R27) after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R23
+     - The shared filter behind the switches makes every select a large step for the selected site: from a filter at 0.55 V its loop folds (v from 2.17 to 1.73 V) and vout takes 48.9 us at ss_cold against the 50 us row. A route then carries a 200 kOhm node.
+     - serious
+     - A filter at every core ahead of its switch, the buffer's own filter serving the hub's core, mux_settle at most 10 us, and a coupling bench on the route.
+     - mux_settle row at every corner (bench mux_step, compared with the selected core's filtered output before its switch closes plus the buffer's offset); route_coupling row at every corner; the multi-site crossings record.
+     - R23_STATUS
+   * - R24
+     - An in-range sag at 0.33 V/us moves vout by 0.9 mV before vdd leaves 2.97 V, because the rejection is 38.4 to 41.6 dB near 200 kHz.
+     - serious
+     - Rejection of at least 50 dB from 10 Hz to 10 MHz, an in-range sag row at 0.25 mV and a brown-out trip between about 2.55 and 2.97 V.
+     - psrr_band and sag_response rows, the brown-out bench and ready_accuracy_dip, all to come with the supply-good alive.
+     - Open. ready_accuracy_dip stays a stretch row in signoff/pending, and the rejection near 200 kHz is unchanged by the filter's move (runs/psrr_sweep.md).
+   * - R25
+     - An alive-low pulse shorter than a clock period can fall between the synchroniser's edges, so no count restarts while v folds.
+     - serious
+     - alive's fall clears both synchroniser flops at once and only its rise is synchronised. hoats_alive stretches a short trip. Dips of 100 ns to 20 us in the sequenced bench.
+     - ready_accuracy_dip; the sequencer's bench with alive pulses shorter than a clock period.
+     - Open, with R24.
+   * - R26
+     - After a dip only the start-up count covers the recovery, sized to the 1% wake-up row, while recoveries to 0.5 mV take 25 to 40 us.
+     - serious
+     - A recovery count of its own after alive returns, sized from a partial-dip bench with a 20% margin.
+     - ready_accuracy_dip at every rising ready after a dip.
+     - Open, with R24. The ready check now judges each window against the core's settled filtered output, so a core still recovering when ready rises counts as error.
+   * - R27
+     - The hub macro's pins dropped en, fb and the star returns.
+     - serious
+     - Pins en and fb, and a pair of vss pins flanking each vo at the hub and at the site.
+     - The top level's LVS and ground_shift on the drawn site and hub.
+     - Open until the site and hub are drawn (signoff/pending, multi_layout).
+   * - R28
+     - The area budget assumed that moving the filter shrinks the buffer, but the filter's MIM sits over the buffer's bias MOS capacitors.
+     - moderate
+     - The buffer keeps its filter for the hub's own core. Site filters stack MIM over MOS. Targets of the drawn leaves times 1.18: site 8,000 um2, hub 17,000 um2.
+     - The macros' printed area rows.
+     - Partly met. The buffer keeps its filter, and hoats_filter stacks two 24 um MIM pairs over four accumulation pfets, about 1,400 um2 of capacitors against 2,050 um2 for the all-MIM filter. Estimated from the leaves, the site comes to about 8,100 to 8,300 um2 with the 1.18 wiring factor, so it is not yet within its target. The rows come with the drawn macros.
+   * - R29
+     - A select of 5 to 7 leaves the mux node floating, and its drift of 0.1 V/ms at ff 125 C makes the next select a step of up to 0.9 V.
+     - minor
+     - A select of 5 to 7 closes the hub's own switch, as enable low does.
+     - sequencer_bench (cycle model and a direct check); the sequenced bench, which selects 5 in both power-ups.
+     - R29_STATUS
+   * - R30
+     - A sense of vdd - v reads full headroom whenever en is low or the core is dead.
+     - minor
+     - The release on vogen stays in series with any supply sense.
+     - alive_false, and the brown-out rows to come.
+     - Open, with R24. hoats_alive is unchanged, its release on vogen in series with the vdd sense.
+   * - R31
+     - The buffer's tail runs out of headroom before Q11 does at ss_cold, with no filter delay to vout.
+     - minor
+     - The trip is set by the brown-out bench's vout, not by a replica of Q11.
+     - The brown-out bench to come.
+     - Open, with R24.

@@ -317,7 +317,7 @@ def main():
              "of the trim's mean of 16 readings, and the model against the whole channel on transistors):", ""]
     text += model_table(models)
     text += ["", "Multi-site rows (signoff/hoats_multi.toml), with the five drawn leaves extracted and the level "
-             f"shifters and alive leaf as schematics, and its planted faults ({multi_faults}):", ""]
+             f"shifters, the alive leaf and the filter as schematics, and its planted faults ({multi_faults}):", ""]
     text += multi_table
     text += ["", "Operating points from the accuracy bench of the same run (the reference is the tangent threshold "
              "of a lone unit at the extractor's density):", ""]
@@ -348,7 +348,7 @@ def main():
     head, rest = datasheet.split(MULTI_BEGIN, 1)
     _, tail = rest.split(MULTI_END, 1)
     lines = [f"From `signoff run signoff/hoats_multi.toml` in the same run of commit {commit}, SIGNOFF "
-             f"{multi_verdict}. The drawn leaves are extracted and the interface leaves are schematics.", ""]
+             f"{multi_verdict}. The drawn leaves are extracted, and the filter and the interface leaves are schematics.", ""]
     lines += rst_table(["Row", "Worst", "Limit", "Status"], multi_sheet)
     args.datasheet.write_text(head + MULTI_BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + MULTI_END + tail)
 

@@ -31,12 +31,12 @@ The pin en (3.3 V domain, high for on) switches the channel off. With en low, ho
 | hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
 | hoats_startup | xschem/hoats_startup.sch, drawn | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
-| hoats_buffer | xschem/hoats_buffer.sch, drawn | vdd en pbias inp inn out vss | input filter (200 kOhm, 7.3 pF), two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
+| hoats_buffer | xschem/hoats_buffer.sch, drawn | vdd en pbias inp filtered gate inn out vss | input filter (200 kOhm, 7.3 pF) from inp to filtered, two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
 | hoats_core | spice/hoats_core.spice | vdd v vs vo vogen pbias vss | extractor, offset generator and feedback |
-| hoats | spice/hoats.spice | vdd en vout vss | core, start-up and buffer with inn tied to out |
+| hoats | spice/hoats.spice | vdd en vout vss | core, start-up and buffer with filtered tied to gate and inn to out |
 | adc_input (bench) | benches/adc_input.spice | vin clk clkb vdd vss | transmission gate and 2 pF cap_mim_m3_1 |
 
-hoats_core and hoats_startup carry vogen as a port, because the start-up releases on vogen (doc/design_notes.rst). The fixture has a vdd port for its pfet's well.
+hoats_core and hoats_startup carry vogen as a port, because the start-up releases on vogen (doc/design_notes.rst). The buffer brings its filter's output (filtered) and its input pair's gate (gate) out apart, so that the multi-site hub can put its mux between them. The channel ties them together. The fixture has a vdd port for its pfet's well.
 
 ## Layout
 
@@ -75,19 +75,19 @@ doc/layout_plot.py draws the picture from the GDS of `make layout`.
 
 ## Views
 
-Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym and so on), with its pins in the order of the leaf's .subckt line. xschem/hoats.sch is the channel's top schematic. It places the five leaves directly, on the nets of spice/hoats.spice with hoats_core flattened, and xschem/hoats.sym is its symbol (vdd, en, vout, vss). `make netlists` and `make lvs-netlists`, both part of `make`, write build/netlist/hoats.spice and build/lvs/hoats.spice, each holding the .subckt of hoats and of every leaf. xschem takes a cell's port order from a symbol of the same name, so moving a pin in a symbol changes that leaf's .subckt line as well. tests/test_views.py holds the top schematic to the SPICE levels and every symbol to its schematic's pins. The benches read spice/hoats.spice, and signoff/hoats_macro.toml takes build/lvs/hoats.spice as the macro's LVS netlist.
+Every leaf has an xschem symbol beside its schematic (xschem/hoats_extractor.sym and so on), with its pins in the order of the leaf's .subckt line. xschem/hoats.sch is the channel's top schematic. It places the five leaves directly, on the nets of spice/hoats.spice with hoats_core flattened, and xschem/hoats.sym is its symbol (vdd, en, vout, vss). `make netlists` and `make lvs-netlists`, both part of `make`, write build/netlist/hoats.spice and build/lvs/hoats.spice, each holding the .subckt of hoats and of every leaf. xschem takes a cell's port order from a symbol of the same name, so moving a pin in a symbol changes that leaf's .subckt line as well. tests/test_views.py holds the top schematic to the SPICE levels and every symbol, those of the multi-site leaves included, to its schematic's pins. The benches read spice/hoats.spice, and signoff/hoats_macro.toml takes build/lvs/hoats.spice as the macro's LVS netlist.
 
 ## The multi-site version
 
-Four sites share one buffer. A site (hoats_site) is the drawn core and start-up, unchanged, placed beside a PA or synthesizer. Its output is vo itself, which runs to the hub in metal3 between the two tracks of the site's star return. The hub (hoats_hub) holds a fifth core with its start-up, which biases the shared buffer through its own pbias and reads the hub's own temperature, five nfet_g5v0d10v5 pass switches (W 1 um, L 0.5 um) ahead of the buffer's input filter, six level shifters from the 1.8 V domain, and hoats_alive. The select and the enable come from the 1.8 V domain (vccd), from the select sequencer described below. Most multi-site benches drive them from 1.8 V sources through the level shifters, with real edges and a 1 us break-before-make gap, and one bench runs the sequencer itself in the loop.
+Four sites share one buffer. A site (hoats_site) is the drawn core and start-up, unchanged, with an input filter of its own (hoats_filter, 200 kOhm into 7.3 pF, the buffer's filter), placed beside a PA or synthesizer. Its output is the filter's output, which runs to the hub in metal3 between the two tracks of the site's star return. The hub (hoats_hub) holds a fifth core with its start-up, which biases the shared buffer through its own pbias and reads the hub's own temperature through the buffer's own filter, five nfet_g5v0d10v5 pass switches (W 1 um, L 0.5 um) between the filtered outputs and the buffer's input pair, six level shifters from the 1.8 V domain, and hoats_alive. The select and the enable come from the 1.8 V domain (vccd), from the select sequencer described below. Most multi-site benches drive them from 1.8 V sources through the level shifters, with real edges and a 1 us break-before-make gap, and one bench runs the sequencer itself in the loop.
 
 ```
  hoats_site x4, beside each PA         hoats_hub
  ┌────────────────────────┐            ┌────────────────────────────────────────────────────┐
  │ core + start-up        │  vo        │                                                    │
- │ pbias local            ├───────────►│ vo0..vo3 ─ switch0..3 ─┐                           │
- │ 0.4 pF of route on vo  │  300 Ohm   │                        ├─ mux ─► RC ─► buffer ─► vout
- │                        │            │ own core ─ vo4 ─ switch4┘                ▲          │
+ │ pbias local            ├───────────►│ vo0..vo3 ─ switch0..3 ───────┐                     │
+ │ RC filter on vo        │  300 Ohm   │                              ├─ mux ─► buffer ─► vout
+ │ 0.4 pF of route        │            │ own core ─ vo4 ─ RC ─ switch4┘           ▲          │
  │                   vss ─┼───────────►│ vss                 pbias ──────────────┘          │
  │                        │  8 Ohm     │ own core's vogen ─► hoats_alive (vccd) ─► alive    │
  │                    en ◄┼────────────┤ en ◄─ shifter ◄─ sensor_en (vccd)                  │
@@ -99,12 +99,13 @@ Four sites share one buffer. A site (hoats_site) is the drawn core and start-up,
 |---|---|---|---|
 | hoats_shifter | xschem/hoats_shifter.sch | vdd vccd in out vss | input inverter on vccd, cross-coupled latch with input nfets of three times the pfets' W/L, off-state pull on the latch (two L 20 pfets gated by vccd, and MK), output inverter |
 | hoats_alive | xschem/hoats_alive.sch | vdd vccd vogen alive vss | copy of the start-up detector's release device on vogen, in series with an nfet gated by vdd, into a weak load on vccd, and a thick-oxide inverter on vccd |
-| hoats_site | spice/hoats_site.spice | vdd en vo vss | core and start-up, 0.4 pF of route on vo until the site is drawn |
-| hoats_hub | spice/hoats_hub.spice | vdd vccd sensor_en switch_on0..4 vo0..vo3 en vout fb alive vss | six shifters, own core and start-up (vo4), alive, five pass switches, hoats_buffer with its feedback input on fb |
+| hoats_filter | xschem/hoats_filter.sch | in out vss | six 33 kOhm res_high_po units in series into 7.3 pF: two stacks of 24 um MIM over four accumulation-mode pfets with their well at vss |
+| hoats_site | spice/hoats_site.spice | vdd en vo vss | core, start-up and filter, the filter's output on vo, and 0.4 pF of route on vo |
+| hoats_hub | spice/hoats_hub.spice | vdd vccd sensor_en switch_on0..4 vo0..vo3 en vout fb alive vss | six shifters, own core and start-up (vo4), alive, five pass switches, hoats_buffer with its filter on vo4 (filtered4 to switch4), the mux node on its gate and its feedback input on fb |
 | hoats_route | spice/hoats_multi.spice | site_vo vo site_vss vss | 2 mm of metal3 from a site to the hub: vo (300 Ohm) and the star return (8 Ohm) |
 | hoats_multi | spice/hoats_multi.spice | vdd vccd sensor_en switch_on0..4 vout alive vss | the hub with fb on vout, four sites and their routes |
 
-With sensor_en low every site and the hub are off, the hub's own switch is closed and the others open, so the filter rests at 0 V through the hub's vo pull-down. When sensor_en rises the selected switch closes after the break-before-make gap, and the site and the filter start together as the single channel wakes. alive goes high once the hub's core conducts, and is low while vdd is off or en is low. A new select opens every switch for the gap and closes the new one. vout then comes within 0.5 mV of the site's settled value within the mux_settle figure (at most 50 us at every corner), so a reading must wait at least that long after a select. Each level shifter holds its output low (switch open, sensor off) while vccd is down, and switches only once vccd passes about 1.45 V.
+With sensor_en low every site and the hub are off, every filter rests at 0 V through its core's vo pull-down, the hub's own switch is closed and the others open, so the mux node rests at 0 V as well. When sensor_en rises the selected switch closes after the break-before-make gap, and every core starts with its filter as the single channel wakes. alive goes high once the hub's core conducts, and is low while vdd is off or en is low. A new select opens every switch for the gap and closes the new one. The switch then shares charge only between the mux node (about 0.15 pF, mostly the input pair's gate) and the selected filter's 7.7 pF, a step of a few millivolts that the filter's 200 kOhm restores without moving the core. vout comes within 0.5 mV of the selected core's filtered output, plus the buffer's offset, within the mux_settle figure (at most 10 us at every corner), so a reading must wait at least that long after a select. Each level shifter holds its output low (switch open, sensor off) while vccd is down, and switches only once vccd passes about 1.45 V.
 
 ### The select sequencer
 
@@ -125,15 +126,15 @@ rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on on
 |---|---|---|---|
 | BBM_CYCLES | 10 | 1 us | every switch open before the next closes |
 | STARTUP_CYCLES | 300 | 30 us | runs only while enable and alive are both high, longer than the 20 us wake-up |
-| SETTLE_CYCLES | 600 | 60 us | 1.2 times the worst mux_settle figure, 48.9 us |
+| SETTLE_CYCLES | 105 | 10.5 us | 1.2 times the worst mux_settle figure, 8.7 us (ss_cold, a step up onto the hub's own core) |
 
-In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count and the settle count since the switch closed have both passed, and falls on the next edge when enable falls, a select changes or the synchronised alive falls. The settle count starts again while alive is low, so after a dip of vdd ready waits the full settle count once the hub's core conducts again. A select of 5 to 7 keeps every switch open and ready low. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
+In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count and the settle count since the switch closed have both passed, and falls on the next edge when enable falls, a select changes or the synchronised alive falls. The settle count starts again while alive is low, so after a dip of vdd ready waits the full settle count once the hub's core conducts again. A select of 5 to 7 holds ready low and closes the hub's own switch after the gap, as enable low does, because the mux node alone would drift on the open switches' leakage. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
 
-tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model of these rules, written apart from the RTL, over a million cycles of random selects, enables and alive from a fixed seed, and checks the invariants directly (never two switches closed, the gap before every close, the conditions for ready). A second instance with short counts lets the start-up count decide ready. tb/hoats_sequencer_reset_tb.sv starts from unknown and random inputs and counts the output bits still unknown after reset. hoats/logic_bench.py compiles and runs both in Icarus as signoff's command benches. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at a 50 MHz clock, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, into a work folder outside the tree, and prints the routing and antenna violations and the worst setup and hold slack at each corner. flow/sequencer_plot.py draws doc/sequencer_layout.png from the flow's GDS.
+tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model of these rules, written apart from the RTL, over a million cycles of random selects, enables and alive from a fixed seed, and checks the invariants directly (never two switches closed, the gap before every close, the conditions for ready). A second instance with short counts lets the settle count decide ready, where the product's counts let the start-up count decide it after enable and after alive returns. tb/hoats_sequencer_reset_tb.sv starts from unknown and random inputs and counts the output bits still unknown after reset. hoats/logic_bench.py compiles and runs both in Icarus as signoff's command benches. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at a 50 MHz clock, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, into a work folder outside the tree, and prints the routing and antenna violations and the worst setup and hold slack at each corner. flow/sequencer_plot.py draws doc/sequencer_layout.png from the flow's GDS.
 
-benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's settled value at every rising ready and while ready is high, the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
+benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
-signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
+signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
 
 ## Results
 
