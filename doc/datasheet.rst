@@ -352,7 +352,7 @@ A tracking time of 8.5 us covers every corner. The 4.3 pF on vout supplies most 
 Supply rejection against frequency
 ---------------------------------
 
-The supply rejection row is taken at 1 MHz, but a sampled reading sees the whole band. With en and the ADC switch's gate tied to the rail and the switch closed into 2 pF, the rejection is 67 to 73 dB below 1 kHz, falls to its lowest near 200 kHz, peaks sharply near 700 kHz and is about 46 dB at 100 MHz (record runs/psrr_sweep.md, commit 858432b, extracted leaves).
+The supply rejection row is taken at 1 MHz, but a sampled reading sees the whole band. With en and the ADC switch's gate tied to the rail and the switch closed into 2 pF, the rejection is 67 to 73 dB below 1 kHz, falls to its lowest near 200 kHz, peaks sharply near 700 kHz and is about 46 dB at 100 MHz (record runs/psrr_sweep.md, commit 5bda038, extracted leaves, with the filter at every core of the multi-site version).
 
 .. list-table::
    :header-rows: 1
@@ -364,8 +364,8 @@ The supply rejection row is taken at 1 MHz, but a sampled reading sees the whole
      - 39.6 (ff_hot) to 41.6 (ss_cold)
      - 50.6 (ff_hot) to 54.7 (ss_cold)
    * - Through the mux, site 0 selected
-     - 38.4 (ff_hot) to 40.7 (ss_cold)
-     - 50.4 (ff_hot) to 54.4 (ss_cold)
+     - 40.0 (ff_hot) to 42.0 (ss_cold)
+     - 50.1 (ff_hot) to 54.3 (ss_cold)
 
 A supply ripple of 10 mV near 200 kHz therefore moves vout by up to 120 uV, about 0.08 K.
 

@@ -337,8 +337,10 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 | make model-mismatch-300 | runs/model_mismatch_300_extracted.md | the model bench over 300 fixed-seed samples at tt and at ff_hot |
 | make wiring | runs/macro_wiring.md | Magic's extraction of every leaf and of the macro, the macro's size and the capacitance that the wiring between the leaves adds to vo, vs, v, vogen and pbias |
 | make psrr-sweep | runs/psrr_sweep.md, doc/psrr.png | supply rejection from 10 Hz to 100 MHz at the three corners, of the single channel and through the mux with site 0 selected, with en and the ADC switch's gate on the rail |
+| make multi-crossings | runs/crossings_multi_extracted.md | site_accuracy, mux_step, multi_startup, multi_startup_slow, power_up and route_coupling of the multi-site version at the eight crossings of runs/crossings_multi.toml (those of runs/crossings.toml, vccd at 1.62 V with vdd at 2.97 V and at 1.98 V with 3.63 V) |
+| make multi-mismatch-300 | runs/site_mismatch_300_extracted.md | site_accuracy over 300 fixed-seed samples at tt and at ff_hot 125 C, every core's own error and the spread between the cores |
 
-The records of this state of the design say the following. Each figure names its record. All of them simulate the channel with every leaf extracted (capacitance only), at commit 1df62fc, except the noise terms (commit 797ceeb, the same circuit with the filter's resistors traced in the extracted buffer) and the macro's wiring (commit 609d54b).
+The records of this state of the design say the following. Each figure names its record. The channel's records simulate every leaf extracted (capacitance only). The crossings, the 300 samples and the macro's wiring were rerun at commit fab620a or 5bda038 with the buffer's filter output and gate on pins of their own, and read as before. The other channel records are of commit 1df62fc, except the noise terms (commit 797ceeb, the same circuit with the filter's resistors traced in the extracted buffer), and the channel's circuit has not changed since.
 
 * Every row is met at the eight crossings. The worst extraction error is 0.91% (ff at 125 C and 2.97 V), the longest start-up settle time is 14.2 us after t0 (ss at -40 C and 3.63 V) and the longest wake-up 17.8 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.2 us of margin to the 20 us window. The least phase margin is 76.2 degrees, the largest core ring 2.3%, the largest off current 1.55 nA and the largest noise of one reading 137.5 uV (runs/crossings_extracted.md).
 * Over 300 samples the error is +0.62% +/- 0.54% (one sigma) at tt and +0.91% +/- 0.69% at ff_hot 125 C, with a worst sample of 2.96% and a mean plus three sigma of 2.98% against the 4% limit. The output's sigma is 5.1 mV, of which the buffer offset is 1.7 mV, down from 2.1 mV now that each side of the input pair is two 7.2 um by 11.52 um units (runs/mismatch_300_extracted.md).
@@ -350,7 +352,9 @@ The records of this state of the design say the following. Each figure names its
 * The model follows the whole channel on transistors within 19 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
 * Over 300 samples the model's temperature error after the trim, with 3 sigma of the noise of one reading and of the trim's mean, is 0.36 +/- 0.05 C at tt and 0.40 +/- 0.07 C at ff_hot, with a worst sample of 0.70 C against 5 C. Without noise the worst sample reads 0.41 C off, and the noise adds 0.28 to 0.29 K, so the 0.5 C target holds at the nominal corners (0.30 to 0.40 C) but not in every sample (runs/model_mismatch_300_extracted.md).
 * The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
-* The supply rejection is lowest near 200 kHz, 39.6 to 41.6 dB for the single channel and 38.4 to 40.7 dB through the mux, peaks near 700 kHz, and is 50.4 to 54.7 dB at 1 MHz (runs/psrr_sweep.md, commit 858432b, extracted leaves, the interface leaves as schematics).
+* The supply rejection is lowest near 200 kHz, 39.6 to 41.6 dB for the single channel and 40.0 to 42.0 dB through the mux with the filter at every core, peaks near 700 kHz, and is 50.1 to 54.7 dB at 1 MHz (runs/psrr_sweep.md, commit 5bda038, extracted leaves, the filter and the interface leaves as schematics).
+* Over 300 samples the worst of the five cores read through the mux is 1.13% +/- 0.34% (one sigma) from its reference at tt and 1.57% +/- 0.44% at ff_hot 125 C, with a worst sample of 3.08% and a mean plus three sigma of 2.90% against 4%. Each core alone reads +0.57% to +0.63% at tt and +0.85% to +0.93% at ff_hot 125 C on average, with a sigma of 0.49 to 0.67%. The cores of one part spread by 10.0 mV on average and 23.5 mV at worst (highest vout less the lowest), which each core's own trim offset removes (runs/site_mismatch_300_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
+* MULTI_CROSSINGS_PLACEHOLDER
 
 ## Use
 
