@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 1b38d46, finished 2026-12-24 11:06 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 0d7f510, finished 2026-12-24 18:36 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - met (stretch)
    * - Output error 20 us after a 10 us ramp passes 2.97 V
      - every corner
-     - 0.062244 % (ss_cold)
+     - 0.062278 % (ss_cold)
      - at most 1
      - extracted
      - met
@@ -174,7 +174,7 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - met
    * - Buffer phase margin
      - switch and 2 pF, every corner
-     - 76.47 deg (ff_hot)
+     - 76.471 deg (ff_hot)
      - at least 55
      - extracted
      - met
@@ -198,7 +198,7 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - met
    * - Core ring 5 us after a 50 mV supply step
      - every corner
-     - 1.7765 % (ss_cold)
+     - 1.7767 % (ss_cold)
      - at most 5
      - extracted
      - met
@@ -216,19 +216,19 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - met
    * - Output error 20 us after en rises
      - from the off state, every corner
-     - 0.26796 % (ss_cold)
+     - 0.26805 % (ss_cold)
      - at most 1
      - extracted
      - met
    * - Output error 20 us after a 100 ns pulse low on en
      - every corner
-     - 0.0091202 % (ss_cold)
+     - 0.0091314 % (ss_cold)
      - at most 1
      - extracted
      - met
    * - Output error 20 us after a 2 us pulse low on en
      - every corner
-     - 0.13196 % (ss_cold)
+     - 0.132 % (ss_cold)
      - at most 1
      - extracted
      - met
@@ -472,11 +472,13 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.5 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, only switch_on4 is high. With a site selected from power-up, vout and every vo are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new site's settled value within the mux_settle figure below (at most 50 us at every corner, 48.9 us at worst for a full-scale step onto a site at ss_cold), so the sequencer's settle count of 60 us covers it and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.2 mV of the selected core's settled value at every rising ready and while ready is high with the supplies steady, and the first ready comes 70 to 88 us after the later supply passes its lowest level (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls, which takes up to 9 us on a sag at the slew of the 10 us ramp, so a reading taken while vdd is below 2.97 V is not valid even with ready high. Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls, 7.5 to 8.7 us on a sag at the slew of the 10 us ramp, with vout up to 164 mV off, so a reading taken while vdd is below 2.97 V is not valid even with ready high (ready_accuracy_dip, open). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+
+Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
 .. begin: multi-site results, written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_multi.toml` in the same run of commit 1b38d46, SIGNOFF PASS. The drawn leaves are extracted and the interface leaves are schematics.
+From `signoff run signoff/hoats_multi.toml` in the same run of commit 0d7f510, SIGNOFF PASS. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -486,47 +488,51 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 1b38d46, S
      - Limit
      - Status
    * - Worst site through the mux against the reference threshold, typical, 3.3 V, 27 C
-     - 0.5777 % (tt)
+     - 0.5776 % (tt)
      - at most 4
      - met on the schematic
    * - Worst site through the mux against the reference threshold, every corner, -40 to 125 C
-     - 0.8592 % (ff_hot temp=125)
+     - 0.8579 % (ff_hot temp=125)
      - at most 4
      - met on the schematic
    * - Worst site through the mux against the reference threshold with mismatch, typical
-     - 1.6512 % (tt sample 2)
+     - 1.6511 % (tt sample 2)
      - at most 4
      - met on the schematic
    * - Output change from 2.97 V to 3.63 V, worst site through the mux
      - 0.25649 mV (ss_cold)
      - at most 3
      - met on the schematic
-   * - Error of vout and of every site's vo 20 us after a 10 us supply ramp passes 2.97 V, site 0 selected
-     - 0.33183 % (ss_cold)
+   * - Error of vout, of every core's vo and of every filtered output 20 us after a 10 us supply ramp passes 2.97 V, site 0 selected
+     - 0.41088 % (ss_cold)
      - at most 1
      - met on the schematic
-   * - Error of vout and of every site's vo 20 us after a 1 ms supply ramp passes 2.97 V, -40 C
-     - 0.027962 % (ff_hot temp=-40)
+   * - Error of vout, of every core's vo and of every filtered output 20 us after a 1 ms supply ramp passes 2.97 V, -40 C
+     - 0.027011 % (ff_hot temp=-40)
      - at most 1
      - met on the schematic
    * - Hub buffer phase margin with the switch and filter, into the ADC switch and 2 pF
-     - 76.343 deg (ff_hot)
+     - 76.32 deg (ff_hot)
      - at least 55
      - met on the schematic
-   * - Select to vout within 0.5 mV of the site's vo before the switch closed, full-scale steps onto a site and the hub's core
-     - 48.925 us (ss_cold)
-     - at most 50
+   * - Select to vout within 0.5 mV of the selected core's filtered output before its switch closed plus the buffer's offset, full-scale steps onto a site and the hub's core
+     - 8.699 us (ss_cold)
+     - at most 10
+     - met on the schematic
+   * - Largest shift of the ADC's held samples for a 1.8 V 10 MHz clock coupled through 5 fF onto the selected site's route, 8 phases
+     - 0.0144 mV (ff_hot)
+     - at most 0.1
      - met on the schematic
    * - vout's move for a 5 mV lift of a site's local ground
-     - 0.078771 mV (ff_hot)
+     - 0.078765 mV (ff_hot)
      - at most 0.5
      - met on the schematic
-   * - Highest of vout and every vo 10 us after en falls
-     - 6.188 mV (ss_cold)
+   * - Highest of vout, every core's vo and every filtered output 10 us after en falls
+     - 14.613 mV (ss_cold)
      - at most 50
      - met on the schematic
    * - Supply passing 2.97 V to alive, worst order of power-up
-     - 5.66 us (ss_cold)
+     - 10.618 us (ss_cold)
      - at most 20
      - met on the schematic
    * - Time with alive high while en is low or vdd is off, every order of power-up
@@ -537,23 +543,23 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 1b38d46, S
      - 0 ns (tt)
      - at most 0
      - met on the schematic
-   * - vout from the selected site's settled value at every rising ready and while ready is high, supplies steady, sequencer in the loop
-     - 0.152 mV (ff_hot)
+   * - vout from the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high, supplies steady, sequencer in the loop
+     - 0.2897 mV (ss_cold)
      - at most 0.5
      - met on the schematic
    * - Later supply passing its lowest level to the first ready, both orders of power-up and after a dip of vdd
-     - 87.962 us (ff_hot)
+     - 45.481 us (ss_cold)
      - at most 100
      - met on the schematic
    * - Time with two switch gates above 1 V together, sequencer in the loop
      - 0 ns (tt)
      - at most 0
      - met on the schematic
-   * - vout from the selected site's settled value while ready is high, the dip of vdd included
-     - 161.11 mV (ff_hot)
+   * - vout from the selected core's settled filtered output plus the buffer's offset while ready is high, the dip of vdd included
+     - 164.04 mV (ff_hot)
      - at most 0.5
      - missed on the schematic (stretch)
-   * - Outputs of the select sequencer that differ from the cycle model of its rules, and broken invariants, in the self-checking bench
+   * - Outputs of the select sequencer that differ from the cycle model of its rules, and broken invariants (two switches closed, a close without the gap, ready without its conditions, a select of 5 to 7 without the hub's own switch closed), in the self-checking bench
      - 0 (tt)
      - at most 0
      - met
@@ -566,7 +572,7 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 1b38d46, S
      - at most 0
      - met
    * - Worst setup and hold slack of the sequencer at 50 MHz, slow and fast corners with a 5% derate
-     - 0.1565 ns (tt)
+     - 0.1567 ns (tt)
      - at least 0
      - met
    * - Supply current of the whole version, four sites and the hub, typical
@@ -574,7 +580,7 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 1b38d46, S
      - at most 30
      - met on the schematic
    * - Current of the whole version from vdd and vccd with en low
-     - 122.83 nA (ff_hot)
+     - 122.91 nA (ff_hot)
      - at most 500
      - met on the schematic
 

@@ -197,7 +197,7 @@ With the channel's final circuit built, the multi-site version was revised and r
      - serious
      - The settle count comes from the mux bench with a 20% margin and is at least 50 us. The bench steps from both ends of the range onto a site and onto the hub's own core, compares vout with the site's vo before its switch closes, and prints the site's lowest v and whether its injector fired.
      - mux_settle row at every corner (bench mux_step). ready_accuracy with the sequencer.
-     - Met, with little margin. 48.9 us at worst (ss_cold, a site stepped up from 0.55 V) against 50 us, in the signoff run of the README's results table. The site's v falls to 1.73 V and its injector never fires. A wider switch does not help, because the site's core loop recovers in about 40 us (doc/design_notes.rst). The settle count is 60 us, and with the sequencer in the loop ready_accuracy is met at every corner.
+     - Replaced by R23. With the shared filter it was met with little margin, 48.9 us at worst (ss_cold, a site stepped up from 0.55 V) against 50 us, in the signoff run of commit 1b38d46. The site's v fell to 1.73 V and its injector never fired. A wider switch did not help, because the site's core loop recovered in about 40 us (doc/design_notes.rst). The settle count was 60 us then.
    * - R20
      - The first select after power-up starts from an empty or floating filter, a step of up to 0.95 V that drags the site's vo to about 0.15 V.
      - serious
@@ -237,7 +237,7 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - serious
      - A filter at every core ahead of its switch, the buffer's own filter serving the hub's core, mux_settle at most 10 us, and a coupling bench on the route.
      - mux_settle row at every corner (bench mux_step, compared with the selected core's filtered output before its switch closes plus the buffer's offset); route_coupling row at every corner; the multi-site crossings record.
-     - R23_STATUS
+     - Met. Every site carries hoats_filter and the hub's core reads through the buffer's own filter, so a select moves the selected core's v by at most 12 mV and no injector fires. vout settles in 6.6 to 8.7 us at the three corners (ss_cold, a step up onto the hub's own core, whose pbias also biases the buffer) and in 5.3 to 8.5 us at the eight crossings, against 48.9 us before. The settle count is 10.5 us. A 10 MHz clock through 5 fF onto a route shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings. Figures from the CI run of commit 0d7f510 and runs/crossings_multi_extracted.md.
    * - R24
      - An in-range sag at 0.33 V/us moves vout by 0.9 mV before vdd leaves 2.97 V, because the rejection is 38.4 to 41.6 dB near 200 kHz.
      - serious
@@ -273,7 +273,7 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - minor
      - A select of 5 to 7 closes the hub's own switch, as enable low does.
      - sequencer_bench (cycle model and a direct check); the sequenced bench, which selects 5 in both power-ups.
-     - R29_STATUS
+     - Met. A select of 5 to 7 closes switch_on4 after the gap with ready low, which the cycle model and a direct check of the self-checking bench confirm over a million cycles (sequencer_bench, 0 failures), and the sequenced bench shows gate4 closing after the select of 5 in both power-ups.
    * - R30
      - A sense of vdd - v reads full headroom whenever en is low or the core is dead.
      - minor

@@ -134,13 +134,13 @@ tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model
 
 benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
-signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
+signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
 
 ## Results
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 1b38d46, finished 2026-12-24 11:06 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 0d7f510, finished 2026-12-24 18:36 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
 
 The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
@@ -155,7 +155,7 @@ Drawn leaves, each with its own rows at the three corners (signoff/hoats_core.to
 | hoats_feedback | pass | pass | 1533 | 119 | feedback_mirror | -1.151391 % | at least -2, at most 2 |
 | hoats_startup | pass | pass | 399 | 69 | startup_release | 0.01941732 nA | at least -2, at most 2 |
 | hoats_startup | pass | pass | 399 | 69 | startup_fire | 39.9063 uA | at least 10 |
-| hoats_buffer | pass | pass | 7725 | 1619 | buffer_offset | -0.5843888 mV | at least -3, at most 1 |
+| hoats_buffer | pass | pass | 7725 | 1620 | buffer_offset | -0.5843888 mV | at least -3, at most 1 |
 
 The five leaves cover 12992 um2 in all, from signoff's area figures.
 
@@ -167,7 +167,7 @@ The macro (signoff/hoats_macro.toml) and its planted layout fault (buffer_input_
 | LVS | pass |
 | LEF | pass |
 | Area | 15382 um2 (target at most 12000, printed only) |
-| Wiring | 2140 fF, leaves and the wiring between them |
+| Wiring | 2141 fF, leaves and the wiring between them |
 | macro_extraction | 0.8553 % (at most 4), pass |
 
 Channel rows (signoff/hoats.toml):
@@ -181,18 +181,18 @@ Channel rows (signoff/hoats.toml):
 | line_regulation | at most 3 | 0.2547 | mV | ss_cold | met |
 | supply_current | at most 12 | 8.5457 | uA | tt | met |
 | psrr_1mhz | at least 30 | 50.571 | dB | ff_hot | met (stretch) |
-| startup | at most 1 | 0.062244 | % | ss_cold | met |
+| startup | at most 1 | 0.062278 | % | ss_cold | met |
 | startup_slow_cold | at most 1 | 0.02124 | % | ff_hot temp=-40 | met |
-| buffer_phase_margin | at least 55 | 76.47 | deg | ff_hot | met |
+| buffer_phase_margin | at least 55 | 76.471 | deg | ff_hot | met |
 | model_temp_error | at most 5 | 0.3955 | C | ff_hot | met |
 | model_temp_error_mismatch | at most 5 | 0.4982 | C | ff_hot sample 3 | met |
 | model_match | at most 4 | 0.0189 | mV | ff_hot | met |
-| core_damping | at most 5 | 1.7765 | % | ss_cold | met |
+| core_damping | at most 5 | 1.7767 | % | ss_cold | met |
 | reading_noise | at most 150 | 135.06 | uV | ff_hot | met |
 | off_current | at most 100 | 1.5431 | nA | ff_hot | met |
-| wake_up | at most 1 | 0.26796 | % | ss_cold | met |
-| pulse_100ns | at most 1 | 0.0091202 | % | ss_cold | met |
-| pulse_2us | at most 1 | 0.13196 | % | ss_cold | met |
+| wake_up | at most 1 | 0.26805 | % | ss_cold | met |
+| pulse_100ns | at most 1 | 0.0091314 | % | ss_cold | met |
+| pulse_2us | at most 1 | 0.132 | % | ss_cold | met |
 
 Planted circuit faults: startup_gate_at_vdd caught; q4_five_units caught.
 
@@ -206,33 +206,34 @@ Model bench at each corner, sweeping -40 to 125 C (temperature error after the t
 | ss_cold | 0.3629 | -0.0862 | 126 | 45.26 | 0.2768 | 0.0177 | -1.423 | 1.221 |
 | ff_hot | 0.3955 | 0.1009 | 135.1 | 45.24 | 0.2945 | 0.0189 | -1.426 | 1.329 |
 
-Multi-site rows (signoff/hoats_multi.toml), with the five drawn leaves extracted and the level shifters and alive leaf as schematics, and its planted faults (bbm_count_zero caught; shifter_pull_removed caught):
+Multi-site rows (signoff/hoats_multi.toml), with the five drawn leaves extracted and the level shifters, the alive leaf and the filter as schematics, and its planted faults (bbm_count_zero caught; shifter_pull_removed caught):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| site_extraction_tt | at most 4 | 0.5777 | % | tt | met on the schematic |
-| site_extraction | at most 4 | 0.8592 | % | ff_hot temp=125 | met on the schematic |
-| site_extraction_mismatch | at most 4 | 1.6512 | % | tt sample 2 | met on the schematic |
+| site_extraction_tt | at most 4 | 0.5776 | % | tt | met on the schematic |
+| site_extraction | at most 4 | 0.8579 | % | ff_hot temp=125 | met on the schematic |
+| site_extraction_mismatch | at most 4 | 1.6511 | % | tt sample 2 | met on the schematic |
 | line_regulation | at most 3 | 0.25649 | mV | ss_cold | met on the schematic |
-| startup | at most 1 | 0.33183 | % | ss_cold | met on the schematic |
-| startup_slow_cold | at most 1 | 0.027962 | % | ff_hot temp=-40 | met on the schematic |
-| buffer_phase_margin | at least 55 | 76.343 | deg | ff_hot | met on the schematic |
-| mux_settle | at most 50 | 48.925 | us | ss_cold | met on the schematic |
-| ground_shift | at most 0.5 | 0.078771 | mV | ff_hot | met on the schematic |
-| off_reads_zero | at most 50 | 6.188 | mV | ss_cold | met on the schematic |
-| alive_delay | at most 20 | 5.66 | us | ss_cold | met on the schematic |
+| startup | at most 1 | 0.41088 | % | ss_cold | met on the schematic |
+| startup_slow_cold | at most 1 | 0.027011 | % | ff_hot temp=-40 | met on the schematic |
+| buffer_phase_margin | at least 55 | 76.32 | deg | ff_hot | met on the schematic |
+| mux_settle | at most 10 | 8.699 | us | ss_cold | met on the schematic |
+| route_coupling | at most 0.1 | 0.0144 | mV | ff_hot | met on the schematic |
+| ground_shift | at most 0.5 | 0.078765 | mV | ff_hot | met on the schematic |
+| off_reads_zero | at most 50 | 14.613 | mV | ss_cold | met on the schematic |
+| alive_delay | at most 20 | 10.618 | us | ss_cold | met on the schematic |
 | alive_false | at most 0 | 0 | ns | tt | met on the schematic |
 | power_up_overlap | at most 0 | 0 | ns | tt | met on the schematic |
-| ready_accuracy | at most 0.5 | 0.152 | mV | ff_hot | met on the schematic |
-| first_ready | at most 100 | 87.962 | us | ff_hot | met on the schematic |
+| ready_accuracy | at most 0.5 | 0.2897 | mV | ss_cold | met on the schematic |
+| first_ready | at most 100 | 45.481 | us | ss_cold | met on the schematic |
 | select_overlap | at most 0 | 0 | ns | tt | met on the schematic |
-| ready_accuracy_dip | at most 0.5 | 161.11 | mV | ff_hot | missed on the schematic (stretch) |
+| ready_accuracy_dip | at most 0.5 | 164.04 | mV | ff_hot | missed on the schematic (stretch) |
 | sequencer_bench | at most 0 | 0 |  | tt | met |
 | sequencer_reset | at most 0 | 0 |  | tt | met |
 | flow_violations | at most 0 | 0 |  | tt | met |
-| flow_slack | at least 0 | 0.1565 | ns | tt | met |
+| flow_slack | at least 0 | 0.1567 | ns | tt | met |
 | multi_current | at most 30 | 23.731 | uA | tt | met on the schematic |
-| multi_off_current | at most 500 | 122.83 | nA | ff_hot | met on the schematic |
+| multi_off_current | at most 500 | 122.91 | nA | ff_hot | met on the schematic |
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
@@ -248,44 +249,45 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5756 | 258.3 | -0.816 |
 | ff_hot | 125 | 1.894 | 0.9468 | 0.6094 | 0.6042 | 0.8553 | 336.2 | -1.235 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 58 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 154 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 140 |
-| core_step | 3 | 7 |
-| idd | 1 | 2 |
-| line | 3 | 10 |
-| model | 18 | 213 |
-| off_current | 3 | 7 |
-| psrr | 3 | 1 |
-| pulse_100ns | 3 | 7 |
-| pulse_2us | 3 | 7 |
-| stability | 3 | 1 |
-| startup | 3 | 2 |
-| startup_slow | 3 | 1 |
-| wake_up | 3 | 6 |
-| all | | 405 |
+| accuracy | 20 | 412 |
+| core_step | 3 | 19 |
+| idd | 1 | 8 |
+| line | 3 | 22 |
+| model | 18 | 576 |
+| off_current | 3 | 15 |
+| psrr | 3 | 2 |
+| pulse_100ns | 3 | 14 |
+| pulse_2us | 3 | 17 |
+| stability | 3 | 3 |
+| startup | 3 | 5 |
+| startup_slow | 3 | 2 |
+| wake_up | 3 | 14 |
+| all | | 1110 |
 
 Time of each multi-site bench in the same run:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| enable_fall | 3 | 7 |
-| ground_shift | 3 | 4 |
-| multi_current | 3 | 22 |
-| multi_line | 3 | 9 |
-| multi_stability | 3 | 5 |
-| multi_startup | 3 | 9 |
-| multi_startup_slow | 3 | 5 |
-| mux_step | 3 | 62 |
-| power_up | 3 | 63 |
-| sequenced | 3 | 333 |
-| sequencer_bench | 3 | 67 |
-| sequencer_flow | 3 | 229 |
-| sequencer_reset | 3 | 0 |
-| site_accuracy | 15 | 37 |
-| all | | 851 |
+| enable_fall | 3 | 22 |
+| ground_shift | 3 | 9 |
+| multi_current | 3 | 57 |
+| multi_line | 3 | 34 |
+| multi_stability | 3 | 18 |
+| multi_startup | 3 | 30 |
+| multi_startup_slow | 3 | 16 |
+| mux_step | 3 | 214 |
+| power_up | 3 | 208 |
+| route_coupling | 3 | 3674 |
+| sequenced | 3 | 1184 |
+| sequencer_bench | 3 | 198 |
+| sequencer_flow | 3 | 427 |
+| sequencer_reset | 3 | 1 |
+| site_accuracy | 15 | 97 |
+| all | | 6190 |
 
 <!-- end: written by doc/results_table.py -->
 
@@ -354,7 +356,7 @@ The records of this state of the design say the following. Each figure names its
 * The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
 * The supply rejection is lowest near 200 kHz, 39.6 to 41.6 dB for the single channel and 40.0 to 42.0 dB through the mux with the filter at every core, peaks near 700 kHz, and is 50.1 to 54.7 dB at 1 MHz (runs/psrr_sweep.md, commit 5bda038, extracted leaves, the filter and the interface leaves as schematics).
 * Over 300 samples the worst of the five cores read through the mux is 1.13% +/- 0.34% (one sigma) from its reference at tt and 1.57% +/- 0.44% at ff_hot 125 C, with a worst sample of 3.08% and a mean plus three sigma of 2.90% against 4%. Each core alone reads +0.57% to +0.63% at tt and +0.85% to +0.93% at ff_hot 125 C on average, with a sigma of 0.49 to 0.67%. The cores of one part spread by 10.0 mV on average and 23.5 mV at worst (highest vout less the lowest), which each core's own trim offset removes (runs/site_mismatch_300_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
-* MULTI_CROSSINGS_PLACEHOLDER
+* At the eight crossings every multi-site row is met: the worst core through the mux reads 0.91% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.50 us, vout and every vo and filtered output are within 0.97% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.9 us into the 1% band, so little margin is left there) and within 0.027% after a 1 ms ramp, alive rises 5.8 to 9.5 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
 
 ## Use
 
@@ -382,5 +384,5 @@ Tests, and the whole sign-off run at every corner (this is what .ci/run calls):
 | flow/ | its run through the kit's stock OpenROAD flow |
 | tests/ | unit tests of the reference extraction and the model, and the planted faults in tests/faults/ |
 | signoff/ | configurations, locked limits and the pending list |
-| runs/ | records outside CI, their generator and the crossing configuration |
+| runs/ | records outside CI, their generators (runs/record.py for the channel, runs/record_multi.py for the multi-site version) and the crossing configurations |
 | doc/ | datasheet, design notes, plan review, the generators of the results table and plots, and the plots |
