@@ -119,32 +119,38 @@ def printed(log, names=("vout_v", "vt_ref_v", "offset_mv")):
         sys.exit(f"record: {log} lacks a figure")
 
 
-def mismatch(jobs):
-    source = commit()
-    labels = set()
-    commands = []
-    results = []
-    for corner, at in MISMATCH_POINTS:
-        out = ROOT / "build" / "records" / f"mismatch_{corner}"
-        arguments = ["signoff/hoats.toml", "accuracy", "--corner", corner, "--samples", str(SAMPLES)]
+def sample_runs(config, bench, points, prefix, jobs):
+    """Every mismatch sample's log of a command bench at each point, the commands and the netlists' label."""
+    commands, labels, runs = [], set(), []
+    for corner, at in points:
+        out = ROOT / "build" / "records" / f"{prefix}_{corner}"
+        arguments = [config, bench, "--corner", corner, "--samples", str(SAMPLES)]
         if at:
             arguments += ["--at", at]
         command, status = simulate(arguments, out, jobs)
         commands.append(command + ("" if status == 0 else f" (exited with {status})"))
         labels.add(netlists(out))
-        logs = sorted((out / "spec" / "accuracy").glob("*_sample_*/command.log"))
+        logs = sorted((out / "spec" / bench).glob("*_sample_*/command.log"))
         if len(logs) != SAMPLES:
             sys.exit(f"record: {len(logs)} of {SAMPLES} samples at {corner} printed a log")
+        runs.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), logs))
+    if len(labels) != 1:
+        sys.exit("record: the points ran on different netlists")
+    return " and ".join(commands), labels.pop(), runs
+
+
+def mismatch(jobs):
+    source = commit()
+    command, label, runs = sample_runs("signoff/hoats.toml", "accuracy", MISMATCH_POINTS, "mismatch", jobs)
+    results = []
+    for point, logs in runs:
         figures = [printed(log) for log in logs]
         vout = np.array([figure["vout_v"] for figure in figures])
         reference = np.array([figure["vt_ref_v"] for figure in figures])
         offset = np.array([figure["offset_mv"] for figure in figures])
         error = 100 * (vout - reference) / reference
-        results.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), error, vout, offset))
-    if len(labels) != 1:
-        sys.exit("record: the two points ran on different netlists")
-    label = labels.pop()
-    text = header(f"Accuracy over {SAMPLES} mismatch samples, {label}", " and ".join(commands), label, source)
+        results.append((point, error, vout, offset))
+    text = header(f"Accuracy over {SAMPLES} mismatch samples, {label}", command, label, source)
     text += ["| Point | Mean error (%) | Sigma error (%) | Worst error (%) | abs(mean) + 3 sigma (%) | Against 4% |"
              " Sigma vout (mV) | Sigma buffer offset (mV) |", "|---|---|---|---|---|---|---|---|"]
     for point, error, vout, offset in results:

@@ -7,7 +7,7 @@ import tomllib
 
 import numpy as np
 
-from record import ROOT, SAMPLES, commit, netlists, read_values, simulate
+from record import ROOT, SAMPLES, commit, netlists, read_values, sample_runs, simulate
 
 CROSSINGS = ROOT / "runs" / "crossings_multi.toml"
 CROSSING_BENCHES = ["site_accuracy", "mux_step", "multi_startup", "multi_startup_slow", "power_up", "route_coupling"]
@@ -79,28 +79,15 @@ def selections(log):
 
 def mismatch(jobs):
     source = commit()
-    labels = set()
-    commands = []
+    command, label, runs = sample_runs("signoff/hoats_multi.toml", "site_accuracy", MISMATCH_POINTS, "site_mismatch",
+                                       jobs)
     results = []
-    for corner, at in MISMATCH_POINTS:
-        out = ROOT / "build" / "records" / f"site_mismatch_{corner}"
-        arguments = ["signoff/hoats_multi.toml", "site_accuracy", "--corner", corner, "--samples", str(SAMPLES)]
-        if at:
-            arguments += ["--at", at]
-        command, status = simulate(arguments, out, jobs)
-        commands.append(command + ("" if status == 0 else f" (exited with {status})"))
-        labels.add(netlists(out))
-        logs = sorted((out / "spec" / "site_accuracy").glob("*_sample_*/command.log"))
-        if len(logs) != SAMPLES:
-            sys.exit(f"record: {len(logs)} of {SAMPLES} samples at {corner} printed a log")
+    for point, logs in runs:
         figures = np.array([selections(log) for log in logs])  # sample, selection, (vout, reference)
         error = 100 * (figures[:, :, 0] - figures[:, :, 1]) / figures[:, :, 1]
-        results.append((corner + (f" {at.replace('=', ' ')} C" if at else " 27 C"), error, figures[:, :, 0]))
-    if len(labels) != 1:
-        sys.exit("record: the two points ran on different netlists")
-    label = labels.pop()
-    text = header(f"Site accuracy through the mux over {SAMPLES} mismatch samples, {label}", " and ".join(commands),
-                  label, source)
+        results.append((point, error, figures[:, :, 0]))
+    text = header(f"Site accuracy through the mux over {SAMPLES} mismatch samples, {label}", command, label,
+                  source)
     text += ["Each sample reads the five cores through the mux, one selection at a time, each against the reference"
              " threshold at its own source voltage. The error is (vout - reference) / reference with its sign.", "",
              "| Point | Worst core: mean abs error (%) | Sigma (%) | Worst sample (%) | mean + 3 sigma (%) | Against 4% |",
