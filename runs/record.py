@@ -76,21 +76,15 @@ def header(title, command, label, source):
 
 # CROSSINGS
 
-def crossings(jobs):
-    source = commit()
-    out = ROOT / "build" / "records" / "crossings"
-    command, status = simulate(["runs/crossings.toml", *CROSSING_BENCHES], out, jobs)
-    rows = read_values(out)
-    label = netlists(out)
-    config = tomllib.loads((ROOT / "runs" / "crossings.toml").read_text())
+def crossing_table(config_path, out, status):
+    """Every row of a crossing configuration at each of its corners, as table lines ending with the misses."""
+    config = tomllib.loads(config_path.read_text())
     limits = {spec["name"]: ("max", spec["max"]) if "max" in spec else ("min", spec["min"]) for spec in config["spec"]}
-    corners = [corner["name"] for corner in config["corner"]]
-    table = {(row["row"], row["where"]): float(row["value"]) for row in rows}
-    lines = header(f"Crossing corners, {label}", command, label, source)
-    lines += ["| Corner | " + " | ".join(limits) + " |", "|---" * (len(limits) + 1) + "|"]
-    lines += ["| limit | " + " | ".join(f"{kind} {bound:g}" for kind, bound in limits.values()) + " |"]
+    table = {(row["row"], row["where"]): float(row["value"]) for row in read_values(out)}
+    lines = ["| Corner | " + " | ".join(limits) + " |", "|---" * (len(limits) + 1) + "|",
+             "| limit | " + " | ".join(f"{kind} {bound:g}" for kind, bound in limits.values()) + " |"]
     misses = []
-    for corner in corners:
+    for corner in (corner["name"] for corner in config["corner"]):
         cells = []
         for name, (kind, bound) in limits.items():
             value = table.get((name, corner))
@@ -103,7 +97,16 @@ def crossings(jobs):
                 cells.append(f"{value:.4g} (missed)")
                 misses.append(f"{name} at {corner}: {value:.4g} against {kind} {bound:g}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "Missed: " + ("; ".join(misses) if misses else "none") + f". signoff sim exited with {status}."]
+    return lines + ["", "Missed: " + ("; ".join(misses) if misses else "none") + f". signoff sim exited with {status}."]
+
+
+def crossings(jobs):
+    source = commit()
+    out = ROOT / "build" / "records" / "crossings"
+    command, status = simulate(["runs/crossings.toml", *CROSSING_BENCHES], out, jobs)
+    label = netlists(out)
+    lines = header(f"Crossing corners, {label}", command, label, source)
+    lines += crossing_table(ROOT / "runs" / "crossings.toml", out, status)
     target = ROOT / "runs" / f"crossings_{label}.md"
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")

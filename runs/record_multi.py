@@ -3,11 +3,10 @@ import argparse
 import datetime
 import re
 import sys
-import tomllib
 
 import numpy as np
 
-from record import ROOT, SAMPLES, commit, netlists, read_values, sample_runs, simulate
+from record import ROOT, SAMPLES, commit, crossing_table, netlists, sample_runs, simulate
 
 CROSSINGS = ROOT / "runs" / "crossings_multi.toml"
 CROSSING_BENCHES = ["site_accuracy", "mux_step", "multi_startup", "multi_startup_slow", "power_up", "route_coupling"]
@@ -26,10 +25,6 @@ def header(title, command, label, source):
             f"Command: `{command}`", ""]
 
 
-def meets(value, kind, bound):
-    return value <= bound if kind == "max" else value >= bound
-
-
 # CROSSINGS
 
 def crossings(jobs):
@@ -37,29 +32,9 @@ def crossings(jobs):
     out = ROOT / "build" / "records" / "crossings_multi"
     command, status = simulate([str(CROSSINGS.relative_to(ROOT)), *CROSSING_BENCHES], out, jobs)
     label = netlists(out)
-    config = tomllib.loads(CROSSINGS.read_text())
-    limits = {spec["name"]: ("max", spec["max"]) if "max" in spec else ("min", spec["min"]) for spec in config["spec"]}
-    corners = [corner["name"] for corner in config["corner"]]
-    table = {(row["row"], row["where"]): float(row["value"]) for row in read_values(out)}
     lines = header(f"Multi-site crossing corners, {label}", command, label, source)
-    lines += ["vccd sits at 1.62 V where vdd is 2.97 V and at 1.98 V where vdd is 3.63 V.", "",
-              "| Corner | " + " | ".join(limits) + " |", "|---" * (len(limits) + 1) + "|",
-              "| limit | " + " | ".join(f"{kind} {bound:g}" for kind, bound in limits.values()) + " |"]
-    misses = []
-    for corner in corners:
-        cells = []
-        for name, (kind, bound) in limits.items():
-            value = table.get((name, corner))
-            if value is None:
-                cells.append("no figure")
-                misses.append(f"{name} at {corner}: no figure")
-            elif meets(value, kind, bound):
-                cells.append(f"{value:.4g}")
-            else:
-                cells.append(f"{value:.4g} (missed)")
-                misses.append(f"{name} at {corner}: {value:.4g} against {kind} {bound:g}")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "Missed: " + ("; ".join(misses) if misses else "none") + f". signoff sim exited with {status}."]
+    lines += ["vccd sits at 1.62 V where vdd is 2.97 V and at 1.98 V where vdd is 3.63 V.", ""]
+    lines += crossing_table(CROSSINGS, out, status)
     target = ROOT / "runs" / f"crossings_multi_{label}.md"
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")

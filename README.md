@@ -356,7 +356,7 @@ The records of this state of the design say the following. Each figure names its
 * The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
 * The supply rejection is lowest near 200 kHz, 39.6 to 41.6 dB for the single channel and 40.0 to 42.0 dB through the mux with the filter at every core, peaks near 700 kHz, and is 50.1 to 54.7 dB at 1 MHz (runs/psrr_sweep.md, commit 5bda038, extracted leaves, the filter and the interface leaves as schematics).
 * Over 300 samples the worst of the five cores read through the mux is 1.13% +/- 0.34% (one sigma) from its reference at tt and 1.57% +/- 0.44% at ff_hot 125 C, with a worst sample of 3.08% and a mean plus three sigma of 2.90% against 4%. Each core alone reads +0.57% to +0.63% at tt and +0.85% to +0.93% at ff_hot 125 C on average, with a sigma of 0.49 to 0.67%. The cores of one part spread by 10.0 mV on average and 23.5 mV at worst (highest vout less the lowest), which each core's own trim offset removes (runs/site_mismatch_300_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
-* At the eight crossings every multi-site row is met: the worst core through the mux reads 0.91% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.50 us, vout and every vo and filtered output are within 0.97% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.9 us into the 1% band, so little margin is left there) and within 0.027% after a 1 ms ramp, alive rises 5.8 to 9.5 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
+* At the eight crossings every multi-site row is met: the worst core through the mux reads 0.91% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.50 us, vout and every vo and filtered output are within 0.97% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.9 us into the 1% band, so little margin is left there) and within 0.027% after a 1 ms ramp, alive rises 5.8 to 9.5 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit a9dd4f2, the five drawn leaves extracted, the filter and the interface leaves as schematics).
 
 ## Use
 
