@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 0d7f510, finished 2026-12-24 18:36 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 6471fac, finished 2026-12-24 19:07 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +478,7 @@ Each core has its own offset, because the cores of one part spread by 10 mV on a
 
 .. begin: multi-site results, written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_multi.toml` in the same run of commit 0d7f510, SIGNOFF PASS. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
+From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, SIGNOFF PASS. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
 
 .. list-table::
    :header-rows: 1

@@ -140,7 +140,7 @@ signoff/hoats_multi.toml judges the multi-site version at the three corners of t
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 0d7f510, finished 2026-12-24 18:36 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 6471fac, finished 2026-12-24 19:07 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
 
 The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
@@ -249,45 +249,45 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5756 | 258.3 | -0.816 |
 | ff_hot | 125 | 1.894 | 0.9468 | 0.6094 | 0.6042 | 0.8553 | 336.2 | -1.235 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 154 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 89 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 412 |
-| core_step | 3 | 19 |
-| idd | 1 | 8 |
-| line | 3 | 22 |
-| model | 18 | 576 |
-| off_current | 3 | 15 |
+| accuracy | 20 | 226 |
+| core_step | 3 | 9 |
+| idd | 1 | 4 |
+| line | 3 | 17 |
+| model | 18 | 324 |
+| off_current | 3 | 9 |
 | psrr | 3 | 2 |
-| pulse_100ns | 3 | 14 |
-| pulse_2us | 3 | 17 |
-| stability | 3 | 3 |
-| startup | 3 | 5 |
+| pulse_100ns | 3 | 9 |
+| pulse_2us | 3 | 9 |
+| stability | 3 | 2 |
+| startup | 3 | 4 |
 | startup_slow | 3 | 2 |
-| wake_up | 3 | 14 |
-| all | | 1110 |
+| wake_up | 3 | 7 |
+| all | | 626 |
 
 Time of each multi-site bench in the same run:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| enable_fall | 3 | 22 |
-| ground_shift | 3 | 9 |
-| multi_current | 3 | 57 |
-| multi_line | 3 | 34 |
-| multi_stability | 3 | 18 |
-| multi_startup | 3 | 30 |
-| multi_startup_slow | 3 | 16 |
-| mux_step | 3 | 214 |
-| power_up | 3 | 208 |
-| route_coupling | 3 | 3674 |
-| sequenced | 3 | 1184 |
-| sequencer_bench | 3 | 198 |
-| sequencer_flow | 3 | 427 |
-| sequencer_reset | 3 | 1 |
-| site_accuracy | 15 | 97 |
-| all | | 6190 |
+| enable_fall | 3 | 9 |
+| ground_shift | 3 | 5 |
+| multi_current | 3 | 29 |
+| multi_line | 3 | 12 |
+| multi_stability | 3 | 6 |
+| multi_startup | 3 | 11 |
+| multi_startup_slow | 3 | 6 |
+| mux_step | 3 | 87 |
+| power_up | 3 | 92 |
+| route_coupling | 3 | 2730 |
+| sequenced | 3 | 514 |
+| sequencer_bench | 3 | 106 |
+| sequencer_flow | 3 | 253 |
+| sequencer_reset | 3 | 0 |
+| site_accuracy | 15 | 40 |
+| all | | 3901 |
 
 <!-- end: written by doc/results_table.py -->
 
