@@ -434,7 +434,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - high turns the sensor on
    * - alive
      - input
-     - from the hub's alive pin, through a two-stage synchroniser
+     - from the hub's alive pin. Its fall clears the two-stage synchroniser at once, and only its rise is synchronised.
    * - sel[2:0]
      - input
      - 0 to 3 a site, 4 the hub's own core, 5 to 7 none (the hub's own switch closes and ready stays low)
@@ -460,6 +460,9 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
    * - settle (SETTLE_CYCLES), from the switch closing, restarted while alive is low
      - 105
      - 10.5 us
+   * - recovery (RECOVER_CYCLES), from alive's return, restarted while alive is low
+     - 110
+     - 11 us
 
 ::
 

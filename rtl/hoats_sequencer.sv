@@ -2,7 +2,8 @@
 module hoats_sequencer #(
     parameter int BBM_CYCLES = 10,       // 1 us break before make
     parameter int STARTUP_CYCLES = 300,  // 30 us of enable and alive, longer than the 20 us wake-up
-    parameter int SETTLE_CYCLES = 105    // 10.5 us, 1.2 times the worst mux settling of 8.7 us
+    parameter int SETTLE_CYCLES = 105,   // 10.5 us, 1.2 times the worst mux settling of 8.7 us
+    parameter int RECOVER_CYCLES = 110   // 11 us, over 1.2 times the worst return after a partial dip of 8.9 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,7 +16,7 @@ module hoats_sequencer #(
 );
 
   localparam logic [4:0] HUB = 5'b10000;
-  localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + STARTUP_CYCLES + BBM_CYCLES + 1);
+  localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + STARTUP_CYCLES + RECOVER_CYCLES + BBM_CYCLES + 1);
 
   typedef enum logic [1:0] {
     OFF,
@@ -24,10 +25,14 @@ module hoats_sequencer #(
   } state_t;
 
   // ALIVE SYNCHRONISER
-  logic alive_meta, alive_sync;
+  // alive's fall clears both flops at once, so a dip shorter than a clock period still stops
+  // ready. Only the rise passes through the two stages.
+  logic alive_meta, alive_sync, alive_clear_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  assign alive_clear_n = rst_n & alive;
+
+  always_ff @(posedge clk or negedge alive_clear_n) begin
+    if (!alive_clear_n) begin
       alive_meta <= 1'b0;
       alive_sync <= 1'b0;
     end else begin
@@ -39,12 +44,13 @@ module hoats_sequencer #(
   // SEQUENCE
   state_t state;
   logic [2:0] selected;
-  logic [COUNT_BITS-1:0] gap, startup, settle;
-  logic gap_done, startup_done, settle_done, running;
+  logic [COUNT_BITS-1:0] gap, startup, recover, settle;
+  logic gap_done, startup_done, recover_done, settle_done, running;
 
   assign running = enable && alive_sync;
   assign gap_done = int'(gap) >= BBM_CYCLES - 1;  // in int, so that a count of 0 cannot wrap
   assign startup_done = startup >= COUNT_BITS'(STARTUP_CYCLES);
+  assign recover_done = recover >= COUNT_BITS'(RECOVER_CYCLES);
   assign settle_done = settle >= COUNT_BITS'(SETTLE_CYCLES);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,6 +59,7 @@ module hoats_sequencer #(
       selected <= 3'd4;
       gap <= '0;
       startup <= '0;
+      recover <= '0;
       settle <= '0;
       sensor_en <= 1'b0;
       switch_on <= '0;  // the hub's own closes after the gap, as after enable falls
@@ -63,6 +70,10 @@ module hoats_sequencer #(
       // start-up count runs only while enable and alive are both high
       if (!running) startup <= '0;
       else if (!startup_done) startup <= startup + 1'b1;
+
+      // recovery count restarts whenever alive falls, enable or not
+      if (!alive_sync) recover <= '0;
+      else if (!recover_done) recover <= recover + 1'b1;
 
       if (!enable) begin
         // off: every switch open for the gap, then the hub's own closed
@@ -97,7 +108,7 @@ module hoats_sequencer #(
         // closed: settle count, restarted while the 3.3 V domain is down
         if (!alive_sync) settle <= '0;
         else if (!settle_done) settle <= settle + 1'b1;
-        ready <= running && startup_done && settle_done && (selected <= 3'd4);
+        ready <= running && startup_done && recover_done && settle_done && (selected <= 3'd4);
       end
     end
   end

@@ -7,6 +7,7 @@ module sequencer_harness #(
     parameter int BBM = 10,
     parameter int STARTUP = 300,
     parameter int SETTLE = 105,
+    parameter int RECOVER = 110,
     parameter int unsigned SEED = 32'h1b873593
 ) (
     input  logic clk,
@@ -16,7 +17,9 @@ module sequencer_harness #(
 
   localparam logic [4:0] HUB = 5'b10000;
   localparam int REPORTED = 10;  // messages printed for each kind of failure
-  localparam int READY_DELAY = STARTUP > BBM + 1 + SETTLE ? STARTUP : BBM + 1 + SETTLE;  // enable to ready
+  localparam int RUN_DELAY = STARTUP > RECOVER ? STARTUP : RECOVER;
+  localparam int READY_DELAY = RUN_DELAY > BBM + 1 + SETTLE ? RUN_DELAY : BBM + 1 + SETTLE;  // alive to ready
+  localparam int PULSE_ODDS = 2000;  // cycles per alive pulse shorter than a period, on average
 
   logic enable, alive, sensor_en, ready;
   logic [2:0] sel;
@@ -25,7 +28,12 @@ module sequencer_harness #(
   if (DEFAULTS) begin : dut
     hoats_sequencer sequencer (.*);
   end else begin : dut
-    hoats_sequencer #(.BBM_CYCLES(BBM), .STARTUP_CYCLES(STARTUP), .SETTLE_CYCLES(SETTLE)) sequencer (.*);
+    hoats_sequencer #(
+        .BBM_CYCLES(BBM),
+        .STARTUP_CYCLES(STARTUP),
+        .SETTLE_CYCLES(SETTLE),
+        .RECOVER_CYCLES(RECOVER)
+    ) sequencer (.*);
   end
 
   // RANDOM SOURCE
@@ -75,19 +83,20 @@ module sequencer_harness #(
   // gates ready starts at the first edge that sees its condition and passes COUNT cycles later.
   int unsigned cycle;
   logic alive_first, alive_seen;  // the model's own synchroniser
+  logic alive_dropped;  // alive fell since the last edge, which clears the synchroniser at once
   logic was_enabled;
   logic [2:0] goal;  // select to close after the gap, 5 to 7 for the hub's own switch
-  int unsigned opened_at, run_from, settle_from;
-  logic running, run_counting, settling, settle_counting, change;
+  int unsigned opened_at, run_from, recover_from, settle_from;
+  logic running, run_counting, recover_counting, settling, settle_counting, change;
   logic expected_sensor_en, expected_ready;
   logic [4:0] expected_switch, previous_switch;
 
   // DIRECT TRACKERS AND COVERAGE
-  int unsigned run_edges, closed_edges, open_cycles, enabled_edges, held_edges;
+  int unsigned run_edges, alive_edges, closed_edges, open_cycles, enabled_edges, held_edges;
   logic [4:0] last_switch;
   logic last_alive, last_ready;
   logic [2:0] last_sel;
-  int unsigned ready_rises, alive_drops_at_ready, gap_selects, out_of_range, hub_parks;
+  int unsigned ready_rises, alive_drops_at_ready, pulses_at_ready, gap_selects, out_of_range, hub_parks;
   int unsigned short_enables, long_enables, enables_in_gap;
   int unsigned model_errors, overlap_errors, gap_errors, ready_errors, enable_errors, park_errors;
 
@@ -96,15 +105,18 @@ module sequencer_harness #(
       cycle = 0;
       alive_first = 1'b0;
       alive_seen = 1'b0;
+      alive_dropped = 1'b0;
       was_enabled = 1'b0;
       goal = 3'd4;
       opened_at = 0;
       run_counting = 1'b0;
+      recover_counting = 1'b0;
       settle_counting = 1'b0;
       expected_sensor_en = 1'b0;
       expected_switch = '0;
       expected_ready = 1'b0;
       run_edges = 0;
+      alive_edges = 0;
       closed_edges = 0;
       enabled_edges = 0;
       held_edges = 0;
@@ -112,6 +124,11 @@ module sequencer_harness #(
       last_sel = 3'd0;
     end else begin
       cycle++;
+      if (alive_dropped || !alive) begin
+        alive_first = 1'b0;
+        alive_seen = 1'b0;
+      end
+      alive_dropped = 1'b0;
 
       // coverage, against the outputs before this edge
       if (ready && last_alive && !alive) alive_drops_at_ready++;
@@ -129,6 +146,7 @@ module sequencer_harness #(
       // direct counts of the conditions for ready
       running = enable && alive_seen;
       run_edges = running ? run_edges + 1 : 0;
+      alive_edges = alive_seen ? alive_edges + 1 : 0;
       closed_edges = running && switch_on != '0 ? closed_edges + 1 : 0;
 
       // switches: a change of enable or of the select opens them all for the gap
@@ -148,6 +166,11 @@ module sequencer_harness #(
         run_counting = 1'b1;
         run_from = cycle;
       end
+      if (!alive_seen) recover_counting = 1'b0;
+      else if (!recover_counting) begin
+        recover_counting = 1'b1;
+        recover_from = cycle;
+      end
       settling = running && !change && previous_switch != '0;
       if (!settling) settle_counting = 1'b0;
       else if (!settle_counting) begin
@@ -157,12 +180,15 @@ module sequencer_harness #(
 
       expected_sensor_en = enable;
       expected_ready = run_counting && cycle - run_from >= STARTUP
+                       && recover_counting && cycle - recover_from >= RECOVER
                        && settle_counting && cycle - settle_from >= SETTLE && goal <= 3'd4;
       was_enabled = enable;
       alive_seen = alive_first;
       alive_first = alive;
     end
   end
+
+  always @(negedge alive) alive_dropped = 1'b1;
 
   // CHECKS AND STIMULUS
   // Inputs change on the falling edge, after the outputs of the last rising edge are checked.
@@ -177,7 +203,7 @@ module sequencer_harness #(
   initial begin
     failures = 0;
     {model_errors, overlap_errors, gap_errors, ready_errors, enable_errors, park_errors} = '0;
-    {ready_rises, alive_drops_at_ready, gap_selects, out_of_range, hub_parks} = '0;
+    {ready_rises, alive_drops_at_ready, pulses_at_ready, gap_selects, out_of_range, hub_parks} = '0;
     {short_enables, long_enables, enables_in_gap} = '0;
   end
 
@@ -218,10 +244,12 @@ module sequencer_harness #(
       if (ready && !last_ready) ready_rises++;
       last_ready = ready;
 
-      // ready only with enable, alive, a closed switch and both counts passed
-      if (ready === 1'b1 && !(running && switch_on != '0 && run_edges > STARTUP && closed_edges > SETTLE))
-        fail(ready_errors, $sformatf("ready with enable %b, alive %b, switch_on %b, %0d running and %0d closed cycles",
-                                     enable, alive_seen, switch_on, run_edges, closed_edges));
+      // ready only with enable, alive, a closed switch and every count passed
+      if (ready === 1'b1 && !(running && switch_on != '0 && run_edges > STARTUP && alive_edges > RECOVER
+                              && closed_edges > SETTLE))
+        fail(ready_errors, $sformatf(
+             "ready with enable %b, alive %b, switch_on %b, %0d running, %0d alive and %0d closed cycles",
+             enable, alive_seen, switch_on, run_edges, alive_edges, closed_edges));
 
       // a select of 5 to 7 closes the hub's own switch after the gap and never raises ready
       if (enable && sel > 3'd4 && held_edges > BBM && (switch_on !== HUB || ready !== 1'b0))
@@ -248,6 +276,28 @@ module sequencer_harness #(
     end
   end
 
+  // ALIVE PULSES SHORTER THAN A PERIOD
+  // They start after the other inputs have settled and end before the next rising edge, so that
+  // only the synchroniser's clear can see them. Their own random source keeps the other inputs'
+  // sequence the same.
+  int unsigned pulse_state = SEED ^ 32'h9e3779b9;
+
+  function automatic int unsigned pulse_draw(input int unsigned low, input int unsigned high);
+    pulse_state ^= pulse_state << 13;
+    pulse_state ^= pulse_state >> 17;
+    pulse_state ^= pulse_state << 5;
+    return low + pulse_state % (high - low + 1);
+  endfunction
+
+  always @(negedge clk) begin
+    #1;
+    if (rst_n && alive === 1'b1 && pulse_draw(1, PULSE_ODDS) == 1) begin
+      if (ready) pulses_at_ready++;
+      #(pulse_draw(1, 15)) alive = 1'b0;
+      #(pulse_draw(2, 20)) alive = 1'b1;
+    end
+  end
+
   // COVERAGE
   // A case that the random inputs never reached counts as a failure.
   task automatic tally(input string event_name, input int unsigned count);
@@ -260,14 +310,15 @@ module sequencer_harness #(
 
   task automatic report();
     if (dut.sequencer.BBM_CYCLES != BBM || dut.sequencer.STARTUP_CYCLES != STARTUP
-        || dut.sequencer.SETTLE_CYCLES != SETTLE) begin
+        || dut.sequencer.SETTLE_CYCLES != SETTLE || dut.sequencer.RECOVER_CYCLES != RECOVER) begin
       failures++;
-      $display("%s: counts %0d, %0d and %0d in the RTL, %0d, %0d and %0d in the rules", NAME,
-               dut.sequencer.BBM_CYCLES, dut.sequencer.STARTUP_CYCLES, dut.sequencer.SETTLE_CYCLES, BBM, STARTUP,
-               SETTLE);
+      $display("%s: counts %0d, %0d, %0d and %0d in the RTL, %0d, %0d, %0d and %0d in the rules", NAME,
+               dut.sequencer.BBM_CYCLES, dut.sequencer.STARTUP_CYCLES, dut.sequencer.SETTLE_CYCLES,
+               dut.sequencer.RECOVER_CYCLES, BBM, STARTUP, SETTLE, RECOVER);
     end
     tally("ready_rises", ready_rises);
     tally("alive_drops_at_ready", alive_drops_at_ready);
+    tally("pulses_at_ready", pulses_at_ready);
     tally("gap_selects", gap_selects);
     tally("out_of_range", out_of_range);
     tally("hub_parks", hub_parks);
@@ -305,6 +356,7 @@ module hoats_sequencer_tb;
       .BBM(3),
       .STARTUP(12),
       .SETTLE(30),
+      .RECOVER(20),
       .SEED(32'hcc9e2d51)
   ) short (
       .clk,
