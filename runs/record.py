@@ -413,7 +413,8 @@ def psrr_sweep(jobs):
             text += [f"The command exited with {status}.", ""]
         for corner in spec_corners():
             frequency, rejection = sweep_data(out, bench, corner["name"])
-            lowest = int(np.argmin(rejection))
+            band = (frequency >= 10.0) & (frequency <= 10e6)
+            lowest = int(np.argmin(np.where(band, rejection, np.inf)))
             at_1mhz = float(np.interp(6.0, np.log10(frequency), rejection))
             rows.append(f"| {title} | {corner['name']} | {rejection[0]:.1f} | {rejection[lowest]:.1f} |"
                         f" {frequency[lowest] / 1e3:.0f} | {at_1mhz:.1f} | {rejection[-1]:.1f} |")
@@ -423,8 +424,9 @@ def psrr_sweep(jobs):
              " 1 kOhm and the switch closed into 2 pF (benches/psrr_sweep.sp and benches/multi/psrr_sweep.sp). The"
              " multi-site run has vccd clean, site 0 selected and the interface leaves (level shifters, alive) as"
              " schematics. Rejection is -20 log10 |vout / vdd|.", "",
-             "| Version | Corner | 10 Hz (dB) | Lowest (dB) | at (kHz) | 1 MHz (dB) | 100 MHz (dB) |",
+             "| Version | Corner | 10 Hz (dB) | Lowest, 10 Hz to 10 MHz (dB) | at (kHz) | 1 MHz (dB) | 100 MHz (dB) |",
              "|---|---|---|---|---|---|---|", *rows]
+    axes.plot([10.0, 10e6], [50.0, 50.0], color="black", linestyle=":", label="psrr_band limit")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Supply rejection (dB)")
     axes.grid(True, which="both", alpha=0.3)
