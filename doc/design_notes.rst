@@ -193,3 +193,46 @@ The input filter moved from behind the switches to every core (hoats_filter at e
 * Offset taken by rounding noise. The buffer's offset is one figure for the run, vout less the mux node at the end of the longest ready window. Nine windows are 68.9 us long, so a float comparison of their lengths picked one by rounding. Fix: lengths are compared to the nanosecond and the earliest of equals wins.
 * Planted logic fault with fuzz. The patch bbm_count_zero took the SETTLE_CYCLES line as context, so it applied only with fuzz 2 once that line changed. Fix: the patch is refreshed with every change of the counts, and applies cleanly.
 
+
+Supply rejection across the band
+--------------------------------
+
+The rows psrr_band (single channel and through the mux, at least 50 dB from 10 Hz to 10 MHz) and sag_response (vout's largest move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back, at most 0.25 mV) were added with benches/psrr_band.sp, benches/multi/psrr_band.sp and benches/multi/sag.sp. Neither is met, and both stay in signoff/pending. We traced the paths first and made no change to the circuit, because every fix we found either misses on the extracted channel or needs a larger buffer. The figures below come from `signoff sim` of the new benches, and the path figures from scratch copies of the psrr_sweep deck of `signoff sim signoff/hoats.toml psrr_sweep` at one corner, with ideal capacitors added to the netlist. Those scratch runs were not kept.
+
+The new rows read as follows.
+
+========================== ========= ========= =========
+Row, netlist               tt        ss_cold   ff_hot
+========================== ========= ========= =========
+psrr_band, extracted       40.7 dB   41.6 dB   39.6 dB
+psrr_band, schematic       48.6 dB   49.5 dB   47.4 dB
+psrr_band mux, extracted   41.2 dB   42.0 dB   40.0 dB
+psrr_band mux, schematic   48.4 dB   49.3 dB   47.0 dB
+sag_response, extracted    3.04 mV   2.82 mV   3.41 mV
+sag_response, schematic    1.55 mV   1.43 mV   1.75 mV
+========================== ========= ========= =========
+
+"Extracted" is the five drawn leaves extracted with capacitance, and "schematic" is `--schematic`. The multi-site runs have the level shifters, alive and the filter as schematics in both cases.
+
+* The core's current moves with vdd. pbias sits 1.24% of the ripple away from vdd at DC, 3.5% at 100 kHz and 4.6% at 200 kHz (tt, extracted), because vogen moves at -44 dB at DC and -30 dB near 200 kHz and Q9 turns that into current. Much of it enters at the offset generator's mirror gate (pgate), which lags vdd. With pgate tied to vdd for ac the rejection at 200 kHz rises from 40.7 to 47.7 dB.
+* The output stage's current sources take that error. MP6A and MP6B see 3.0% of the ripple between gate and source at 200 kHz through the bias filter. With their gate tied to vdd for ac the rejection at 200 kHz rises from 40.7 to 54.6 dB at tt. The tail MT adds little on its own (40.3 dB with its gate tied), and moving it onto the filtered bias changes nothing (41.0 dB).
+* A slower bias filter alone helps little. Four and ten times RB give 45.2 and 47.5 dB at 200 kHz at tt, because the bias node's couplings in the layout (11.5 fF to vss, 3.9 fF to out, 2.8 fF to comp) then set the error, and a slower filter is what failed the wake-up before (see the noise bandwidth). A second 4 pF from bias to vdd halves both the filter's pole and the share of those couplings.
+* Above 3 MHz the extracted channel stays near 46 dB whatever the bias does. The buffer has no loop gain there, so vout is the divider of its couplings to vdd against its load. The bench's own ADC switch (its gate, and its pfet's well on vdd) and en take 2.4 dB of it, and the wiring's out to vdd (4.8 fF), bias to out (3.9 fF) and tail to vdd (2.3 fF) 3.8 dB (tt, with bias and MT's gate tied to vdd for ac). The schematic reads 55 dB at 10 MHz.
+* The sag row asks far more than the band row. A flat 50 dB would move vout by 0.66 V times 3.2e-3, 2.1 mV, so 0.25 mV needs about 68 dB from DC to a few hundred kHz. The DC rejection is only 67 to 73 dB, and the multi-site line_regulation row reads 0.256 mV at ss_cold for the same 0.66 V held (CI run of 6471fac).
+
+What each candidate gives on the lowest rejection from 10 Hz to 10 MHz (scratch runs as above, at 20 points a decade, so within 0.1 dB of the band bench's 40):
+
+============================================ ========= ========= =========
+Change                                       tt        ss_cold   ff_hot
+============================================ ========= ========= =========
+none, schematic                              48.6 dB   49.6 dB   47.4 dB
+4 pF more from bias to vdd, schematic        52.4 dB   53.3 dB   51.2 dB
+and 2 pF from pgate to vdd, schematic        54.0 dB   54.5 dB   53.1 dB
+none, extracted                              40.7 dB   41.6 dB   39.6 dB
+4 pF more from bias to vdd, extracted        44.5 dB   45.4 dB   43.4 dB
+and 2 pF from pgate to vdd, extracted        45.6 dB   45.5 dB   44.8 dB
+bias and MT's gate ideal, extracted          47.7 dB   47.9 dB   46.7 dB
+and 4 pF more on vout, extracted             51.7 dB   51.8 dB   51.2 dB
+============================================ ========= ========= =========
+
+On the schematic the smallest fix is a second 4 pF of MCB, which meets 50 dB at every corner. On the extracted channel it is not enough. Closing the band there takes a bias that follows vdd far better than a second 4 pF gives, more load on vout and quieter wiring of vout, bias and tail. Even with the bias and the tail's gate ideal, 4 pF more on vout leaves only 1.2 to 1.8 dB of margin, and each 4 pF of MOS capacitance is about 1,600 um2 of gate in a buffer that already sets the macro's height. None of these brings the sag near 0.25 mV, since that needs about 68 dB down to DC, so the sag row's limit needs review against the line_regulation figure before the circuit is changed for it.

@@ -134,7 +134,7 @@ tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model
 
 benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
-signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
+signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, the lowest supply rejection from 10 Hz to 10 MHz through the mux, vout's move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back (both open in signoff/pending), and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
 
 ## Results
 
@@ -316,7 +316,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | signoff/hoats_macro.toml | analog | DRC, LVS against the hierarchical netlist of xschem/hoats.sch, extraction and LEF of the whole macro, the accuracy row on the whole extracted channel (leaves and the wiring between them) at the three corners and -40, 27 and 125 C, the macro's area as a printed target, and the macro's planted layout fault |
 | signoff/hoats_multi.toml | models | the multi-site version's own rows at the three corners with vccd at 1.8, 1.62 and 1.98 V, with the five drawn leaves extracted and the level shifter and alive leaves as schematics, the sequencer in the loop, the sequencer's bench, reset test and flow at no corner, and the planted faults of the level shifter and the sequencer |
 
-signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
+signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards), and psrr_band the lowest supply rejection from 10 Hz to 10 MHz (at least 50 dB, open in signoff/pending). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail. buffer_input_at_vss moves the via of the buffer's input line in the macro from the vo track onto the vss track beside it, so LVS of hoats must fail. shifter_pull_removed takes the off-state pull out of the level shifter's schematic, so the hub's own switch gate rises while vccd is below 1.2 V and power_up_overlap must fail. bbm_count_zero sets the sequencer's break-before-make count to 0, which leaves one cycle between switches, and sequencer_bench must fail.
 
