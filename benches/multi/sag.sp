@@ -3,7 +3,7 @@
 .include ../adc_input.spice
 
 * SUPPLIES, SAG ON VDD, ADC SWITCH'S GATE ON THE RAIL
-* The sag starts 10 us after the operating point and takes 2 us each way, the slew of the 10 us ramp.
+* The sag starts 10 us into the run and takes 2 us each way, the slew of the 10 us supply ramp.
 vsupply supply 0 dc 3.63 pwl(0 3.63 10u 3.63 12u 2.97 14u 3.63)
 rsupply supply vdd 10
 vlogic vccd 0 {vccd}
