@@ -217,7 +217,7 @@ sag_response, schematic    1.55 mV   1.43 mV   1.75 mV
 * The core's current moves with vdd. pbias sits 1.24% of the ripple away from vdd at DC, 3.5% at 100 kHz and 4.6% at 200 kHz (tt, extracted), because vogen moves at -44 dB at DC and -30 dB near 200 kHz and Q9 turns that into current. Much of it enters at the offset generator's mirror gate (pgate), which lags vdd. With pgate tied to vdd for ac the rejection at 200 kHz rises from 40.7 to 47.7 dB.
 * The output stage's current sources take that error. MP6A and MP6B see 3.0% of the ripple between gate and source at 200 kHz through the bias filter. With their gate tied to vdd for ac the rejection at 200 kHz rises from 40.7 to 54.6 dB at tt. The tail MT adds little on its own (40.3 dB with its gate tied), and moving it onto the filtered bias changes nothing (41.0 dB).
 * A slower bias filter alone helps little. Four and ten times RB give 45.2 and 47.5 dB at 200 kHz at tt, because the bias node's couplings in the layout (11.5 fF to vss, 3.9 fF to out, 2.8 fF to comp) then set the error, and a slower filter is what failed the wake-up before (see the noise bandwidth). A second 4 pF from bias to vdd halves both the filter's pole and the share of those couplings.
-* The extracted core loses more near 200 kHz than the extracted buffer. The schematic offset generator in the otherwise extracted channel gives 45.1 dB at tt and 43.9 dB at ff_hot, against 40.7 and 39.6 dB, and pgate's wiring to vss, vo and vogen (5.2, 2.5 and 2.2 fF) costs 0.7 to 1.1 dB each. With the schematic buffer and the extracted core the channel still reads 41.5 dB at tt. A second 4 pF of MCB with the buffer's wiring from bias, out, tail and filtered to vss, vdd, out and comp taken out reads 45.5, 46.4 and 44.3 dB at tt, ss_cold and ff_hot, so the drawn offset generator must be mended as well.
+* The extracted core loses more near 200 kHz than the extracted buffer. The schematic offset generator in the otherwise extracted channel gives 45.1 dB at tt and 43.9 dB at ff_hot, against 40.7 and 39.6 dB, and pgate's wiring to vss, vo and vogen (5.2, 2.5 and 2.2 fF) costs 0.7 to 1.1 dB each. With the schematic buffer and the extracted core the channel still reads 41.5 dB at tt. A second 4 pF of MCB, with the buffer's wiring capacitors from bias to vss, out and comp, from out, tail and filtered to vdd taken out, reads 45.5, 46.4 and 44.3 dB at tt, ss_cold and ff_hot, so the drawn offset generator must be mended as well.
 * Above 3 MHz the extracted channel stays near 46 dB whatever the bias does. The buffer has no loop gain there, so vout is the divider of its couplings to vdd against its load. The bench's own ADC switch (its gate, and its pfet's well on vdd) and en take 2.4 dB of it, and the wiring's out to vdd (4.8 fF), bias to out (3.9 fF) and tail to vdd (2.3 fF) 3.8 dB (tt, with bias and MT's gate tied to vdd for ac). The schematic reads 55 dB at 10 MHz.
 * The sag row asks far more than the band row. A flat 50 dB would move vout by 0.66 V times 3.2e-3, 2.1 mV, so 0.25 mV needs about 68 dB from DC to a few hundred kHz. The DC rejection is only 67 to 73 dB, and the multi-site line_regulation row reads 0.256 mV at ss_cold for the same 0.66 V held (CI run of 6471fac).
 
