@@ -6,9 +6,10 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vforce force 0 {loop_vo}
 rforce force vo 1k
+vcascode v 0 {loop_v}
 
 * OFFSET GENERATOR, VOGEN LOADED BY Q9'S FIVE GATES ONLY
-xdut vdd vo vogen 0 hoats_offset
+xdut vdd v vo vogen 0 hoats_offset
 
 .control
 save v(vo) v(vogen)

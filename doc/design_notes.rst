@@ -197,7 +197,7 @@ The input filter moved from behind the switches to every core (hoats_filter at e
 Supply rejection across the band
 --------------------------------
 
-The rows psrr_band (single channel and through the mux, at least 50 dB from 10 Hz to 10 MHz) and sag_response (vout's largest move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back, at most 0.25 mV) were added with benches/psrr_band.sp, benches/multi/psrr_band.sp and benches/multi/sag.sp. Neither is met, and both stay in signoff/pending. We traced the paths first and made no change to the circuit, because every fix we found either misses on the extracted channel or needs a larger buffer. The figures below come from `signoff sim` of the new benches, and the path figures from scratch copies of the psrr_sweep deck of `signoff sim signoff/hoats.toml psrr_sweep` at one corner, with ideal capacitors added to the netlist. Those scratch runs were not kept.
+The rows psrr_band (single channel and through the mux, at least 50 dB from 10 Hz to 10 MHz) and sag_response (vout's largest move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back, at most 0.25 mV) were added with benches/psrr_band.sp, benches/multi/psrr_band.sp and benches/multi/sag.sp. Neither is met, and both stay in signoff/pending. We traced the paths first, on the circuit as it stood before the cascode Q12 below. The figures below come from `signoff sim` of the new benches, and the path figures from scratch copies of the psrr_sweep deck of `signoff sim signoff/hoats.toml psrr_sweep` at one corner, with ideal capacitors added to the netlist. Those scratch runs were not kept.
 
 The new rows read as follows.
 
@@ -237,3 +237,16 @@ and 4 pF more on vout, extracted             51.7 dB   51.8 dB   51.2 dB
 ============================================ ========= ========= =========
 
 On the schematic the smallest fix is a second 4 pF of MCB, which meets 50 dB at every corner. On the extracted channel it is not enough. Closing the band there takes a bias that follows vdd far better than a second 4 pF gives, more load on vout and quieter wiring of vout, bias and tail. Even with the bias and the tail's gate ideal, 4 pF more on vout leaves only 1.2 to 1.8 dB of margin, and each 4 pF of MOS capacitance is about 1,600 um2 of gate in a buffer that already sets the macro's height. None of these brings the sag near 0.25 mV, since that needs about 68 dB down to DC, so the sag row's limit needs review against the line_regulation figure before the circuit is changed for it.
+
+The cascode on Q5
+-----------------
+
+The offset generator's mirror gate pgate carries only Q5's current, about 0.16 uA at tt, so its impedance is high and any charge that reaches it as vdd moves turns into a current error in Q7 and, through vogen and Q9, in pbias and vo. Probes on scratch copies of the extracted band deck showed that the charge came mostly from Q5's twelve drains and their strap (junctions, gate-drain overlap to vo, and 5.2 fF of wiring to vss). Cascodes on the other current paths of the core (Q7, Q9 and Q11, ideal bias) lifted the rejection at DC by up to 25 dB but moved the dip near 200 kHz by less than 1 dB.
+
+Q12 (1.5 um by 2 um) now sits between Q5's drains and pgate with its gate at v, which moves with vdd far less than pgate does. Q5's drains stay near 0.93 V, and Q12 keeps 0.78 V across it at ss_cold. vout moves by less than 0.1 mV at every corner. hoats_offset gains the port v, which leaves the cell's right edge in metal3 and meets the feedback row's v strap above it. The cell keeps its outline.
+
+The band rows gain 4.0 to 5.0 dB and the schematic meets 50 dB at every corner, but the extracted channel still reads 45.7, 45.6 and 44.6 dB (runs/psrr_band_attempts.md). The rest is in the buffer. Two scratch attempts that add capacitor rows to it are recorded in the same file. The one that meets needs two more rows, and its scratch netlist holds none of their wiring.
+
+* Model bench broken by the new port. The model bench's block deck instantiates hoats_offset by its old ports, so ngspice stopped on the first device. Fix: the block deck gives Q12's gate its own source, set to the loop's v at every temperature like the other forced ports.
+* A capacitor on pgate stalled the wake-up. 2 pF from pgate to vdd gave 3 dB of rejection, but the wake-up read 2.6% at ss_cold (scratch run), because pgate must follow the injector's kick through Q6 alone. Fix: none on pgate. The cascode removes the charge instead of swamping it.
+* A slower bias filter has a wake-up cliff. With all eight RB units in res_xhigh_po and 4 pF more from bias to vdd, the wake-up at ss_cold read 44% (scratch run). The bias was still 0.1 V above its final value when the injector released pbias, so MP6A and MP6B, starved, lifted vout to only 0.50 V by 20 us after en rose. Filters a few times faster read under 1%. Fix: none in the circuit. Any slower bias filter must pass the wake-up at every crossing before it is drawn.

@@ -76,7 +76,7 @@ rsupply supply vdd 10
 
 * BLOCKS IN THE CHANNEL'S ORDER
 xextractor vdd e_v e_vs e_vo 0 hoats_extractor
-xoffset vdd o_vo o_vogen 0 hoats_offset
+xoffset vdd o_v o_vo o_vogen 0 hoats_offset
 xfeedback vdd f_vogen f_v f_pbias 0 hoats_feedback
 xstartup vdd vdd f_v o_vo f_vogen f_pbias 0 hoats_startup
 {buffer}
@@ -85,6 +85,7 @@ xstartup vdd vdd f_v o_vo f_vogen f_pbias 0 hoats_startup
 
 * OFFSET GENERATOR AND FEEDBACK PORTS
 vo_o o_vo 0 0.8
+vv_o o_v 0 2
 vogen_f f_vogen 0 1
 vv_f f_v 0 2
 .end
@@ -168,8 +169,8 @@ def steps(deck, index):
                 "let vgs = v(e_vs)", "let drain = -i(vvo)", f"wrdata q4_{index}.dat vgs drain",
                 f"alter vv {loop['v']}", f"alter vvo {loop['v']}", *sweep_around("vvs", loop["vs"]),
                 "let vgs = v(e_vs)", "let drain = -i(vvo)", f"wrdata q4_drain_at_v_{index}.dat vgs drain",
-                "* offset generator",
-                *sweep_around("vo_o", loop["vo"]),
+                "* offset generator, Q12's gate at the loop's v",
+                f"alter vv_o {loop['v']}", *sweep_around("vo_o", loop["vo"]),
                 "let vo = v(o_vo)", "let vogen = v(o_vogen)", f"wrdata offset_{index}.dat vo vogen",
                 "* feedback with the start-up on its nodes",
                 f"alter vv_f {loop['v']}", *sweep_around("vogen_f", loop["vogen"]),
@@ -177,7 +178,8 @@ def steps(deck, index):
                 f"alter vogen_f {loop['vogen']}", *sweep_around("vv_f", loop["v"]),
                 "let v = v(f_v)", "let returned = i(vv_f)", f"wrdata feedback_v_{index}.dat v returned"]
     return [f"alter vv {loop['v']}", f"alter vvs {loop['vs']}", f"alter vvo {loop['vo']}",
-            f"alter vo_o {loop['vo']}", f"alter vogen_f {loop['vogen']}", f"alter vv_f {loop['v']}",
+            f"alter vo_o {loop['vo']}", f"alter vv_o {loop['v']}",
+            f"alter vogen_f {loop['vogen']}", f"alter vv_f {loop['v']}",
             f"alter vinp_b {loop['vo']}", f"alter vpbias_b {loop['pbias']}",
             "op", f'echo "buffer {index} $&v(b_out)"']
 

@@ -111,6 +111,11 @@ proc draw_hoats {} {
     via $s_v_x $s_v_y 3 4 0.42
     via $f_v_x $s_v_y 3 4 0.42
 
+    # Q12's gate in metal3 from the offset generator's right edge up to the feedback strap's end
+    set o_v_y [expr {$oy + 17.105}]
+    horizontal metal3 $o_v_y [expr {$ox + 23.0}] [expr {$f_v_x + 0.21}]
+    vertical metal3 $f_v_x [expr {$fy - 0.5}] [expr {$o_v_y + 0.21}]
+
     # VOGEN
     # The offset generator's vogen leaves above its rows in metal3 and meets the feedback strap's end.
     set o_vogen_y [expr {$oy + 11.53}]

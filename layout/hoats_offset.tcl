@@ -61,16 +61,30 @@ proc draw_hoats_offset {} {
         }
     }
 
-    # pgate and vogen straps
-    rect metal2 -7.92 [expr {$row - 0.2}] 3.28 [expr {$row + 0.2}]
+    # pgate and vogen straps, pgate on to the cascode
+    set cascode_x 20.0
+    rect metal2 -7.92 [expr {$row - 0.2}] [expr {$cascode_x - 0.985}] [expr {$row + 0.2}]
     rect metal2 -5.85 [expr {$row - 4.75}] 5.85 [expr {$row - 4.35}]
 
     # ROW TO ROW
-    rect metal3 -1.225 6.55 -0.825 $row
-    via -1.025 6.55 2 3
-    via -1.025 $row 2 3
     rect metal3 0.825 -8.5 1.225 [expr {$row - 4.55}]
     via 1.025 [expr {$row - 4.55}] 2 3
+
+    # CASCODE
+    # Q12 sits right of the pfet well on the pgate strap's line, drain to the left and source to the right.
+    place_unit [unit_cell nfet_g5v0d10v5 w 1.5 l 2 nf 1 guard 0] Q12 $cascode_x $row
+    via [expr {$cascode_x - 1.145}] $row 1 2 0.32
+    via [expr {$cascode_x + 1.145}] $row 1 2 0.32
+
+    # q5_drain: source down to the nfet strap
+    set source_x [expr {$cascode_x + 1.145}]
+    rect metal2 [expr {$source_x - 0.15}] 6.35 [expr {$source_x + 0.15}] $row
+    rect metal2 18.5 6.35 [expr {$source_x + 0.15}] 6.75
+
+    # v: gate out to the right edge
+    set v_y [expr {$row + 1.025}]
+    via $cascode_x $v_y 1 3
+    rect metal3 $cascode_x [expr {$v_y - 0.2}] 23.8 [expr {$v_y + 0.2}]
 
     # CAPACITORS
     set mim [unit_cell cap_mim_m3_1 w 22 l 22]
@@ -94,8 +108,10 @@ proc draw_hoats_offset {} {
     # PORTS
     # The supply labels sit on ring corners, where there are no cuts; on a cut bar Magic moves them to viali.
     port_label vdd metal1 -14.535 21.62 -14.535 21.62 1
-    port_label vo metal2 -14.5 -5.0 -14.5 -5.0 2
-    port_label vogen metal3 1.025 -5.0 1.025 -5.0 3
-    port_label vss metal1 -23.04 -7.54 -23.04 -7.54 4
-    port_label pgate metal2 -10.0 6.55 -10.0 6.55
+    port_label v metal3 23.4 $v_y 23.4 $v_y 2
+    port_label vo metal2 -14.5 -5.0 -14.5 -5.0 3
+    port_label vogen metal3 1.025 -5.0 1.025 -5.0 4
+    port_label vss metal1 -23.04 -7.54 -23.04 -7.54 5
+    port_label pgate metal2 -5.0 $row -5.0 $row
+    port_label q5_drain metal2 -10.0 6.55 -10.0 6.55
 }

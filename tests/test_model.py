@@ -438,7 +438,7 @@ def test_filter_units_without_the_filtered_port_fail(tmp_path):
 
 
 def test_filter_units_without_the_buffer_fail(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt hoats_offset vdd vo vogen vss\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt hoats_offset vdd v vo vogen vss\n.ends\n")
     with pytest.raises(SystemExit):
         model_bench.filter_units(tmp_path / "cells.spice")
 

@@ -17,7 +17,8 @@ C {lab_pin.sym} 120 20 0 1 {name=l4 lab=vo}
 C {lab_pin.sym} 0 80 0 1 {name=l5 lab=vss}
 C {hoats_offset.sym} 400 0 0 0 {name=xoffset}
 C {lab_pin.sym} 400 -80 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=vo}
+C {lab_pin.sym} 280 20 0 0 {name=l7 lab=vo}
+C {lab_pin.sym} 280 -20 0 0 {name=l31 lab=v}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vogen}
 C {lab_pin.sym} 400 80 0 1 {name=l9 lab=vss}
 C {hoats_feedback.sym} -400 0 0 0 {name=xfeedback}

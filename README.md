@@ -4,7 +4,7 @@ HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits
 
 ## Design
 
-Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is four units wide with its gate at vs, so square law gives vo = 2 vs - VGS3 = VT0. Q1 and Q3 have their bodies at their sources (isolated p-wells on deep n-well in layout). The offset generator (Q5 to Q8, a = 2, b = 12) returns vogen = vo + n UT ln(ab) in weak inversion. Q9, five units with its gate at vogen, draws the current that the pfet mirror Q10/Q11 returns to node v. The loop settles where vs = vogen, so Q2 and Q4 run at an overdrive of about 10 UT.
+Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is four units wide with its gate at vs, so square law gives vo = 2 vs - VGS3 = VT0. Q1 and Q3 have their bodies at their sources (isolated p-wells on deep n-well in layout). The offset generator (Q5 to Q8, a = 2, b = 12) returns vogen = vo + n UT ln(ab) in weak inversion. Q12, a short nfet with its gate at v, cascodes Q5, so the charge of Q5's twelve drains no longer reaches the mirror gate pgate as vdd moves. Q9, five units with its gate at vogen, draws the current that the pfet mirror Q10/Q11 returns to node v. The loop settles where vs = vogen, so Q2 and Q4 run at an overdrive of about 10 UT.
 
 The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
 
@@ -28,7 +28,7 @@ The pin en (3.3 V domain, high for on) switches the channel off. With en low, ho
 | Cell | Source | Ports | Contents |
 |---|---|---|---|
 | hoats_extractor | xschem/hoats_extractor.sch, drawn | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
-| hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
+| hoats_offset | xschem/hoats_offset.sch, drawn | vdd v vo vogen vss | Q5 twelve units under the cascode Q12, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
 | hoats_startup | xschem/hoats_startup.sch, drawn | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
 | hoats_buffer | xschem/hoats_buffer.sch, drawn | vdd en pbias inp filtered gate inn out vss | input filter (200 kOhm, 7.3 pF) from inp to filtered, two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
@@ -45,7 +45,7 @@ Each drawn cell has its own Magic script in layout/, on a small file of shared d
 | Cell | Arrangement |
 |---|---|
 | hoats_extractor | Q4A Q4B Q2 Q4C Q4D in one row between dummies, in a p+ ring. Q1 and Q3 sit side by side above the row, mirrored about Q2's axis, each in its own p-well on its own deep n-well. |
-| hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies. The two 1 pF MIM capacitors sit below the rows. |
+| hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies, and Q12 right of that well on pgate's strap. The two 1 pF MIM capacitors sit below the rows. |
 | hoats_feedback | Q9's five units in one row between dummies. Q10 and Q11 side by side between dummies in an n-well. |
 | hoats_startup | MS8 and MS9 in a lower row and MS10, MS2, MS3, MS6 and MS5 in an upper row, in a p+ ring. MS7 and MS4, and MS1 above them, in an n-well with an n+ ring. vdd and vss on straps along the top and bottom edges, en, pbias, vogen, v and vo on metal3 straps at the left edge, vo between two vss straps (24.37 um by 16.39 um). |
 | hoats_buffer | MP1 and MP2, two parallel 7.2 um by 11.52 um units each, A B B A between dummies in an n-well tied to the tail. MN3 and MN4, two series 3 um by 10 um units each, A B B A between dummies beside the output stage's four units in a p+ ring. MT, MP6A and MP6B between dummies in a second n-well at vdd. Seventeen 30 um res_high_po units (RF, RZ, RB) between dummies. Two rows of two m3_2-over-m3_1 MIM stacks (Cc, then the input filter's capacitor) over MCO and MCB, each group in its own n-well. |
@@ -58,7 +58,7 @@ Each deep n-well and its n-well ring are tied to the p-well's own net, vs under 
 
 ### The channel macro
 
-layout/hoats.tcl places the five leaves into one top cell, hoats, 142.1 um by 108.2 um (15,382 um2). The buffer takes the right side and sets the height. Left of it the feedback row stands on end, so that its vdd, v, pbias, vogen and vss straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input up to the offset generator, and reaches the start-up and the buffer in metal4 between vss lines. Every other connection is a straight metal4 line onto a feedback strap. vss is one strap along the bottom edge and vdd one along the top, each leaf's own supply straps reach them, and every substrate tap of every leaf is on vss. `make layout` writes build/layout/hoats.gds and the LEF abstract build/layout/hoats.lef (pins and obstructions, from Magic's `lef write -hide`), both from layout/views.tcl.
+layout/hoats.tcl places the five leaves into one top cell, hoats, 142.1 um by 108.2 um (15,382 um2). The buffer takes the right side and sets the height. Left of it the feedback row stands on end, so that its vdd, v, pbias, vogen and vss straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input up to the offset generator, and reaches the start-up and the buffer in metal4 between vss lines. Every other connection is a straight metal4 line onto a feedback strap, except Q12's gate, which leaves the offset generator's right edge in metal3 above the feedback row and meets the v strap's upper end. vss is one strap along the bottom edge and vdd one along the top, each leaf's own supply straps reach them, and every substrate tap of every leaf is on vss. `make layout` writes build/layout/hoats.gds and the LEF abstract build/layout/hoats.lef (pins and obstructions, from Magic's `lef write -hide`), both from layout/views.tcl.
 
 | Pin | Layer | Edge |
 |---|---|---|
