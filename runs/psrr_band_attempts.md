@@ -64,4 +64,19 @@ It meets 50 dB in the scratch netlist with 0.12 dB to spare at ff_hot. The scrat
 | extraction, worst over temperature | 0.86% | 0.85% | 0.88% | |
 | offset_shift | 9.77 UT | 9.77 UT | 9.65 UT | |
 
-Through the mux the multi-site start-up reads 0.21%, 0.45% and 0.08%, mux_settle 6.6, 8.7 and 6.9 us (tt, ss_cold, ff_hot), and at tt line regulation 0.209 mV, the phase margin 80.4 deg, route coupling 0.0096 mV, ground shift 0.079 mV, off_reads_zero 6.9 mV, alive_delay 8.1 us and the current 23.4 uA on and 59 nA off.
+Through the mux (hoats_multi.toml):
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup | 0.21% | 0.45% | 0.076% |
+| startup_slow_cold | 0.012% | 0.00013% | 0.025% |
+| mux_settle | 6.61 us | 8.75 us | 6.89 us |
+| line_regulation | 0.209 mV | 0.227 mV | 0.154 mV |
+| buffer_phase_margin | 80.4 deg | 84.3 deg | 76.2 deg |
+| route_coupling | 0.0096 mV | 0.0059 mV | 0.0139 mV |
+| ground_shift | 0.079 mV | 0.079 mV | 0.079 mV |
+| off_reads_zero | 6.9 mV | 14.6 mV | 3.2 mV |
+| alive_delay | 8.1 us | 10.8 us | 4.9 us |
+| alive_false, power_up_overlap | 0 ns | 0 ns | 0 ns |
+
+At tt the multi-site current reads 23.4 uA on and 59 nA off and site_extraction 0.86% at worst (125 C). The macro's macro_extraction row reads 0.88% at worst (ff_hot, 125 C). The mismatch samples were not rerun.
