@@ -241,12 +241,12 @@ On the schematic the smallest fix is a second 4 pF of MCB, which meets 50 dB at 
 The cascode on Q5
 -----------------
 
-The offset generator's mirror gate pgate carries only Q5's current, about 0.16 uA at tt, so its impedance is high and any charge that reaches it as vdd moves turns into a current error in Q7 and, through vogen and Q9, in pbias and vo. Probes on scratch copies of the extracted band deck showed that the charge came mostly from Q5's twelve drains and their strap (junctions, gate-drain overlap to vo, and 5.2 fF of wiring to vss). Cascodes on the other current paths of the core (Q7, Q9 and Q11, ideal bias) lifted the rejection at DC by up to 25 dB but moved the dip near 200 kHz by less than 1 dB.
+The offset generator's mirror gate pgate carries only Q5's current, about 0.16 uA at tt, so its impedance is high and any charge that reaches it as vdd moves turns into a current error in Q7 and, through vogen and Q9, in pbias and vo. Probes on scratch copies of the extracted band deck showed that the charge came mostly from Q5's twelve drains and their strap (junctions, gate-drain overlap to vo, and 5.2 fF of wiring to vss). Ideal cascodes on the other current paths of the core (Q7, Q9 and Q11, schematic) each moved the dip near 200 kHz by less than 1 dB, though with Q5's they lifted the rejection at DC by 25 dB.
 
 Q12 (1.5 um by 2 um) now sits between Q5's drains and pgate with its gate at v, which moves with vdd far less than pgate does. Q5's drains stay near 0.93 V, and Q12 keeps 0.78 V across it at ss_cold. vout moves by less than 0.1 mV at every corner. hoats_offset gains the port v, which leaves the cell's right edge in metal3 and meets the feedback row's v strap above it. The cell keeps its outline.
 
 The band rows gain 4.0 to 5.0 dB and the schematic meets 50 dB at every corner, but the extracted channel still reads 45.7, 45.6 and 44.6 dB (runs/psrr_band_attempts.md). The rest is in the buffer and in the wiring. With one wiring capacitor taken out at a time from scratch copies of the ff_hot band deck of the drawn channel, none moves the figure by more than 0.5 dB. The largest are pbias to vogen (2.8 fF) and to vss (11.1 fF) in the feedback row, and filtered to vdd (9.2 fF) and bias to vss (11.6 fF) in the buffer, and the channel stays near 45.5 dB at 10 MHz whatever the core does. Two scratch attempts that add capacitor rows to it are recorded in the same file. The one that meets needs two more rows, and its scratch netlist holds none of their wiring.
 
 * Model bench broken by the new port. The model bench's block deck instantiates hoats_offset by its old ports, so ngspice stopped on the first device. Fix: the block deck gives Q12's gate its own source, set to the loop's v at every temperature like the other forced ports.
-* A capacitor on pgate stalled the wake-up. 2 pF from pgate to vdd gave 3 dB of rejection, but the wake-up read 2.6% at ss_cold (scratch run), because pgate must follow the injector's kick through Q6 alone. Fix: none on pgate. The cascode removes the charge instead of swamping it.
-* A slower bias filter has a wake-up cliff. With all eight RB units in res_xhigh_po and 4 pF more from bias to vdd, the wake-up at ss_cold read 44% (scratch run). The bias was still 0.1 V above its final value when the injector released pbias, so MP6A and MP6B, starved, lifted vout to only 0.50 V by 20 us after en rose. Filters a few times faster read under 1%. Fix: none in the circuit. Any slower bias filter must pass the wake-up at every crossing before it is drawn.
+* A capacitor on pgate stalled the wake-up. 2 pF from pgate to vdd gave 3 dB of rejection, but the wake-up read 2.6% at ss_cold (scratch run), because Q5's 0.16 uA must then pull 2 pF about 1.15 V below vdd before Q7 conducts. Fix: none on pgate. The cascode removes the charge instead of swamping it.
+* A slower bias filter has a wake-up cliff. With all eight RB units in res_xhigh_po and 4 pF more from bias to vdd, the wake-up at ss_cold read 44% (scratch run). The bias was still 0.1 V above its final value when the injector released pbias, so MP6A and MP6B, starved, lifted vout to only 0.50 V by 20 us after en rose. With half the RB units in res_xhigh_po, 0.6 times that time constant, it read 0.61%. Fix: none in the circuit. Any slower bias filter must pass the wake-up at every crossing before it is drawn.
