@@ -79,4 +79,4 @@ Through the mux (hoats_multi.toml):
 | alive_delay | 8.1 us | 10.8 us | 4.9 us |
 | alive_false, power_up_overlap | 0 ns | 0 ns | 0 ns |
 
-At tt the multi-site current reads 23.4 uA on and 59 nA off and site_extraction 0.86% at worst (125 C). The macro's macro_extraction row reads 0.88% at worst (ff_hot, 125 C). The mismatch samples were not rerun.
+At tt the multi-site current reads 23.4 uA on and 59 nA off and site_extraction 0.86% at worst (125 C). The macro's macro_extraction row reads 0.88% at worst (ff_hot, 125 C). With the sequencer in the loop at tt, ready_accuracy reads 0.174 mV, first_ready 43.9 us and select_overlap 0 ns, and ready_accuracy_dip 137 mV, still open for its own reason. The mismatch samples were not rerun.
