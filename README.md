@@ -4,7 +4,7 @@ HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits
 
 ## Design
 
-Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is four units wide with its gate at vs, so square law gives vo = 2 vs - VGS3 = VT0. Q1 and Q3 have their bodies at their sources (isolated p-wells on deep n-well in layout). The offset generator (Q5 to Q8, a = 2, b = 12) returns vogen = vo + n UT ln(ab) in weak inversion. Q9, five units with its gate at vogen, draws the current that the pfet mirror Q10/Q11 returns to node v. The loop settles where vs = vogen, so Q2 and Q4 run at an overdrive of about 10 UT.
+Q1 and Q2 are equal and carry one current, so vs = V/2. Q3 sits on Q4, which is four units wide with its gate at vs, so square law gives vo = 2 vs - VGS3 = VT0. Q1 and Q3 have their bodies at their sources (isolated p-wells on deep n-well in layout). The offset generator (Q5 to Q8, a = 2, b = 12) returns vogen = vo + n UT ln(ab) in weak inversion. Q12, a short nfet with its gate at v, cascodes Q5, so the charge of Q5's twelve drains no longer reaches the mirror gate pgate as vdd moves. Q9, five units with its gate at vogen, draws the current that the pfet mirror Q10/Q11 returns to node v. The loop settles where vs = vogen, so Q2 and Q4 run at an overdrive of about 10 UT.
 
 The all-off state is a second equilibrium. A static start-up pulls pbias low while v is low and releases once vogen conducts. Two 1 pF MIM capacitors on vogen and vo damp the core loop. The buffer is a two-stage Miller amplifier with a pfet input pair in a well tied to its common source, biased from pbias, with a kit MIM Cc and a res_high_po nulling resistor. It drives the ADC's transmission gate and 2 pF sampling capacitor.
 
@@ -28,7 +28,7 @@ The pin en (3.3 V domain, high for on) switches the channel off. With en low, ho
 | Cell | Source | Ports | Contents |
 |---|---|---|---|
 | hoats_extractor | xschem/hoats_extractor.sch, drawn | vdd v vs vo vss | Q1, Q2, Q3 one unit each, Q4 four units (1.5 um by 12 um) |
-| hoats_offset | xschem/hoats_offset.sch, drawn | vdd vo vogen vss | Q5 twelve units, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
+| hoats_offset | xschem/hoats_offset.sch, drawn | vdd v vo vogen vss | Q5 twelve units under the cascode Q12, Q6/Q7 pfet mirror of ratio 2, Q8 diode, damping capacitors |
 | hoats_feedback | xschem/hoats_feedback.sch, drawn | vdd vogen v pbias vss | Q9 five units, Q10/Q11 pfet mirror (4 um by 8 um) |
 | hoats_startup | xschem/hoats_startup.sch, drawn | vdd en v vo vogen pbias vss | detector on v, release on vogen, pull-down on pbias, enable switches on pbias, v, vo, vogen and the injector |
 | hoats_buffer | xschem/hoats_buffer.sch, drawn | vdd en pbias inp filtered gate inn out vss | input filter (200 kOhm, 7.3 pF) from inp to filtered, two-stage Miller amplifier with 7.3 pF Cc and 34 kOhm zero resistor, bias filter of the output stage, 4.3 pF output load, vout pull-down |
@@ -45,7 +45,7 @@ Each drawn cell has its own Magic script in layout/, on a small file of shared d
 | Cell | Arrangement |
 |---|---|
 | hoats_extractor | Q4A Q4B Q2 Q4C Q4D in one row between dummies, in a p+ ring. Q1 and Q3 sit side by side above the row, mirrored about Q2's axis, each in its own p-well on its own deep n-well. |
-| hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies. The two 1 pF MIM capacitors sit below the rows. |
+| hoats_offset | Q5 six units, Q8, Q5 six units in one row between dummies. Q7A Q6 Q7B in an n-well between dummies, and Q12 right of that well on pgate's strap. The two 1 pF MIM capacitors sit below the rows. |
 | hoats_feedback | Q9's five units in one row between dummies. Q10 and Q11 side by side between dummies in an n-well. |
 | hoats_startup | MS8 and MS9 in a lower row and MS10, MS2, MS3, MS6 and MS5 in an upper row, in a p+ ring. MS7 and MS4, and MS1 above them, in an n-well with an n+ ring. vdd and vss on straps along the top and bottom edges, en, pbias, vogen, v and vo on metal3 straps at the left edge, vo between two vss straps (24.37 um by 16.39 um). |
 | hoats_buffer | MP1 and MP2, two parallel 7.2 um by 11.52 um units each, A B B A between dummies in an n-well tied to the tail. MN3 and MN4, two series 3 um by 10 um units each, A B B A between dummies beside the output stage's four units in a p+ ring. MT, MP6A and MP6B between dummies in a second n-well at vdd. Seventeen 30 um res_high_po units (RF, RZ, RB) between dummies. Two rows of two m3_2-over-m3_1 MIM stacks (Cc, then the input filter's capacitor) over MCO and MCB, each group in its own n-well. |
@@ -58,7 +58,7 @@ Each deep n-well and its n-well ring are tied to the p-well's own net, vs under 
 
 ### The channel macro
 
-layout/hoats.tcl places the five leaves into one top cell, hoats, 142.1 um by 108.2 um (15,382 um2). The buffer takes the right side and sets the height. Left of it the feedback row stands on end, so that its vdd, v, pbias, vogen and vss straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input up to the offset generator, and reaches the start-up and the buffer in metal4 between vss lines. Every other connection is a straight metal4 line onto a feedback strap. vss is one strap along the bottom edge and vdd one along the top, each leaf's own supply straps reach them, and every substrate tap of every leaf is on vss. `make layout` writes build/layout/hoats.gds and the LEF abstract build/layout/hoats.lef (pins and obstructions, from Magic's `lef write -hide`), both from layout/views.tcl.
+layout/hoats.tcl places the five leaves into one top cell, hoats, 142.1 um by 108.2 um (15,382 um2). The buffer takes the right side and sets the height. Left of it the feedback row stands on end, so that its vdd, v, pbias, vogen and vss straps run the full height, and beyond a vertical vo channel the offset generator sits above the extractor and the start-up. vo runs in metal3 between two vss tracks from the buffer's input up to the offset generator, and reaches the start-up and the buffer in metal4 between vss lines. Every other connection is a straight metal4 line onto a feedback strap, except Q12's gate, which leaves the offset generator's right edge in metal3 above the feedback row and meets the v strap's upper end. vss is one strap along the bottom edge and vdd one along the top, each leaf's own supply straps reach them, and every substrate tap of every leaf is on vss. `make layout` writes build/layout/hoats.gds and the LEF abstract build/layout/hoats.lef (pins and obstructions, from Magic's `lef write -hide`), both from layout/views.tcl.
 
 | Pin | Layer | Edge |
 |---|---|---|
@@ -134,7 +134,7 @@ tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model
 
 benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
-signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
+signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, the lowest supply rejection from 10 Hz to 10 MHz through the mux, vout's move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back (both open in signoff/pending), and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
 
 ## Results
 
@@ -316,7 +316,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | signoff/hoats_macro.toml | analog | DRC, LVS against the hierarchical netlist of xschem/hoats.sch, extraction and LEF of the whole macro, the accuracy row on the whole extracted channel (leaves and the wiring between them) at the three corners and -40, 27 and 125 C, the macro's area as a printed target, and the macro's planted layout fault |
 | signoff/hoats_multi.toml | models | the multi-site version's own rows at the three corners with vccd at 1.8, 1.62 and 1.98 V, with the five drawn leaves extracted and the level shifter and alive leaves as schematics, the sequencer in the loop, the sequencer's bench, reset test and flow at no corner, and the planted faults of the level shifter and the sequencer |
 
-signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, and pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
+signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards), and psrr_band the lowest supply rejection from 10 Hz to 10 MHz (at least 50 dB, open in signoff/pending). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
 
 The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail. buffer_input_at_vss moves the via of the buffer's input line in the macro from the vo track onto the vss track beside it, so LVS of hoats must fail. shifter_pull_removed takes the off-state pull out of the level shifter's schematic, so the hub's own switch gate rises while vccd is below 1.2 V and power_up_overlap must fail. bbm_count_zero sets the sequencer's break-before-make count to 0, which leaves one cycle between switches, and sequencer_bench must fail.
 
