@@ -461,8 +461,8 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - 105
      - 10.5 us
    * - recovery (RECOVER_CYCLES), from alive's return, restarted while alive is low
-     - 110
-     - 11 us
+     - 90
+     - 9 us
 
 ::
 
