@@ -13,7 +13,7 @@ xshift4 vdd vccd switch_on4 gate4 vss hoats_shifter
 * OWN CORE, FIFTH SITE AND BUFFER BIAS
 xcore vdd v vs vo4 vogen pbias vss hoats_core
 xstartup vdd en v vo4 vogen pbias vss hoats_startup
-xalive vdd vccd vogen alive vss hoats_alive
+xalive vdd vccd en vogen vs pbias alive vss hoats_alive
 
 * PASS SWITCHES
 * W 1, L 0.5 is 2.8 to 3.7 kOhm closed (ss_cold and ff_hot, vo 0.55 to 0.95 V), a pole above 100 MHz with the mux node.

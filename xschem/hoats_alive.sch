@@ -4,42 +4,231 @@ K {}
 V {}
 S {}
 E {}
-T {MA1 copies the start-up detector's release device, so dead falls once vogen is up and the core conducts.} -60 -290 0 0 0.3 0.3 {}
-T {With vdd down or en low, vogen sits at vss and MA2 holds dead at vccd, so alive is low.} -60 -260 0 0 0.3 0.3 {}
-T {MA5 opens the pull-down as soon as vdd falls below its threshold, because vogen decays for about 9 us after vdd collapses.} -60 -320 0 0 0.3 0.3 {}
-T {MA3 is long and MA4 wide, so alive stays low while dead trails a vccd ramp.} -60 -230 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -130 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 -100 0 0 {name=p1 lab=vccd}
-C {iopin.sym} -200 -70 0 0 {name=p2 lab=vogen}
-C {iopin.sym} -200 -40 0 0 {name=p3 lab=alive}
-C {iopin.sym} -200 -10 0 0 {name=p4 lab=vss}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=vccd}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=en}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=vogen}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=vs}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=pbias}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=alive}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
+T {alive is high only while the hub core has released (MA1), vdd is above a threshold voltage (MA5) and the supply sense reads good (MA6).} -60 -560 0 0 0.3 0.3 {}
+T {With vdd down or en low, vogen sits at vss and MA2 holds dead at vccd, so alive is low.} -60 -530 0 0 0.3 0.3 {}
+T {MA3 is long and MA4 wide, so alive stays low while dead trails a vccd ramp.} -60 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {as the detector's MS2} 40 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dead}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vogen}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MA2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {weak load on vccd, 250 nA while alive} 340 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vccd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=dead}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vccd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MA3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {long, weaker than MA2 as vccd ramps} 640 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vccd}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=dead}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=alive}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vccd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MA4 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {wide, holds alive low once dead passes its threshold} 940 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=alive}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=dead}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
+T {as the start-up detector's MS2} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MA5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {vdd present, in series with MA1} 40 130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 120 0 1 {name=l17 lab=sense}
-C {lab_pin.sym} -20 150 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} 20 180 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 150 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 20 120 0 1 {name=l5 lab=sense}
+C {lab_pin.sym} -20 150 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 20 180 0 1 {name=l7 lab=present}
+C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
+T {vdd present, fast on a collapse} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MA6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l9 lab=present}
+C {lab_pin.sym} -20 300 0 0 {name=l10 lab=good}
+C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
+T {as MA5, supply sense in series} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 150 0 0 {name=MA7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=l134 lab=vccd}
+C {lab_pin.sym} 280 150 0 0 {name=l135 lab=good}
+C {lab_pin.sym} 320 180 0 1 {name=l136 lab=dead}
+C {lab_pin.sym} 320 150 0 1 {name=l137 lab=vccd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MA2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=vccd}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l15 lab=dead}
+C {lab_pin.sym} 320 0 0 1 {name=l16 lab=vccd}
+T {weak load on vccd, 250 nA while alive} 340 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MA3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=vccd}
+C {lab_pin.sym} 580 0 0 0 {name=l18 lab=dead}
+C {lab_pin.sym} 620 30 0 1 {name=l19 lab=alive}
+C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vccd}
+T {long, weaker than MA2 as vccd ramps} 640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MA4 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l21 lab=alive}
+C {lab_pin.sym} 880 0 0 0 {name=l22 lab=dead}
+C {lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l24 lab=vss}
+T {wide, holds alive low once dead passes its threshold} 940 -20 0 0 0.2 0.2 {}
+T {The divider sets the trip at about 2.65 vs, which tracks the core's own headroom over process. RH is shorted while bad, for hysteresis.} -60 500 0 0 0.3 0.3 {}
+T {CT and CB copy the resistive ratio, so the tap follows a fast dip of vdd.} -60 530 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 650 0 0 {name=RT1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 620 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 0 680 0 1 {name=l26 lab=top1}
+C {lab_pin.sym} -20 650 0 0 {name=l27 lab=vss}
+T {556 kOhm unit, 0.5 uA from 3.63 V in all} 20 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 650 0 0 {name=RT2 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 150 620 0 1 {name=l28 lab=top1}
+C {lab_pin.sym} 150 680 0 1 {name=l29 lab=top2}
+C {lab_pin.sym} 130 650 0 0 {name=l30 lab=vss}
+T {as RT1} 170 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 650 0 0 {name=RT3 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 620 0 1 {name=l31 lab=top2}
+C {lab_pin.sym} 300 680 0 1 {name=l32 lab=top3}
+C {lab_pin.sym} 280 650 0 0 {name=l33 lab=vss}
+T {as RT1} 320 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 650 0 0 {name=RT4 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 620 0 1 {name=l34 lab=top3}
+C {lab_pin.sym} 450 680 0 1 {name=l35 lab=top4}
+C {lab_pin.sym} 430 650 0 0 {name=l36 lab=vss}
+T {as RT1} 470 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 650 0 0 {name=RT5 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 620 0 1 {name=l37 lab=top4}
+C {lab_pin.sym} 600 680 0 1 {name=l38 lab=top5}
+C {lab_pin.sym} 580 650 0 0 {name=l39 lab=vss}
+T {as RT1} 620 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 750 650 0 0 {name=RT6 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 750 620 0 1 {name=l40 lab=top5}
+C {lab_pin.sym} 750 680 0 1 {name=l41 lab=top6}
+C {lab_pin.sym} 730 650 0 0 {name=l42 lab=vss}
+T {as RT1} 770 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 650 0 0 {name=RT7 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 620 0 1 {name=l43 lab=top6}
+C {lab_pin.sym} 900 680 0 1 {name=l44 lab=tap}
+C {lab_pin.sym} 880 650 0 0 {name=l45 lab=vss}
+T {as RT1} 920 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=RB1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 1 {name=l46 lab=tap}
+C {lab_pin.sym} 0 830 0 1 {name=l47 lab=bottom1}
+C {lab_pin.sym} -20 800 0 0 {name=l48 lab=vss}
+T {as RT1} 20 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 800 0 0 {name=RB2 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 150 770 0 1 {name=l49 lab=bottom1}
+C {lab_pin.sym} 150 830 0 1 {name=l50 lab=bottom2}
+C {lab_pin.sym} 130 800 0 0 {name=l51 lab=vss}
+T {as RT1} 170 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 800 0 0 {name=RB3 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 770 0 1 {name=l52 lab=bottom2}
+C {lab_pin.sym} 300 830 0 1 {name=l53 lab=bottom3}
+C {lab_pin.sym} 280 800 0 0 {name=l54 lab=vss}
+T {as RT1} 320 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 800 0 0 {name=RB4 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 770 0 1 {name=l55 lab=bottom3}
+C {lab_pin.sym} 450 830 0 1 {name=l56 lab=bottom4}
+C {lab_pin.sym} 430 800 0 0 {name=l57 lab=vss}
+T {as RT1} 470 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RB5 L=509 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 770 0 1 {name=l58 lab=bottom4}
+C {lab_pin.sym} 600 830 0 1 {name=l59 lab=lower}
+C {lab_pin.sym} 580 800 0 0 {name=l60 lab=vss}
+T {trims the ratio to 2.65} 620 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RH L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 770 0 1 {name=l61 lab=lower}
+C {lab_pin.sym} 800 830 0 1 {name=l62 lab=foot}
+C {lab_pin.sym} 780 800 0 0 {name=l63 lab=vss}
+T {hysteresis, 1% of the ratio (about 30 mV)} 820 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 1 {name=l64 lab=lower}
+C {lab_pin.sym} 980 800 0 0 {name=l65 lab=bad}
+C {lab_pin.sym} 1020 830 0 1 {name=l66 lab=foot}
+C {lab_pin.sym} 1020 800 0 1 {name=l67 lab=vss}
+T {shorts RH while bad} 1040 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 800 0 0 {name=MEN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l68 lab=foot}
+C {lab_pin.sym} 1280 800 0 0 {name=l69 lab=en}
+C {lab_pin.sym} 1320 830 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1320 800 0 1 {name=l71 lab=vss}
+T {opens the divider with en low, off current} 1340 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 920 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 0 980 0 1 {name=l73 lab=tap}
+T {matches RT to CB} 20 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 950 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 150 920 0 1 {name=l74 lab=tap}
+C {lab_pin.sym} 150 980 0 1 {name=l75 lab=vss}
+T {swamps the comparator's gate} 170 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=MC0 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} -20 1150 0 0 {name=l77 lab=pbias}
+C {lab_pin.sym} 20 1180 0 1 {name=l78 lab=tail}
+C {lab_pin.sym} 20 1150 0 1 {name=l79 lab=vdd}
+T {tail from the core's pbias, 1/8 of Q10} 40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1300 0 0 {name=MC1 L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l80 lab=tail}
+C {lab_pin.sym} -20 1300 0 0 {name=l81 lab=tap}
+C {lab_pin.sym} 20 1330 0 1 {name=l82 lab=na}
+C {lab_pin.sym} 20 1300 0 1 {name=l83 lab=tail}
+T {input pair, 8 um2 for offset} 40 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1300 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l84 lab=tail}
+C {lab_pin.sym} 280 1300 0 0 {name=l85 lab=vs}
+C {lab_pin.sym} 320 1330 0 1 {name=l86 lab=cmp}
+C {lab_pin.sym} 320 1300 0 1 {name=l87 lab=tail}
+T {as MC1} 340 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1450 0 0 {name=MC3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l88 lab=na}
+C {lab_pin.sym} -20 1450 0 0 {name=l89 lab=na}
+C {lab_pin.sym} 20 1480 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 20 1450 0 1 {name=l91 lab=vss}
+T {mirror load, long for matching} 40 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1450 0 0 {name=MC4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1420 0 1 {name=l92 lab=cmp}
+C {lab_pin.sym} 280 1450 0 0 {name=l93 lab=na}
+C {lab_pin.sym} 320 1480 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 320 1450 0 1 {name=l95 lab=vss}
+T {as MC3} 340 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MC5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l96 lab=bad}
+C {lab_pin.sym} 580 1300 0 0 {name=l97 lab=cmp}
+C {lab_pin.sym} 620 1330 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 620 1300 0 1 {name=l99 lab=vss}
+T {second stage} 640 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1150 0 0 {name=MC6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 580 1150 0 0 {name=l101 lab=pbias}
+C {lab_pin.sym} 620 1180 0 1 {name=l102 lab=bad}
+C {lab_pin.sym} 620 1150 0 1 {name=l103 lab=vdd}
+T {second stage load from pbias} 640 1130 0 0 0.2 0.2 {}
+T {good falls at once through MS2 and rises only through the pbias current of MS3 into CS, so a short trip keeps MA6 open for about 1 us.} -60 1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} -20 1750 0 0 {name=l105 lab=pbias}
+C {lab_pin.sym} 20 1780 0 1 {name=l106 lab=charge}
+C {lab_pin.sym} 20 1750 0 1 {name=l107 lab=vdd}
+T {slow pull-up from pbias} 40 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1750 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1720 0 1 {name=l108 lab=charge}
+C {lab_pin.sym} 280 1750 0 0 {name=l109 lab=bad}
+C {lab_pin.sym} 320 1780 0 1 {name=l110 lab=good}
+C {lab_pin.sym} 320 1750 0 1 {name=l111 lab=vdd}
+T {switch} 340 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1750 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1720 0 1 {name=l112 lab=good}
+C {lab_pin.sym} 580 1750 0 0 {name=l113 lab=bad}
+C {lab_pin.sym} 620 1780 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 620 1750 0 1 {name=l115 lab=vss}
+T {fast pull-down} 640 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1750 0 0 {name=CS model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1720 0 1 {name=l116 lab=good}
+C {lab_pin.sym} 900 1780 0 1 {name=l117 lab=vss}
+T {sets the stretch} 920 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1950 0 0 {name=MI1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1920 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} -20 1950 0 0 {name=l119 lab=en}
+C {lab_pin.sym} 20 1980 0 1 {name=l120 lab=enb}
+C {lab_pin.sym} 20 1950 0 1 {name=l121 lab=vdd}
+T {inverter on en} 40 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1950 0 0 {name=MI2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1920 0 1 {name=l122 lab=enb}
+C {lab_pin.sym} 280 1950 0 0 {name=l123 lab=en}
+C {lab_pin.sym} 320 1980 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 320 1950 0 1 {name=l125 lab=vss}
+T {inverter on en} 340 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1950 0 0 {name=MZ1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1920 0 1 {name=l126 lab=cmp}
+C {lab_pin.sym} 580 1950 0 0 {name=l127 lab=enb}
+C {lab_pin.sym} 620 1980 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 620 1950 0 1 {name=l129 lab=vss}
+T {holds cmp low with en low} 640 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1950 0 0 {name=MZ2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1920 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 880 1950 0 0 {name=l131 lab=en}
+C {lab_pin.sym} 920 1980 0 1 {name=l132 lab=bad}
+C {lab_pin.sym} 920 1950 0 1 {name=l133 lab=vdd}
+T {holds bad high with en low} 940 1930 0 0 0.2 0.2 {}
