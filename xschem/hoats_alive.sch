@@ -12,7 +12,7 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=vs}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=pbias}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=alive}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-T {alive is high only while the hub core has released (MA1), vdd is above a threshold voltage (MA5) and the supply sense reads good (MA6).} -60 -560 0 0 0.3 0.3 {}
+T {alive is high only while the hub's core has released (MA1) and the supply sense reads good (MA6, MA7). The release stays in series, because the sense reads good whenever vdd is up, even with the core off.} -60 -560 0 0 0.3 0.3 {}
 T {With vdd down or en low, vogen sits at vss and MA2 holds dead at vccd, so alive is low.} -60 -530 0 0 0.3 0.3 {}
 T {MA3 is long and MA4 wide, so alive stays low while dead trails a vccd ramp.} -60 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -21,18 +21,27 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vogen}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {as the start-up detector's MS2} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MA5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=sense}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=present}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {vdd present, fast on a collapse} 40 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MA6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l9 lab=present}
+C {lab_pin.sym} 20 270 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=good}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {as MA5, supply sense in series} 40 280 0 0 0.2 0.2 {}
+T {small, so that little charge lands on sense as it opens} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 150 0 0 {name=MV1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l150 lab=vccd}
+C {lab_pin.sym} 580 150 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 620 180 0 1 {name=l152 lab=collapse}
+C {lab_pin.sym} 620 150 0 1 {name=l153 lab=vccd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=MV2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l154 lab=collapse}
+C {lab_pin.sym} 580 300 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 620 330 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 620 300 0 1 {name=l157 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MG L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l158 lab=good}
+C {lab_pin.sym} 880 300 0 0 {name=l159 lab=collapse}
+C {lab_pin.sym} 920 330 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 920 300 0 1 {name=l161 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 150 0 0 {name=MA7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l134 lab=vccd}
 C {lab_pin.sym} 280 150 0 0 {name=l135 lab=good}
@@ -56,13 +65,13 @@ C {lab_pin.sym} 880 0 0 0 {name=l22 lab=dead}
 C {lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l24 lab=vss}
 T {wide, holds alive low once dead passes its threshold} 940 -20 0 0 0.2 0.2 {}
-T {The divider sets the trip at about 2.65 vs, which tracks the core's own headroom over process. RH is shorted while bad, for hysteresis.} -60 500 0 0 0.3 0.3 {}
+T {The comparator trips when the tap falls to about 90 mV above vs, at vdd of about 2.6 vs. The trip then falls with the core's own headroom over process and temperature. RH is shorted while bad, for hysteresis.} -60 500 0 0 0.3 0.3 {}
 T {CT and CB copy the resistive ratio, so the tap follows a fast dip of vdd.} -60 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 650 0 0 {name=RT1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 680 0 1 {name=l26 lab=top1}
 C {lab_pin.sym} -20 650 0 0 {name=l27 lab=vss}
-T {556 kOhm unit, 0.5 uA from 3.63 V in all} 20 630 0 0 0.2 0.2 {}
+T {556 kOhm units, 0.55 uA from 3.63 V in all} 20 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 150 650 0 0 {name=RT2 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 150 620 0 1 {name=l28 lab=top1}
 C {lab_pin.sym} 150 680 0 1 {name=l29 lab=top2}
@@ -117,12 +126,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RB5 L=509 model=res_high
 C {lab_pin.sym} 600 770 0 1 {name=l58 lab=bottom4}
 C {lab_pin.sym} 600 830 0 1 {name=l59 lab=lower}
 C {lab_pin.sym} 580 800 0 0 {name=l60 lab=vss}
-T {trims the ratio to 2.65} 620 780 0 0 0.2 0.2 {}
+T {sets the trip at 2.70 V at tt, 27 C} 620 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RH L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 770 0 1 {name=l61 lab=lower}
 C {lab_pin.sym} 800 830 0 1 {name=l62 lab=foot}
 C {lab_pin.sym} 780 800 0 0 {name=l63 lab=vss}
-T {hysteresis, 1% of the ratio (about 30 mV)} 820 780 0 0 0.2 0.2 {}
+T {hysteresis, 0.9% of the ratio, 25 mV of vdd} 820 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l64 lab=lower}
 C {lab_pin.sym} 980 800 0 0 {name=l65 lab=bad}
@@ -134,33 +143,52 @@ C {lab_pin.sym} 1320 770 0 1 {name=l68 lab=foot}
 C {lab_pin.sym} 1280 800 0 0 {name=l69 lab=en}
 C {lab_pin.sym} 1320 830 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l71 lab=vss}
-T {opens the divider with en low, off current} 1340 780 0 0 0.2 0.2 {}
+T {opens the divider with en low} 1340 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 920 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 0 980 0 1 {name=l73 lab=tap}
-T {matches RT to CB} 20 930 0 0 0.2 0.2 {}
+T {CT to CB as the resistive ratio} 20 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 950 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 920 0 1 {name=l74 lab=tap}
 C {lab_pin.sym} 150 980 0 1 {name=l75 lab=vss}
-T {swamps the comparator's gate} 170 930 0 0 0.2 0.2 {}
+T {swamps MC1's gate} 170 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 950 0 0 {name=RP1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 450 920 0 1 {name=l138 lab=pbias}
+C {lab_pin.sym} 450 980 0 1 {name=l139 lab=bias1}
+C {lab_pin.sym} 430 950 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 950 0 0 {name=RP2 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 920 0 1 {name=l141 lab=bias1}
+C {lab_pin.sym} 600 980 0 1 {name=l142 lab=bias2}
+C {lab_pin.sym} 580 950 0 0 {name=l143 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 750 950 0 0 {name=RP3 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 750 920 0 1 {name=l144 lab=bias2}
+C {lab_pin.sym} 750 980 0 1 {name=l145 lab=bias3}
+C {lab_pin.sym} 730 950 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 950 0 0 {name=RP4 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 920 0 1 {name=l147 lab=bias3}
+C {lab_pin.sym} 900 980 0 1 {name=l148 lab=bias}
+C {lab_pin.sym} 880 950 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 950 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 920 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 1100 980 0 1 {name=l151 lab=bias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=MC0 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} -20 1150 0 0 {name=l77 lab=pbias}
+C {lab_pin.sym} -20 1150 0 0 {name=l77 lab=bias}
 C {lab_pin.sym} 20 1180 0 1 {name=l78 lab=tail}
 C {lab_pin.sym} 20 1150 0 1 {name=l79 lab=vdd}
-T {tail from the core's pbias, 1/8 of Q10} 40 1130 0 0 0.2 0.2 {}
+T {tail, a 24th of Q10's W/L} 40 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1300 0 0 {name=MC1 L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l80 lab=tail}
 C {lab_pin.sym} -20 1300 0 0 {name=l81 lab=tap}
 C {lab_pin.sym} 20 1330 0 1 {name=l82 lab=na}
 C {lab_pin.sym} 20 1300 0 1 {name=l83 lab=tail}
-T {input pair, 8 um2 for offset} 40 1280 0 0 0.2 0.2 {}
+T {ten times MC2, so the tap trips above vs by an offset that rises with temperature against vs's fall} 40 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1300 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l84 lab=tail}
 C {lab_pin.sym} 280 1300 0 0 {name=l85 lab=vs}
 C {lab_pin.sym} 320 1330 0 1 {name=l86 lab=cmp}
 C {lab_pin.sym} 320 1300 0 1 {name=l87 lab=tail}
-T {as MC1} 340 1280 0 0 0.2 0.2 {}
+T {long for matching} 340 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1450 0 0 {name=MC3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1420 0 1 {name=l88 lab=na}
 C {lab_pin.sym} -20 1450 0 0 {name=l89 lab=na}
@@ -178,36 +206,36 @@ C {lab_pin.sym} 620 1270 0 1 {name=l96 lab=bad}
 C {lab_pin.sym} 580 1300 0 0 {name=l97 lab=cmp}
 C {lab_pin.sym} 620 1330 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 620 1300 0 1 {name=l99 lab=vss}
-T {second stage} 640 1280 0 0 0.2 0.2 {}
+T {second stage, fast pull-down of bad} 640 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1150 0 0 {name=MC6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1120 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 580 1150 0 0 {name=l101 lab=pbias}
+C {lab_pin.sym} 580 1150 0 0 {name=l101 lab=bias}
 C {lab_pin.sym} 620 1180 0 1 {name=l102 lab=bad}
 C {lab_pin.sym} 620 1150 0 1 {name=l103 lab=vdd}
-T {second stage load from pbias} 640 1130 0 0 0.2 0.2 {}
-T {good falls at once through MS2 and rises only through the pbias current of MS3 into CS, so a short trip keeps MA6 open for about 1 us.} -60 1600 0 0 0.3 0.3 {}
+T {weak pull-up of bad, as MC0} 640 1130 0 0 0.2 0.2 {}
+T {good falls at once through MS2 or MG and rises only through MS3's current into CS, so any trip holds alive low for at least 200 ns.} -60 1600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} -20 1750 0 0 {name=l105 lab=pbias}
+C {lab_pin.sym} -20 1750 0 0 {name=l105 lab=bias}
 C {lab_pin.sym} 20 1780 0 1 {name=l106 lab=charge}
 C {lab_pin.sym} 20 1750 0 1 {name=l107 lab=vdd}
-T {slow pull-up from pbias} 40 1730 0 0 0.2 0.2 {}
+T {long, a slow charge of CS} 40 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1750 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 1720 0 1 {name=l108 lab=charge}
 C {lab_pin.sym} 280 1750 0 0 {name=l109 lab=bad}
 C {lab_pin.sym} 320 1780 0 1 {name=l110 lab=good}
 C {lab_pin.sym} 320 1750 0 1 {name=l111 lab=vdd}
-T {switch} 340 1730 0 0 0.2 0.2 {}
+T {passes MS3's current while bad is low} 340 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1750 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1720 0 1 {name=l112 lab=good}
 C {lab_pin.sym} 580 1750 0 0 {name=l113 lab=bad}
 C {lab_pin.sym} 620 1780 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 620 1750 0 1 {name=l115 lab=vss}
-T {fast pull-down} 640 1730 0 0 0.2 0.2 {}
+T {empties CS within a few ns of bad} 640 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1750 0 0 {name=CS model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 1720 0 1 {name=l116 lab=good}
 C {lab_pin.sym} 900 1780 0 1 {name=l117 lab=vss}
-T {sets the stretch} 920 1730 0 0 0.2 0.2 {}
+T {sets the stretch with MS3} 920 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1950 0 0 {name=MI1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1920 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} -20 1950 0 0 {name=l119 lab=en}
@@ -232,3 +260,10 @@ C {lab_pin.sym} 880 1950 0 0 {name=l131 lab=en}
 C {lab_pin.sym} 920 1980 0 1 {name=l132 lab=bad}
 C {lab_pin.sym} 920 1950 0 1 {name=l133 lab=vdd}
 T {holds bad high with en low} 940 1930 0 0 0.2 0.2 {}
+T {strong, so that collapse rises once vdd falls below about 1 V} 640 130 0 0 0.2 0.2 {}
+T {weak, collapse is low while vdd is up} 640 280 0 0 0.2 0.2 {}
+T {empties CS at once when vdd collapses, faster than the comparator can see it} 940 280 0 0 0.2 0.2 {}
+T {holds dead at vccd while good is low} 340 130 0 0 0.2 0.2 {}
+T {RP1 to RP4 and CP keep the charge of the comparator's switching off the core's pbias, which also biases the buffer.} -60 560 0 0 0.3 0.3 {}
+T {2.2 MOhm in all} 470 930 0 0 0.2 0.2 {}
+T {0.3 pF to vdd, 0.6 us with RP1 to RP4} 1120 930 0 0 0.2 0.2 {}
