@@ -381,7 +381,7 @@ Four sites share one buffer. Each site is the channel's core and start-up with a
     vss ── star return, both sides of vo ─► vss              ├─ mux ─► buffer ─► vout
     en  ◄───────────────────────────────── en                │           ▲ pbias
                        own core ─ vo4 ─ RC ► switch4 ────────┘ own core ─┘
-                       own core's vogen ─► alive (vccd)
+                       own core's vogen, vs, vdd ─► alive (vccd)
           sensor_en, switch_on0..4 (vccd) ─► level shifters ─► en, switch gates (3.3 V)
 
 .. list-table::
@@ -413,7 +413,7 @@ Four sites share one buffer. Each site is the channel's core and start-up with a
      - the selected core's threshold, into the ADC's switch and 2 pF, 0 V with sensor_en low
    * - alive
      - output, vccd
-     - high once the hub's core conducts, low while vdd is off or sensor_en is low
+     - high once the hub's core conducts and vdd is above the brown-out trip, low while vdd is below the trip or off, or sensor_en is low. Each fall lasts at least 200 ns.
 
 The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and switch_on0 to switch_on4 and tells the ADC when to read.
 

@@ -193,3 +193,14 @@ The input filter moved from behind the switches to every core (hoats_filter at e
 * Offset taken by rounding noise. The buffer's offset is one figure for the run, vout less the mux node at the end of the longest ready window. Nine windows are 68.9 us long, so a float comparison of their lengths picked one by rounding. Fix: lengths are compared to the nanosecond and the earliest of equals wins.
 * Planted logic fault with fuzz. The patch bbm_count_zero took the SETTLE_CYCLES line as context, so it applied only with fuzz 2 once that line changed. Fix: the patch is refreshed with every change of the counts, and applies cleanly.
 
+
+The supply-good alive
+---------------------
+
+hoats_alive now compares a divided vdd with vs of the hub's own core and keeps the release on vogen in series (R30). The trip sits near 2.6 vs, which falls with temperature and process as the core's own headroom does (R24, R31). A trip empties a small capacitor at once, and alive returns only after it has charged again from a pbias copy, so that no fall is shorter than a housekeeping clock period (R25). Figures come from `signoff sim signoff/hoats_multi.toml` of the brownout and alive_dips benches on commit c88b3ed, the drawn leaves extracted and the interface leaves as schematics, unless a scratch run is named. These came up on the way.
+
+* False alive on the ramp. With MA6 of W 4 in series with the release, a mismatch sample at ss_cold raised alive for 40 ns at 8.1 us, on the supply ramp and with vogen at 25 mV (scratch rerun of the brownout deck of that sample). As good fell from 2.5 V, MA6 threw its charge onto sense, which went to -0.56 V, so MA1 conducted with its gate at vss and pulled dead to 0.33 V. Fix: MA6 is W 1, and MA7 holds dead at vccd while good is low. The five samples at ss_cold now see alive rise first at 15.9 to 17.2 us, after the core has settled.
+* Trip too close to the ss_cold supply. The first divider put the trip at 2.78 V at tt, 27 C and 2.88 V at ss_cold, -40 C, where alive rose again at 2.955 V on the 10 mV/us ramp, 15 mV below the corner's own supply, so one sample more could have held alive low at ss_cold for good. Fix: RB5 from L 367 to L 509, and CT to match. The trip is now 2.70 V at tt, 27 C and 2.80 V at ss_cold, -40 C, and alive rises again at 2.90 V at most over the samples at ss_cold.
+* Trip kicked the hub's pbias. The comparator's second-stage load and the stretch pull-up had their gates on pbias, and bad's 2.6 V swing moved pbias by about 6 mV as they left saturation. vout jumped by +0.4 mV and then -0.22 mV at the trip, which the bench read as vout leaving its band 34 mV below the trip in one sample at ff_hot (scratch rerun of that sample's deck). Fix: the three gates take a local bias through 2.2 MOhm (RP1 to RP4) with 0.3 pF to vdd (CP). The samples at ff_hot now read the failure supply at 2.29 to 2.31 V, as the nominal corner does.
+* Short alive on a collapse. MA5, a device gated by vdd in series with the release, opened only while vdd was below its threshold, so a 300 ns dip that fell to 0.5 V and rose slowly to 2.0 V before it returned held alive low for 103 ns at ff_hot, 125 C (scratch dip deck), short enough to fall between two clock edges. Fix: MA5 is replaced by a detector of a collapsed vdd on vccd (MV1, MV2) that empties the stretch capacitor through MG, so a collapse goes through the same stretch as a trip.
+* Bench trap. A measure that fails leaves the vector of the same name untouched in ngspice, so the brownout deck sets t_trip to 0 first and counts a fall missed down to 2.0 V as a trip at 2.0 V. The planted fault then gives a failing figure instead of a void run.

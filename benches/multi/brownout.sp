@@ -1,13 +1,14 @@
-* HOATS multi-site brown-out, vdd falling slowly from 3.63 V to 2.0 V and back with site 0 selected
+* HOATS multi-site brown-out, vdd falling slowly from 3.63 V to 2.0 V and back to its own level, site 0 selected
 .include ../../spice/hoats_multi.spice
 .include ../adc_input.spice
 .param ramp=10u settle=40u rate=10k
 .param fall_start={1u + ramp + settle} fall_end={fall_start + (3.63 - 2.0) / rate}
-.param rise_end={fall_end + 1u + (3.63 - 2.0) / rate}
+.param rise_end={fall_end + 1u + (vdd - 2.0) / rate}
 
 * SUPPLIES AND ADC CLOCK
-* vdd rises to 3.63 V whatever the corner's own supply, falls to 2.0 V at 10 mV/us and rises again.
-vsupply supply 0 pwl(0 0 1u 0 {1u + ramp} 3.63 {fall_start} 3.63 {fall_end} 2.0 {fall_end + 1u} 2.0 {rise_end} 3.63)
+* vdd rises to 3.63 V whatever the corner's own supply, falls to 2.0 V at 10 mV/us and rises again to the corner's supply.
+vsupply supply 0 pwl(0 0 1u 0 {1u + ramp} 3.63 {fall_start} 3.63 {fall_end} 2.0 {fall_end + 1u} 2.0 {rise_end} {vdd}
++ {rise_end + settle} {vdd})
 rsupply supply vdd 10
 vlogic logic 0 {vccd}
 rlogic logic vccd 10
@@ -39,7 +40,7 @@ xalive_copy vdd_alive vccd en_copy vogen_copy vs_copy pbias_copy alive_copy 0 ho
 
 .control
 save v(vdd) v(vout) v(alive) i(vmeter)
-tran 100n 380u 0 100n
+tran 100n 420u 0 100n
 let half = @vlogic[dc] / 2
 
 * REFERENCE AT 3.3 V
@@ -68,8 +69,9 @@ end
 * ALIVE'S CURRENT AT 3.63 V
 meas tran alive_current avg i(vmeter) from=t_alive to=t_top
 
-* no figure unless alive was up at 3.3 V
-if alive_ref > half
+* no figure unless alive was up at 3.3 V and is up again at the corner's supply
+let alive_end = v(alive)[length(time) - 1]
+if (alive_ref > half) & (alive_end > half)
   let margin_mv = 1000 * (trip_v - fail_v)
   let alive_current_ua = 1e6 * alive_current
   print trip_v
