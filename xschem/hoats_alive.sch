@@ -65,7 +65,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l22 lab=dead}
 C {lab_pin.sym} 920 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l24 lab=vss}
 T {wide, holds alive low once dead passes its threshold} 940 -20 0 0 0.2 0.2 {}
-T {The comparator trips when the tap falls to about 90 mV above vs, at vdd of about 2.6 vs. The trip then falls with the core's own headroom over process and temperature. RH is shorted while bad, for hysteresis.} -60 500 0 0 0.3 0.3 {}
+T {The comparator trips when the tap falls to about 170 mV above vs, at vdd of about 2.6 vs. The trip then falls with the core's own headroom over process and temperature. RH is shorted while bad, for hysteresis.} -60 500 0 0 0.3 0.3 {}
 T {CT and CB copy the resistive ratio, so the tap follows a fast dip of vdd.} -60 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 650 0 0 {name=RT1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 1 {name=l25 lab=vdd}
@@ -122,11 +122,11 @@ C {lab_pin.sym} 450 770 0 1 {name=l55 lab=bottom3}
 C {lab_pin.sym} 450 830 0 1 {name=l56 lab=bottom4}
 C {lab_pin.sym} 430 800 0 0 {name=l57 lab=vss}
 T {as RT1} 470 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RB5 L=509 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RB5 L=905 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 1 {name=l58 lab=bottom4}
 C {lab_pin.sym} 600 830 0 1 {name=l59 lab=lower}
 C {lab_pin.sym} 580 800 0 0 {name=l60 lab=vss}
-T {sets the trip at 2.70 V at tt, 27 C} 620 780 0 0 0.2 0.2 {}
+T {sets the trip at 2.68 V at tt, 27 C} 620 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RH L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 770 0 1 {name=l61 lab=lower}
 C {lab_pin.sym} 800 830 0 1 {name=l62 lab=foot}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1280 800 0 0 {name=l69 lab=en}
 C {lab_pin.sym} 1320 830 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l71 lab=vss}
 T {opens the divider with en low} 1340 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=CT model=cap_mim_m3_1 W=8.9 L=8.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 920 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 0 980 0 1 {name=l73 lab=tap}
 T {CT to CB as the resistive ratio} 20 930 0 0 0.2 0.2 {}
@@ -171,48 +171,66 @@ C {lab_pin.sym} 880 950 0 0 {name=l149 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 950 0 0 {name=CP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 920 0 1 {name=l150 lab=vdd}
 C {lab_pin.sym} 1100 980 0 1 {name=l151 lab=bias}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=MC0 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1120 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} -20 1150 0 0 {name=l77 lab=bias}
-C {lab_pin.sym} 20 1180 0 1 {name=l78 lab=tail}
-C {lab_pin.sym} 20 1150 0 1 {name=l79 lab=vdd}
-T {tail, a 24th of Q10's W/L} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1300 0 0 {name=MC1 L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l80 lab=tail}
-C {lab_pin.sym} -20 1300 0 0 {name=l81 lab=tap}
-C {lab_pin.sym} 20 1330 0 1 {name=l82 lab=na}
-C {lab_pin.sym} 20 1300 0 1 {name=l83 lab=tail}
-T {ten times MC2, so the tap trips above vs by an offset that rises with temperature against vs's fall} 40 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1300 0 0 {name=MC2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 1 {name=l84 lab=tail}
-C {lab_pin.sym} 280 1300 0 0 {name=l85 lab=vs}
-C {lab_pin.sym} 320 1330 0 1 {name=l86 lab=cmp}
-C {lab_pin.sym} 320 1300 0 1 {name=l87 lab=tail}
-T {long for matching} 340 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1450 0 0 {name=MC3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1420 0 1 {name=l88 lab=na}
-C {lab_pin.sym} -20 1450 0 0 {name=l89 lab=na}
-C {lab_pin.sym} 20 1480 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 20 1450 0 1 {name=l91 lab=vss}
-T {mirror load, long for matching} 40 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1450 0 0 {name=MC4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1420 0 1 {name=l92 lab=cmp}
-C {lab_pin.sym} 280 1450 0 0 {name=l93 lab=na}
-C {lab_pin.sym} 320 1480 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 320 1450 0 1 {name=l95 lab=vss}
-T {as MC3} 340 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MC5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=l96 lab=bad}
-C {lab_pin.sym} 580 1300 0 0 {name=l97 lab=cmp}
-C {lab_pin.sym} 620 1330 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 620 1300 0 1 {name=l99 lab=vss}
-T {second stage, fast pull-down of bad} 640 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1150 0 0 {name=MC6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1120 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 580 1150 0 0 {name=l101 lab=bias}
-C {lab_pin.sym} 620 1180 0 1 {name=l102 lab=bad}
-C {lab_pin.sym} 620 1150 0 1 {name=l103 lab=vdd}
-T {weak pull-up of bad, as MC0} 640 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1150 0 0 {name=MB1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} -20 1150 0 0 {name=l202 lab=bias}
+C {lab_pin.sym} 20 1180 0 1 {name=l203 lab=nbias}
+C {lab_pin.sym} 20 1150 0 1 {name=l204 lab=vdd}
+T {bias branch from the filtered pbias, a 24th of Q10's W/L} 40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1150 0 0 {name=MB2 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1120 0 1 {name=l205 lab=nbias}
+C {lab_pin.sym} 280 1150 0 0 {name=l206 lab=nbias}
+C {lab_pin.sym} 320 1180 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 320 1150 0 1 {name=l208 lab=vss}
+T {diode for the tail and MW} 340 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1150 0 0 {name=MT L=4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 1 {name=l209 lab=tail}
+C {lab_pin.sym} 580 1150 0 0 {name=l210 lab=nbias}
+C {lab_pin.sym} 620 1180 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 620 1150 0 1 {name=l212 lab=vss}
+T {tail, twice MB2, at vss so it keeps its current through a dip} 640 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MC1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l213 lab=na}
+C {lab_pin.sym} -20 1300 0 0 {name=l214 lab=tap}
+C {lab_pin.sym} 20 1330 0 1 {name=l215 lab=tail}
+C {lab_pin.sym} 20 1300 0 1 {name=l216 lab=vss}
+T {narrow side of the pair, long for matching} 40 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1300 0 0 {name=MC2 L=4 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l217 lab=casc}
+C {lab_pin.sym} 280 1300 0 0 {name=l218 lab=vs}
+C {lab_pin.sym} 320 1330 0 1 {name=l219 lab=tail}
+C {lab_pin.sym} 320 1300 0 1 {name=l220 lab=vss}
+T {ten times MC1. With the mirror's ratio the tap trips above vs by an offset that rises with temperature against vs's fall.} 340 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1450 0 0 {name=MC3 L=4 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} -20 1450 0 0 {name=l222 lab=na}
+C {lab_pin.sym} 20 1480 0 1 {name=l223 lab=na}
+C {lab_pin.sym} 20 1450 0 1 {name=l224 lab=vdd}
+T {mirror diode, four times MC4, so that cmp falls as soon as the tap drops} 40 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1450 0 0 {name=MC4 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1420 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 280 1450 0 0 {name=l226 lab=na}
+C {lab_pin.sym} 320 1480 0 1 {name=l227 lab=cmp}
+C {lab_pin.sym} 320 1450 0 1 {name=l228 lab=vdd}
+T {a quarter of MC3} 340 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1450 0 0 {name=MY L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1420 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 580 1450 0 0 {name=l230 lab=cmp}
+C {lab_pin.sym} 620 1480 0 1 {name=l231 lab=bad}
+C {lab_pin.sym} 620 1450 0 1 {name=l232 lab=vdd}
+T {raises bad once cmp falls a threshold below vdd} 640 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1450 0 0 {name=MW L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1420 0 1 {name=l233 lab=bad}
+C {lab_pin.sym} 880 1450 0 0 {name=l234 lab=nbias}
+C {lab_pin.sym} 920 1480 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 920 1450 0 1 {name=l236 lab=vss}
+T {weak pull-down of bad, as MB2} 940 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1300 0 0 {name=MK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l240 lab=cmp}
+C {lab_pin.sym} 580 1300 0 0 {name=l241 lab=vccd}
+C {lab_pin.sym} 620 1330 0 1 {name=l242 lab=casc}
+C {lab_pin.sym} 620 1300 0 1 {name=l243 lab=vss}
+T {cascode on vccd, holds MC2's drain still so that cmp's swing stays off vs} 640 1280 0 0 0.2 0.2 {}
 T {good falls at once through MS2 or MG and rises only through MS3's current into CS, so any trip holds alive low for at least 200 ns.} -60 1600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 1 {name=l104 lab=vdd}
@@ -236,24 +254,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1750 0 0 {name=CS model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 900 1720 0 1 {name=l116 lab=good}
 C {lab_pin.sym} 900 1780 0 1 {name=l117 lab=vss}
 T {sets the stretch with MS3} 920 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1950 0 0 {name=MI1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1920 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} -20 1950 0 0 {name=l119 lab=en}
-C {lab_pin.sym} 20 1980 0 1 {name=l120 lab=enb}
-C {lab_pin.sym} 20 1950 0 1 {name=l121 lab=vdd}
-T {inverter on en} 40 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1950 0 0 {name=MI2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1920 0 1 {name=l122 lab=enb}
-C {lab_pin.sym} 280 1950 0 0 {name=l123 lab=en}
-C {lab_pin.sym} 320 1980 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 320 1950 0 1 {name=l125 lab=vss}
-T {inverter on en} 340 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1950 0 0 {name=MZ1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1920 0 1 {name=l126 lab=cmp}
-C {lab_pin.sym} 580 1950 0 0 {name=l127 lab=enb}
-C {lab_pin.sym} 620 1980 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 620 1950 0 1 {name=l129 lab=vss}
-T {holds cmp low with en low} 640 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1950 0 0 {name=MZ2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1920 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 880 1950 0 0 {name=l131 lab=en}
