@@ -472,7 +472,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.5 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls, 7.5 to 8.7 us on a sag at the slew of the 10 us ramp, with vout up to 164 mV off, so a reading taken while vdd is below 2.97 V is not valid even with ready high (ready_accuracy_dip, open). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp that is 1.2 to 3.8 us after vdd leaves its level, with vout up to 5.3 mV off (sequenced bench at the three corners on commit 551eb06, interface leaves as schematics), so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 
 Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
@@ -585,6 +585,99 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, S
      - met on the schematic
 
 .. end: multi-site results, written by doc/results_table.py
+
+Brown-out
+---------
+
+alive falls once vdd drops below a trip that lies between the supply at which vout leaves its 0.5 mV band and 2.97 V. hoats_alive compares a divided vdd with vs of the hub's own core on a pair of nfets. vs falls with temperature and moves with process much as the core's headroom does, so the trip follows the supply at which vout fails. The release on vogen stays in series, so alive is high only while the hub's core conducts and vdd is above the trip. With sensor_en low the divider is open and draws nothing.
+
+The figures below come from the brownout bench (`signoff sim signoff/hoats_multi.toml brownout` at each corner on commit 551eb06, hoats_alive as a schematic and the drawn leaves extracted). vdd falls from 3.63 V to 2.0 V at 10 mV/us and rises again to the corner's own supply at the same rate. vout is compared with its value at 3.3 V on the fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature
+     - alive falls at
+     - alive rises at
+     - vout 0.5 mV off at
+     - Margin
+   * - tt, -40 C
+     - 2.693 V
+     - 2.747 V
+     - 2.418 V
+     - 275 mV
+   * - tt, 27 C
+     - 2.679 V
+     - 2.734 V
+     - 2.403 V
+     - 276 mV
+   * - tt, 125 C
+     - 2.636 V
+     - 2.691 V
+     - 2.329 V
+     - 307 mV
+   * - ss, -40 C
+     - 2.807 V
+     - 2.864 V
+     - 2.451 V
+     - 356 mV
+   * - ss, 27 C
+     - 2.792 V
+     - 2.850 V
+     - 2.437 V
+     - 355 mV
+   * - ss, 125 C
+     - 2.743 V
+     - 2.802 V
+     - 2.364 V
+     - 379 mV
+   * - ff, -40 C
+     - 2.586 V
+     - 2.638 V
+     - 2.387 V
+     - 199 mV
+   * - ff, 27 C
+     - 2.573 V
+     - 2.625 V
+     - 2.370 V
+     - 202 mV
+   * - ff, 125 C
+     - 2.535 V
+     - 2.587 V
+     - 2.295 V
+     - 240 mV
+
+Over five mismatch samples the trip spans 2.616 to 2.709 V at tt, 27 C, 2.742 to 2.838 V at ss, -40 C and 2.476 to 2.564 V at ff, 125 C, and the margin is at least 180 mV. alive rises again at 2.895 V at most, so it stays high at 2.97 V at every corner and sample that was run. The rise lies 52 to 59 mV above the fall on this ramp. Of that, 21 mV is the divider's hysteresis and the rest is the delay of the comparator and of the stretch.
+
+Every fall of alive lasts at least 200 ns, so that the sequencer's 10 MHz clock always sees it. The alive_dips bench (same commit) drops vdd from the corner's supply for 30 ns, 100 ns, 300 ns and 1 us with 5 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dip
+     - tt, 27 C
+     - ss, -40 C
+     - ff, 125 C
+   * - to 0.5 V, 30 ns to 1 us
+     - 448 ns to 2.7 us
+     - 569 ns to 3.5 us
+     - 417 ns to 2.1 us
+   * - to 2.0 V, 30 ns
+     - not seen
+     - 466 ns
+     - not seen
+   * - to 2.0 V, 100 ns
+     - 321 ns
+     - 607 ns
+     - not seen
+   * - to 2.0 V, 300 ns and 1 us
+     - 530 ns and 1.3 us
+     - 958 ns and 2.7 us
+     - 288 ns and 968 ns
+
+The figures are the time alive stays low. A dip to 2.0 V that is not seen leaves alive high, and a reading taken during it is not flagged.
+
+hoats_alive draws 0.65 to 0.84 uA from vdd at 3.63 V, most of it in the divider (alive_current).
 
 Curves
 ------

@@ -197,10 +197,15 @@ The input filter moved from behind the switches to every core (hoats_filter at e
 The supply-good alive
 ---------------------
 
-hoats_alive now compares a divided vdd with vs of the hub's own core and keeps the release on vogen in series (R30). The trip sits near 2.6 vs, which falls with temperature and process as the core's own headroom does (R24, R31). A trip empties a small capacitor at once, and alive returns only after it has charged again from a pbias copy, so that no fall is shorter than a housekeeping clock period (R25). Figures come from `signoff sim signoff/hoats_multi.toml` of the brownout and alive_dips benches on commit c88b3ed, the drawn leaves extracted and the interface leaves as schematics, unless a scratch run is named. These came up on the way.
+hoats_alive now compares a divided vdd with vs of the hub's own core and keeps the release on vogen in series (R30). The comparator is a pair of nfets with its tail at vss, and it trips when the tap falls to about 170 mV above vs, near 2.6 vs. vs falls with temperature and process as the core's own headroom does, so the trip follows the supply at which vout fails (R24, R31). A trip empties a small capacitor at once, and alive returns only after it has charged again from a copy of pbias, so that no fall is shorter than a housekeeping clock period (R25). Figures come from `signoff sim signoff/hoats_multi.toml` of the brownout, alive_dips, power_up, mux_step, multi_current and sequenced benches on commit 551eb06, the drawn leaves extracted and the interface leaves as schematics, unless a scratch run is named. These came up on the way.
 
-* False alive on the ramp. With MA6 of W 4 in series with the release, a mismatch sample at ss_cold raised alive for 40 ns at 8.1 us, on the supply ramp and with vogen at 25 mV (scratch rerun of the brownout deck of that sample). As good fell from 2.5 V, MA6 threw its charge onto sense, which went to -0.56 V, so MA1 conducted with its gate at vss and pulled dead to 0.33 V. Fix: MA6 is W 1, and MA7 holds dead at vccd while good is low. The five samples at ss_cold now see alive rise first at 15.9 to 17.2 us, after the core has settled.
-* Trip too close to the ss_cold supply. The first divider put the trip at 2.78 V at tt, 27 C and 2.88 V at ss_cold, -40 C, where alive rose again at 2.955 V on the 10 mV/us ramp, 15 mV below the corner's own supply, so one sample more could have held alive low at ss_cold for good. Fix: RB5 from L 367 to L 509, and CT to match. The trip is now 2.70 V at tt, 27 C and 2.80 V at ss_cold, -40 C, and alive rises again at 2.90 V at most over the samples at ss_cold.
-* Trip kicked the hub's pbias. The comparator's second-stage load and the stretch pull-up had their gates on pbias, and bad's 2.6 V swing moved pbias by about 6 mV as they left saturation. vout jumped by +0.4 mV and then -0.22 mV at the trip, which the bench read as vout leaving its band 34 mV below the trip in one sample at ff_hot (scratch rerun of that sample's deck). Fix: the three gates take a local bias through 2.2 MOhm (RP1 to RP4) with 0.3 pF to vdd (CP). The samples at ff_hot now read the failure supply at 2.29 to 2.31 V, as the nominal corner does.
+* False alive on the ramp. With MA6 of W 4 in series with the release, a mismatch sample at ss_cold raised alive for 40 ns at 8.1 us, on the supply ramp and with vogen at 25 mV (scratch rerun of the brownout deck of that sample). As good fell from 2.5 V, MA6 threw its charge onto sense, which went to -0.56 V, so MA1 conducted with its gate at vss and pulled dead to 0.33 V. Fix: MA6 is W 1, and MA7 holds dead at vccd while good is low. Alive now rises first after the core has settled in every sample at ss_cold.
+* Trip too close to the ss_cold supply. The first divider put the trip at 2.78 V at tt, 27 C and 2.88 V at ss_cold, -40 C, where alive rose again at 2.955 V on the 10 mV/us ramp, 15 mV below the corner's own supply, so one sample more could have held alive low at ss_cold for good (brownout on the first cut). Fix: the divider's bottom was lengthened. The trip is now 2.68 V at tt, 27 C and 2.81 V at ss_cold, -40 C, and alive rises again at 2.895 V at most over the samples at ss_cold.
+* Trip kicked the hub's pbias. The comparator's loads and the stretch pull-up first had their gates on pbias, and the 2.6 V swing of their drains moved pbias by about 6 mV as they left saturation. vout jumped by +0.4 mV and then -0.22 mV at the trip, which the bench read as vout leaving its band 34 mV below the trip in one sample at ff_hot (scratch rerun of that sample's deck). Fix: every gate on the bias takes a local copy through 2.2 MOhm (RP1 to RP4) with 0.3 pF to vdd (CP).
 * Short alive on a collapse. MA5, a device gated by vdd in series with the release, opened only while vdd was below its threshold, so a 300 ns dip that fell to 0.5 V and rose slowly to 2.0 V before it returned held alive low for 103 ns at ff_hot, 125 C (scratch dip deck), short enough to fall between two clock edges. Fix: MA5 is replaced by a detector of a collapsed vdd on vccd (MV1, MV2) that empties the stretch capacitor through MG, so a collapse goes through the same stretch as a trip.
+* Dips missed by a pfet pair. The first comparator was a pfet pair with its tail 1.86 V above vss. In a 100 ns dip to 2.0 V at tt, vs moved only from 1.028 to 0.954 V and the tap fell 50 mV below it, but the tail lost its headroom and cmp fell by only 0.15 V, so no dip to 2.0 V of 300 ns or less was seen at any corner (alive_dips on commit 3c6ab94, and a scratch dip deck). Fix: an nfet pair with its tail at vss, which keeps its current through the dip.
+* Pair's gate charge on vs. The first nfet pair had 160 um2 of gate on vs, and cmp's swing through its drain kicked the hub's core, so vout left its band 5 mV below the trip at tt (brownout, scratch run). Fix: MK, a cascode with its gate on vccd, holds the pair's drain still, and the pair shrinks to 17 um2 on vs. The failure supply is back at 2.40 V at tt, 27 C.
+* Mirror held on by its own gate. With a 1:1 mirror of W 2, L 8, the diode's node charged so slowly after the tap fell that the output device kept sourcing the tail's current, and a 100 ns dip to 2.0 V was still missed at tt (alive_dips, scratch run). Fix: a mirror of W 1.68 and W 0.42 at L 4, so the output sources only a quarter of the diode's current and cmp falls as soon as the tap drops. The ratio also adds to the pair's offset, which now rises with temperature enough to hold the trip within 57 mV from -40 to 125 C at tt.
 * Bench trap. A measure that fails leaves the vector of the same name untouched in ngspice, so the brownout deck sets t_trip to 0 first and counts a fall missed down to 2.0 V as a trip at 2.0 V. The planted fault then gives a failing figure instead of a void run.
+* Not a failure: alive now also waits for good, which charges CS from the core's bias once the core runs, so alive's delay at ss_cold is 14.3 us against 10.6 us before (power_up). The row allows 20 us. The mux step at ss_cold settles in 8.75 us against 8.70 us, and the whole version draws 24.4 uA at tt against 23.7 uA, and 123 nA with en low at ff_hot (mux_step and multi_current). The first ready at ss_cold comes at 48.7 us against 45.5 us, and the sequenced bench still sees its ten ready windows at every corner.
+* Not met: a dip to 2.0 V of 100 ns leaves alive high at ff_hot, 125 C, and one of 30 ns at tt and at ff_hot (alive_dips). cmp moves on the tail's current alone, and at ff_hot the trip lies closest to 2.0 V, so the overdrive is least there. A larger tail would catch them, but the whole leaf already draws 0.84 uA at ff_hot, -40 C against its 1 uA row.

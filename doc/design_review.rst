@@ -279,10 +279,10 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - minor
      - The release on vogen stays in series with any supply sense.
      - alive_false, and the brown-out rows to come.
-     - Open, with R24. hoats_alive is unchanged, its release on vogen in series with the vdd sense.
+     - Met on the schematic. The supply sense acts on dead only through MA6, in series with the release MA1, and MA7, so alive is never high while en is low or vdd is off (alive_false 0 ns in power_up at the three corners on commit 551eb06).
    * - R31
      - The buffer's tail runs out of headroom before Q11 does at ss_cold, with no filter delay to vout.
      - minor
      - The trip is set by the brown-out bench's vout, not by a replica of Q11.
      - The brown-out bench to come.
-     - Open, with R24.
+     - Met on the schematic. The trip is judged against vout on the brownout bench, and alive falls 199 to 379 mV above the supply at which vout leaves its 0.5 mV band at the three corners and temperatures (brownout on commit 551eb06).

@@ -131,7 +131,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=RH L=45 model=res_high_p
 C {lab_pin.sym} 800 770 0 1 {name=l61 lab=lower}
 C {lab_pin.sym} 800 830 0 1 {name=l62 lab=foot}
 C {lab_pin.sym} 780 800 0 0 {name=l63 lab=vss}
-T {hysteresis, 0.9% of the ratio, 25 mV of vdd} 820 780 0 0 0.2 0.2 {}
+T {hysteresis, 0.8% of the ratio, 21 mV of vdd} 820 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MH L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 1 {name=l64 lab=lower}
 C {lab_pin.sym} 980 800 0 0 {name=l65 lab=bad}

@@ -89,7 +89,7 @@ Four sites share one buffer. A site (hoats_site) is the drawn core and start-up,
  │ RC filter on vo        │  300 Ohm   │                              ├─ mux ─► buffer ─► vout
  │ 0.4 pF of route        │            │ own core ─ vo4 ─ RC ─ switch4┘           ▲          │
  │                   vss ─┼───────────►│ vss                 pbias ──────────────┘          │
- │                        │  8 Ohm     │ own core's vogen ─► hoats_alive (vccd) ─► alive    │
+ │                        │  8 Ohm     │ vogen, vs, vdd ─► hoats_alive (vccd) ─► alive      │
  │                    en ◄┼────────────┤ en ◄─ shifter ◄─ sensor_en (vccd)                  │
  └────────────────────────┘            │ gate0..4 ◄─ shifters ◄─ switch_on0..4 (vccd)       │
                                        └────────────────────────────────────────────────────┘
@@ -98,7 +98,7 @@ Four sites share one buffer. A site (hoats_site) is the drawn core and start-up,
 | Level | Source | Ports | Contents |
 |---|---|---|---|
 | hoats_shifter | xschem/hoats_shifter.sch | vdd vccd in out vss | input inverter on vccd, cross-coupled latch with input nfets of three times the pfets' W/L, off-state pull on the latch (two L 20 pfets gated by vccd, and MK), output inverter |
-| hoats_alive | xschem/hoats_alive.sch | vdd vccd vogen alive vss | copy of the start-up detector's release device on vogen, in series with an nfet gated by vdd, into a weak load on vccd, and a thick-oxide inverter on vccd |
+| hoats_alive | xschem/hoats_alive.sch | vdd vccd en vogen vs pbias alive vss | copy of the start-up detector's release device on vogen, in series with the supply sense, into a weak load on vccd, and a thick-oxide inverter on vccd. The sense compares a res_high_po divider of vdd with vs on an nfet pair biased from a filtered copy of pbias, with hysteresis, and a stretch of at least 200 ns on CS. A detector of a collapsed vdd on vccd empties CS at once. |
 | hoats_filter | xschem/hoats_filter.sch | in out vss | six 33 kOhm res_high_po units in series into 7.3 pF: two stacks of 24 um MIM over four accumulation-mode pfets with their well at vss |
 | hoats_site | spice/hoats_site.spice | vdd en vo vss | core, start-up and filter, the filter's output on vo, and 0.4 pF of route on vo |
 | hoats_hub | spice/hoats_hub.spice | vdd vccd sensor_en switch_on0..4 vo0..vo3 en vout fb alive vss | six shifters, own core and start-up (vo4), alive, five pass switches, hoats_buffer with its filter on vo4 (filtered4 to switch4), the mux node on its gate and its feedback input on fb |
