@@ -199,8 +199,8 @@ The supply-good alive
 
 hoats_alive now compares a divided vdd with vs of the hub's own core and keeps the release on vogen in series (R30). The comparator is a pair of nfets with its tail at vss, and it trips when the tap falls to about 170 mV above vs, near 2.6 vs. vs falls with temperature and process as the core's own headroom does, so the trip follows the supply at which vout fails (R24, R31). A trip empties a small capacitor at once, and alive returns only after it has charged again from a copy of pbias, so that no fall is shorter than a housekeeping clock period (R25). Figures come from `signoff sim signoff/hoats_multi.toml` of the brownout, alive_dips, power_up, mux_step, multi_current and sequenced benches on commit 551eb06, the drawn leaves extracted and the interface leaves as schematics, unless a scratch run is named. These came up on the way.
 
-* False alive on the ramp. With MA6 of W 4 in series with the release, a mismatch sample at ss_cold raised alive for 40 ns at 8.1 us, on the supply ramp and with vogen at 25 mV (scratch rerun of the brownout deck of that sample). As good fell from 2.5 V, MA6 threw its charge onto sense, which went to -0.56 V, so MA1 conducted with its gate at vss and pulled dead to 0.33 V. Fix: MA6 is W 1, and MA7 holds dead at vccd while good is low. Alive now rises first after the core has settled in every sample at ss_cold.
-* Trip too close to the ss_cold supply. The first divider put the trip at 2.78 V at tt, 27 C and 2.88 V at ss_cold, -40 C, where alive rose again at 2.955 V on the 10 mV/us ramp, 15 mV below the corner's own supply, so one sample more could have held alive low at ss_cold for good (brownout on the first cut). Fix: the divider's bottom was lengthened. The trip is now 2.68 V at tt, 27 C and 2.81 V at ss_cold, -40 C, and alive rises again at 2.895 V at most over the samples at ss_cold.
+* False alive on the ramp. With MA6 of W 4 in series with the release, a mismatch sample at ss_cold raised alive for 40 ns at 8.1 us, on the supply ramp and with vogen at 25 mV (scratch rerun of the brownout deck of that sample). As good fell from 2.5 V, MA6 threw its charge onto sense, which went to -0.56 V, so MA1 conducted with its gate at vss and pulled dead to 0.33 V. Fix: MA6 is W 1, and MA7 holds dead at vccd while good is low. alive now rises first after the core has settled, in every sample at ss_cold.
+* Trip too close to the ss_cold supply. The first divider put the trip at 2.78 V at tt, 27 C and 2.88 V at ss_cold, -40 C, where alive rose again at 2.955 V on the 10 mV/us ramp, 15 mV below the corner's own supply, so one sample more could have held alive low at ss_cold for good (brownout, scratch runs of the first cut). Fix: the divider's bottom was lengthened. The trip is now 2.68 V at tt, 27 C and 2.81 V at ss_cold, -40 C, and alive rises again at 2.895 V at most over the samples at ss_cold.
 * Trip kicked the hub's pbias. The comparator's loads and the stretch pull-up first had their gates on pbias, and the 2.6 V swing of their drains moved pbias by about 6 mV as they left saturation. vout jumped by +0.4 mV and then -0.22 mV at the trip, which the bench read as vout leaving its band 34 mV below the trip in one sample at ff_hot (scratch rerun of that sample's deck). Fix: every gate on the bias takes a local copy through 2.2 MOhm (RP1 to RP4) with 0.3 pF to vdd (CP).
 * Short alive on a collapse. MA5, a device gated by vdd in series with the release, opened only while vdd was below its threshold, so a 300 ns dip that fell to 0.5 V and rose slowly to 2.0 V before it returned held alive low for 103 ns at ff_hot, 125 C (scratch dip deck), short enough to fall between two clock edges. Fix: MA5 is replaced by a detector of a collapsed vdd on vccd (MV1, MV2) that empties the stretch capacitor through MG, so a collapse goes through the same stretch as a trip.
 * Dips missed by a pfet pair. The first comparator was a pfet pair with its tail 1.86 V above vss. In a 100 ns dip to 2.0 V at tt, vs moved only from 1.028 to 0.954 V and the tap fell 50 mV below it, but the tail lost its headroom and cmp fell by only 0.15 V, so no dip to 2.0 V of 300 ns or less was seen at any corner (alive_dips on commit 3c6ab94, and a scratch dip deck). Fix: an nfet pair with its tail at vss, which keeps its current through the dip.
