@@ -10,7 +10,7 @@ hoats_alive as first built fell only once the hub's core released or vdd fell be
 
 ## Attempt 2: supply-good alive with its trip near 2.7 V
 
-hoats_alive compares a divided vdd with vs of the hub's own core, with the release in series and a stretch of at least 200 ns (doc/design_notes.rst, "The supply-good alive"). The trip on a slow fall is 2.54 to 2.84 V over the corners, temperatures and samples. The row read 1.9 to 5.3 mV at the three corners (`signoff sim signoff/hoats_multi.toml sequenced` at each corner on commit 551eb06, the sequenced bench then with one dip of 20 us). ready fell 1.2 to 3.8 us after vdd left its level.
+hoats_alive compares a divided vdd with vs of the hub's own core, with the release in series and a stretch of at least 200 ns (doc/design_notes.rst, "The supply-good alive"). The trip on a slow fall is 2.48 to 2.84 V over the corners, temperatures and samples. The row read 1.9 to 5.3 mV at the three corners (`signoff sim signoff/hoats_multi.toml sequenced` at each corner on commit 551eb06, the sequenced bench then with one dip of 20 us). ready fell 1.2 to 3.8 us after vdd left its level.
 
 ## Attempt 3: the same alive with the offset generator's cascode Q12
 
@@ -24,7 +24,7 @@ Q12 raises the extracted band rejection by 4 to 5 dB (runs/psrr_band_attempts.md
 
 `signoff sim signoff/hoats_multi.toml sequenced` at each corner on the tree of commit b174f2c, drawn leaves extracted and interface leaves as schematics. All 18 ready windows were seen, the partial dip included.
 
-At ff_hot vout has moved 0.81 mV when vdd has fallen by 0.2 V, 0.55 us into the fall, and 2.6 mV by 2.85 V. alive falls when vdd reaches about 2.3 V on this fall, later than the 2.54 V of the slow brown-out fall because the comparator needs about 0.7 us to swing. Every error is taken before alive falls.
+At ff_hot vout has moved 0.81 mV when vdd has fallen by 0.2 V, 0.55 us into the fall, and 2.6 mV by 2.85 V. ready falls when vdd reaches about 2.3 V on this fall, below the 2.54 V of the slow brown-out fall, because the comparator needs time to swing. Every error is taken before alive falls.
 
 ## Why it stays out of reach
 
