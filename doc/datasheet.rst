@@ -352,22 +352,22 @@ A tracking time of 8.5 us covers every corner. The 4.3 pF on vout supplies most 
 Supply rejection against frequency
 ---------------------------------
 
-The supply rejection row is taken at 1 MHz, but a sampled reading sees the whole band. With en and the ADC switch's gate tied to the rail and the switch closed into 2 pF, the rejection is 67 to 73 dB below 1 kHz, falls to its lowest near 200 kHz, peaks sharply near 700 kHz and is about 46 dB at 100 MHz (record runs/psrr_sweep.md, commit 5bda038, extracted leaves, with the filter at every core of the multi-site version).
+The supply rejection row is taken at 1 MHz, but a sampled reading sees the whole band. With en and the ADC switch's gate tied to the rail and the switch closed into 2 pF, the rejection is 69 to 74 dB below 1 kHz, falls to its lowest near 200 kHz, peaks near 800 kHz and falls again to about 45 dB near 5 MHz, where couplings of vout, the output stage's bias and the buffer's tail to vdd take over (record runs/psrr_sweep.md, commit 0fe5608, extracted leaves). The cascode Q12 on the offset generator's Q5 raised the lowest figure by 4 to 5 dB. The psrr_band row asks for 50 dB over 10 Hz to 10 MHz and is open (signoff/pending, runs/psrr_band_attempts.md).
 
 .. list-table::
    :header-rows: 1
 
    * - Version
-     - Lowest, near 200 kHz (dB)
+     - Lowest, 10 Hz to 10 MHz (dB)
      - 1 MHz (dB)
    * - Single channel
-     - 39.6 (ff_hot) to 41.6 (ss_cold)
-     - 50.6 (ff_hot) to 54.7 (ss_cold)
+     - 44.6 (ff_hot) to 45.7 (tt)
+     - 49.9 (ff_hot) to 52.2 (ss_cold)
    * - Through the mux, site 0 selected
-     - 40.0 (ff_hot) to 42.0 (ss_cold)
-     - 50.1 (ff_hot) to 54.3 (ss_cold)
+     - 43.3 (ff_hot) to 44.2 (tt, ss_cold)
+     - 49.9 (ff_hot) to 52.6 (ss_cold)
 
-A supply ripple of 10 mV near 200 kHz therefore moves vout by up to 120 uV, about 0.08 K.
+A supply ripple of 10 mV near 200 kHz therefore moves vout by up to 68 uV, about 0.05 K.
 
 The multi-site version
 ----------------------
@@ -475,7 +475,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.5 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp that is 1.2 to 3.8 us after vdd leaves its level, with vout up to 5.3 mV off (sequenced bench at the three corners on commit 551eb06, interface leaves as schematics), so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 
 Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
@@ -682,6 +682,13 @@ The figures are the time alive stays low. A dip to 2.0 V that is not seen leaves
 
 hoats_alive draws 0.65 to 0.84 uA from vdd at 3.63 V, most of it in the divider (alive_current).
 
+After a dip
+~~~~~~~~~~~
+
+alive's fall clears the sequencer's synchroniser at once, and ready falls at the next clock edge. Once alive returns, ready waits for the start-up count (30 us) and the recovery count (9 us), which both restart with alive's return, and then for the settle count if the select changed. The start-up count is the longer, so ready comes back 30 us after alive returns. In the sequenced bench that is 36.5 to 39.3 us after the bottom of a dip to 0.5 V ends, and 32.0 to 33.5 us after the bottom of the dip to 2.3 V (scratch runs of `signoff sim signoff/hoats_multi.toml sequenced` at each corner on the tree of commit b174f2c). The recovery count is sized from the partial_dip bench, in which vdd falls to 2.0, 2.3 or 2.6 V for 1, 3 or 8 us at the slew of the 10 us ramp, with site 0 and the hub's own core selected. vout returns to 0.5 mV of its value before the dip within 6.6, 6.5 and 7.4 us (tt, ss_cold, ff_hot) of the end of the dip's bottom (`signoff sim signoff/hoats_multi.toml partial_dip` at each corner on commit 4d0b84b, drawn leaves extracted). The count is 1.2 times the worst of these, rounded up.
+
+The sequenced bench drops vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us, each while ready is high. ready falls on every dip and rises again only after its counts, 18 windows in all at each corner, and vout is within 0.15 to 0.28 mV of the selected core's settled output at every rising ready (ready_accuracy below).
+
 Curves
 ------
 
@@ -707,7 +714,7 @@ Curves
 
 .. figure:: psrr.png
 
-   Supply rejection from 10 Hz to 100 MHz at the three corners, single channel (solid) and through the mux with site 0 selected (dashed), extracted leaves, drawn by runs/record.py with runs/psrr_sweep.md.
+   Supply rejection from 10 Hz to 100 MHz at the three corners, single channel (solid) and through the mux with site 0 selected (dashed), extracted leaves, with the psrr_band limit over its band (dotted), drawn by runs/record.py with runs/psrr_sweep.md.
 
 .. figure:: layout.png
 
