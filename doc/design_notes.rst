@@ -266,3 +266,14 @@ hoats_alive now compares a divided vdd with vs of the hub's own core and keeps t
 * Bench trap. A measure that fails leaves the vector of the same name untouched in ngspice, so the brownout deck sets t_trip to 0 first and counts a fall missed down to 2.0 V as a trip at 2.0 V. The planted fault then gives a failing figure instead of a void run.
 * Not a failure: alive now also waits for good, which charges CS from the core's bias once the core runs, so alive's delay at ss_cold is 14.3 us against 10.6 us before (power_up). The row allows 20 us. The mux step at ss_cold settles in 8.75 us against 8.70 us, and the whole version draws 24.4 uA at tt against 23.7 uA, and 123 nA with en low at ff_hot (mux_step and multi_current). The first ready at ss_cold comes at 48.7 us against 45.5 us, and the sequenced bench still sees its ten ready windows at every corner.
 * Not met: a dip to 2.0 V of 100 ns leaves alive high at ff_hot, 125 C, and one of 30 ns at tt and at ff_hot (alive_dips). cmp moves on the tail's current alone, and at ff_hot the trip lies closest to 2.0 V, so the overdrive is least there. A larger tail would catch them, but the whole leaf already draws 0.84 uA at ff_hot, -40 C against its 1 uA row.
+
+Recovery after a dip
+--------------------
+
+After alive returns, ready now waits RECOVER_CYCLES of its own (R26), and alive's fall clears both synchroniser flops at once (R25). The count is sized on benches/multi/partial_dip.sp, which drops vdd to 2.0, 2.3 and 2.6 V for 1, 3 and 8 us and times vout back to 0.5 mV of its value before the dip, from the end of the dip's bottom, with site 0 and the hub's own core selected. These came up on the way.
+
+* Windows that ran into the next dip. The first partial-dip deck looked for vout outside its band over 90 us after each dip, 100 us apart, so the window took in the start of the next fall and three dips read 90 us at tt (scratch run). Fix: the window is 75 us and ends ahead of the next dip.
+* Count sized on the circuit before the cascode. On the first cut the worst return was 8.9 us (ff_hot, a dip to 2.0 V for 8 us), and the count was 110 cycles. With Q12 on the offset generator the worst is 7.4 us at the same dip, so the count is 90 cycles (9 us) and the dip_recovery row holds the bench to 7.5 us (scratch runs of partial_dip at the three corners on commit 4d0b84b).
+* Partial dip unseen by the first alive. With alive on the release and a threshold voltage of vdd, the sequenced bench's dip to 2.3 V for 3 us left ready high, and the bench counted 17 ready windows where 18 are due (sequenced at tt, scratch run). Fix: the supply-good alive above, which takes ready low on every dip of the bench at the three corners.
+* Not a failure: the start-up count restarts with alive too, so after a dip ready comes back 30 us after alive returns and the recovery count is not the longer one. It guards the reading should the start-up count be cut.
+* Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so ready stands over a reading 1.2 to 3.4 mV off for up to 3.6 us (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).

@@ -220,7 +220,7 @@ With the channel's final circuit built, the multi-site version was revised and r
 Review of the multi-site version as built
 -----------------------------------------
 
-With the multi-site version and its sequencer built on the five drawn leaves, steps 7 and 8 of the plan were reviewed on the landed netlists, benches, RTL and notes, with three probe decks at the three corners: the mux bench's step with the filter moved to each site, a 1 ms ramp of vccd with vdd up, and a slow fall of vdd on the single channel. The filter at every core (R23, R28, R29) is built. The supply rejection across the band and the supply-good alive (R24 to R26, R30, R31) come next, and the drawn site and hub macros (R27) after them.
+With the multi-site version and its sequencer built on the five drawn leaves, steps 7 and 8 of the plan were reviewed on the landed netlists, benches, RTL and notes, with three probe decks at the three corners: the mux bench's step with the filter moved to each site, a 1 ms ramp of vccd with vdd up, and a slow fall of vdd on the single channel. The filter at every core (R23, R28, R29) is built. The supply-good alive and the recovery count (R25, R26, R30, R31) are built, the rejection across the band (R24) is open, and the drawn site and hub macros (R27) come next.
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +243,19 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - serious
      - Rejection of at least 50 dB from 10 Hz to 10 MHz, an in-range sag row at 0.25 mV and a brown-out trip between about 2.55 and 2.97 V.
      - psrr_band and sag_response rows, the brown-out bench and ready_accuracy_dip, all to come with the supply-good alive.
-     - Open. ready_accuracy_dip stays a stretch row in signoff/pending, and the rejection near 200 kHz is unchanged by the filter's move (runs/psrr_sweep.md).
+     - Partly met. The brown-out rows are met on the schematic: the trip lies at 2.48 to 2.84 V over corners, temperatures and five samples, 180 mV or more above the supply at which vout leaves its band. The cascode Q12 raised the extracted band rejection by 4 to 5 dB, to 44.6 to 45.7 dB, but psrr_band, sag_response and the now binding ready_accuracy_dip stay open after three recorded attempts each (runs/psrr_band_attempts.md, runs/ready_accuracy_dip_attempts.md, signoff/pending).
    * - R25
      - An alive-low pulse shorter than a clock period can fall between the synchroniser's edges, so no count restarts while v folds.
      - serious
      - alive's fall clears both synchroniser flops at once and only its rise is synchronised. hoats_alive stretches a short trip. Dips of 100 ns to 20 us in the sequenced bench.
      - ready_accuracy_dip; the sequencer's bench with alive pulses shorter than a clock period.
-     - Open, with R24.
+     - Partly met. The synchroniser is cleared by alive's fall, and the self-checking bench's model with alive pulses shorter than a clock period reads 0 failures over a million cycles (sequencer_bench). hoats_alive holds every fall for at least 288 ns, and the sequenced bench's dips to 0.5 V of 100 ns to 20 us each take ready low at the three corners. A dip to 2.0 V of 100 ns is missed at ff_hot and one of 30 ns at tt and ff_hot (alive_dips record bench, signoff/pending alive_short_dips).
    * - R26
      - After a dip only the start-up count covers the recovery, sized to the 1% wake-up row, while recoveries to 0.5 mV take 25 to 40 us.
      - serious
      - A recovery count of its own after alive returns, sized from a partial-dip bench with a 20% margin.
      - ready_accuracy_dip at every rising ready after a dip.
-     - Open, with R24. The ready check now judges each window against the core's settled filtered output, so a core still recovering when ready rises counts as error.
+     - Met on the schematic. RECOVER_CYCLES is 90 (9 us), 1.2 times the worst return to 0.5 mV of 7.4 us (ff_hot) on the partial_dip bench, held by the dip_recovery row. The recoveries were 6.5 to 7.4 us rather than 25 to 40 us. ready_accuracy, which judges every rising ready after the sequenced bench's six dips, reads 0.15 to 0.28 mV (scratch runs of the sequenced bench at the three corners on the tree of commit b174f2c).
    * - R27
      - The hub macro's pins dropped en, fb and the star returns.
      - serious
