@@ -276,4 +276,4 @@ After alive returns, ready now waits RECOVER_CYCLES of its own (R26), and alive'
 * Count sized on the circuit before the cascode. On the first cut the worst return was 8.9 us (ff_hot, a dip to 2.0 V for 8 us), and the count was 110 cycles. With Q12 on the offset generator the worst is 7.4 us at the same dip, so the count is 90 cycles (9 us) and the dip_recovery row holds the bench to 7.5 us (scratch runs of partial_dip at the three corners on commit 4d0b84b).
 * Partial dip unseen by the first alive. With alive on the release and a threshold voltage of vdd, the sequenced bench's dip to 2.3 V for 3 us left ready high, and the bench counted 17 ready windows where 18 are due (sequenced at tt, scratch run). Fix: the supply-good alive above, which takes ready low on every dip of the bench at the three corners.
 * Not a failure: the start-up count restarts with alive too, so after a dip ready comes back 30 us after alive returns and the recovery count is not the longer one. It guards the reading should the start-up count be cut.
-* Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so ready stands over a reading 1.2 to 3.4 mV off for up to 3.6 us (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).
+* Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so at ff_hot ready stands for about 3.3 us over a reading more than 0.5 mV off, and up to 3.4 mV off (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).
