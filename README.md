@@ -109,14 +109,14 @@ With sensor_en low every site and the hub are off, every filter rests at 0 V thr
 
 ### The select sequencer
 
-rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on one clock, with every output registered and alive brought in through a two-stage synchroniser. It keeps the switches break-before-make, covers the start-up and the mux settling with counts, and tells the housekeeping ADC when to read.
+rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on one clock, with every output registered and alive brought in through a two-stage synchroniser. It keeps the switches break-before-make, covers the start-up, the recovery after a dip of vdd and the mux settling with counts, and tells the housekeeping ADC when to read.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | housekeeping clock, 10 MHz for the counts below |
 | rst_n | input | asynchronous reset, low active |
 | enable | input | high turns the sensor on |
-| alive | input | hoats_alive's output, synchronised in two stages |
+| alive | input | hoats_alive's output. Its fall clears the two-stage synchroniser at once, and only its rise is synchronised |
 | sel[2:0] | input | site 0 to 3, 4 for the hub's own core, 5 to 7 for none |
 | sensor_en | output | to the hub's sensor_en level shifter |
 | switch_on[4:0] | output | to the hub's switch level shifters, switch_on[4] the hub's own |
@@ -127,14 +127,15 @@ rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on on
 | BBM_CYCLES | 10 | 1 us | every switch open before the next closes |
 | STARTUP_CYCLES | 300 | 30 us | runs only while enable and alive are both high, longer than the 20 us wake-up |
 | SETTLE_CYCLES | 105 | 10.5 us | 1.2 times the worst mux_settle figure, 8.7 us (ss_cold, a step up onto the hub's own core) |
+| RECOVER_CYCLES | 90 | 9 us | from alive's return, over 1.2 times the worst return to 0.5 mV after a partial dip of vdd, 7.4 us (partial_dip, ff_hot) |
 
-In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count and the settle count since the switch closed have both passed, and falls on the next edge when enable falls, a select changes or the synchronised alive falls. The settle count starts again while alive is low, so after a dip of vdd ready waits the full settle count once the hub's core conducts again. A select of 5 to 7 holds ready low and closes the hub's own switch after the gap, as enable low does, because the mux node alone would drift on the open switches' leakage. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
+In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count, the recovery count and the settle count since the switch closed have all passed, and falls on the next edge when enable falls, a select changes or alive falls. alive's fall clears both synchroniser flops at once, so a fall shorter than a clock period still counts, and only its rise passes through the two stages. The start-up, recovery and settle counts start again while alive is low, so after a dip of vdd ready waits all three once alive returns. A select of 5 to 7 holds ready low and closes the hub's own switch after the gap, as enable low does, because the mux node alone would drift on the open switches' leakage. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
 
 tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model of these rules, written apart from the RTL, over a million cycles of random selects, enables and alive from a fixed seed, and checks the invariants directly (never two switches closed, the gap before every close, the conditions for ready). A second instance with short counts lets the settle count decide ready, where the product's counts let the start-up count decide it after enable and after alive returns. tb/hoats_sequencer_reset_tb.sv starts from unknown and random inputs and counts the output bits still unknown after reset. hoats/logic_bench.py compiles and runs both in Icarus as signoff's command benches. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at a 50 MHz clock, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, into a work folder outside the tree, and prints the routing and antenna violations and the worst setup and hold slack at each corner. flow/sequencer_plot.py draws doc/sequencer_layout.png from the flow's GDS.
 
-benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 20 us, powers both down, and then powers vdd first and vccd 30 us later. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
+benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us at the slew of the 10 us ramp, each while ready is high, powers both down, and then powers vdd first and vccd 40 us later. benches/multi/partial_dip.sp drops vdd to 2.0, 2.3 and 2.6 V for 1, 3 and 8 us and times vout back to 0.5 mV on site 0 and on the hub's own core, which sizes the recovery count. benches/multi/brownout.sp lowers vdd from 3.63 to 2.0 V at 10 mV/us at -40, 27 and 125 C and gives the supply at which alive falls, the highest supply at which vout is 0.5 mV off its value at 3.3 V, their difference and alive's current. benches/multi/alive_dips.sp, outside CI, times alive's fall for short dips of vdd to 0.5 V and 2.0 V. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
-signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, the lowest supply rejection from 10 Hz to 10 MHz through the mux, vout's move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back (both open in signoff/pending), and, with the sequencer in the loop, the accuracy at ready, the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
+signoff/hoats_multi.toml judges the multi-site version at the three corners of the specification with vccd at 1.8, 1.62 and 1.98 V. Its cells and benches are in signoff/multi.toml, which runs/crossings_multi.toml shares. Its rows are our own and not locked: extraction of the worst selection through the mux at tt, at every corner and temperature and with five mismatch samples, line regulation, start-up after 10 us and 1 ms ramps on vout and every vo with site 0 selected from power-up, the hub buffer's phase margin with the switch and filter, mux settling after full-scale steps onto a site and onto the hub's own core, the shift of the ADC's held samples for a 10 MHz clock coupled onto a route, the shift of vout for a 5 mV lift of a site's local ground, every output 10 us after the enable falls, the alive delay and false alive, switch gates overlapping in four orders of power-up, the current on and off, the lowest supply rejection from 10 Hz to 10 MHz through the mux, vout's move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back (both open in signoff/pending), the brown-out trip at every corner and temperature and over five samples, its margin over the supply at which vout fails and alive's current, vout's return after a partial dip against the recovery count, and, with the sequencer in the loop, the accuracy at ready, the accuracy over the whole trace with its dips (open in signoff/pending), the first ready and the switch overlap. The logic has its self-checking bench, its reset test and its flow, each as a command bench at no corner. Its planted faults are shifter_pull_removed, which removes the level shifter's off-state pull and must fail power_up_overlap, supply_sense_removed, which takes the supply sense out of hoats_alive so that alive follows the release alone and must fail brownout_margin, and bbm_count_zero, which sets the sequencer's gap to zero cycles and must fail sequencer_bench. The results are in the table below.
 
 ## Results
 
@@ -314,11 +315,11 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | signoff/hoats_core.toml | analog | DRC (KLayout deck and Magic's full rules), LVS and extraction of the five drawn leaves, rows on each leaf alone at the three corners, and the planted layout fault |
 | signoff/hoats.toml | models | every row of the specification on the whole channel, with every leaf extracted (capacitance only), at the three corners of signoff/hoats.limits.toml (tt 3.3 V 27 C, ss 2.97 V -40 C, ff 3.63 V 125 C, passives moving with the transistors), a ten-sample fixed-seed mismatch run at tt, five model samples at each corner, and the two planted circuit faults |
 | signoff/hoats_macro.toml | analog | DRC, LVS against the hierarchical netlist of xschem/hoats.sch, extraction and LEF of the whole macro, the accuracy row on the whole extracted channel (leaves and the wiring between them) at the three corners and -40, 27 and 125 C, the macro's area as a printed target, and the macro's planted layout fault |
-| signoff/hoats_multi.toml | models | the multi-site version's own rows at the three corners with vccd at 1.8, 1.62 and 1.98 V, with the five drawn leaves extracted and the level shifter and alive leaves as schematics, the sequencer in the loop, the sequencer's bench, reset test and flow at no corner, and the planted faults of the level shifter and the sequencer |
+| signoff/hoats_multi.toml | models | the multi-site version's own rows at the three corners with vccd at 1.8, 1.62 and 1.98 V, with the five drawn leaves extracted and the level shifter and alive leaves as schematics, the sequencer in the loop, the sequencer's bench, reset test and flow at no corner, and the planted faults of the level shifter, alive and the sequencer |
 
 signoff/channel.toml holds the cells and benches that hoats.toml and runs/crossings.toml share. hoats.toml adds rows of our own to the specification's, each with its reason: core_damping holds the core loop's ring after a supply step, reading_noise the noise of one reading (at most 150 uV rms at every corner, worst over -40 to 125 C), off_current the supply current with en low (at most 100 nA, read 30 to 50 us after en falls), wake_up the output 20 us after en rises from the off state, pulse_100ns and pulse_2us the output 20 us after a short pulse low on en (each within 1% of final, with the start-up benches' liveness guards), and psrr_band the lowest supply rejection from 10 Hz to 10 MHz (at least 50 dB, open in signoff/pending). The rows of hoats_core.toml are our own and not locked. They force each leaf at the closed loop's operating point of its corner (loop_v, loop_vs, loop_vo, loop_vogen and loop_pbias in that file) and hold the extractor's rejection of v, the offset generator's shift in thermal voltages, the feedback mirror's error, the start-up's net current into pbias in the working loop (startup_release) and its injector current with the core dead (startup_fire), and the buffer's offset (buffer_offset). The macro's row, macro_extraction, is the accuracy bench on the whole macro extracted as one cell, so it includes the capacitance of the wiring between the leaves.
 
-The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail. buffer_input_at_vss moves the via of the buffer's input line in the macro from the vo track onto the vss track beside it, so LVS of hoats must fail. shifter_pull_removed takes the off-state pull out of the level shifter's schematic, so the hub's own switch gate rises while vccd is below 1.2 V and power_up_overlap must fail. bbm_count_zero sets the sequencer's break-before-make count to 0, which leaves one cycle between switches, and sequencer_bench must fail.
+The planted faults are patches in tests/faults/ that signoff applies to a copy of the project. startup_gate_at_vdd ties the gate of the start-up pull-up to vdd in schematic and layout alike, so LVS still matches, the injector never fires and the startup row must fail. q4_five_units wires the extractor row's right-hand dummy as a fifth Q4 unit in schematic and layout alike, so LVS still matches and the model's temperature error after trim must fail. q4_drain_open leaves one Q4 unit's drain off the vo strap in the layout, so LVS of hoats_extractor must fail. buffer_input_at_vss moves the via of the buffer's input line in the macro from the vo track onto the vss track beside it, so LVS of hoats must fail. shifter_pull_removed takes the off-state pull out of the level shifter's schematic, so the hub's own switch gate rises while vccd is below 1.2 V and power_up_overlap must fail. supply_sense_removed takes the supply sense out of hoats_alive, so alive stays high as vdd falls to 2.0 V and brownout_margin must fail. bbm_count_zero sets the sequencer's break-before-make count to 0, which leaves one cycle between switches, and sequencer_bench must fail.
 
 The model bench (hoats/model_bench.py, bench model) starts ngspice once per run. It runs the whole channel at eight temperatures from -40 to 125 C with .noise at each, then reads one deck per block with `source`: Q1 to Q4 one at a time through the extractor's ports, Q4 with its drain at the loop's own vo, the offset generator and the feedback through their ports, and the buffer alone. hoats/model.py fits VT0, gain factor and slope factor of each device at each temperature, solves the loop, adds the buffer offset, and converts vout to temperature with the committed nominal curve after the trim at 27 C. The trim reading is the mean of 16 readings 10 us apart, whose noise the model takes from the .noise spectrum at 27 C through the response of that average, and the temperature error adds 3 sigma of one reading and of that mean. At the corner's own temperature the bench also splits one reading's noise into terms (core, buffer, input filter, flicker and the hold capacitor's kT/C), and it counts the device fits that end with a parameter on its bound (bound_fits, doc/design_notes.rst). Three benches of channel.toml have no row: tracking and noise_switch feed records, and curve makes hoats/nominal_curve.csv (`make curve`).
 
