@@ -39,10 +39,15 @@ module sequencer_harness #(
   // RANDOM SOURCE
   int unsigned random_state = SEED;
 
+  function automatic int unsigned xorshift(input int unsigned state);
+    state ^= state << 13;
+    state ^= state >> 17;
+    state ^= state << 5;
+    return state;
+  endfunction
+
   function automatic int unsigned draw(input int unsigned low, input int unsigned high);
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
+    random_state = xorshift(random_state);
     return low + random_state % (high - low + 1);
   endfunction
 
@@ -283,9 +288,7 @@ module sequencer_harness #(
   int unsigned pulse_state = SEED ^ 32'h9e3779b9;
 
   function automatic int unsigned pulse_draw(input int unsigned low, input int unsigned high);
-    pulse_state ^= pulse_state << 13;
-    pulse_state ^= pulse_state >> 17;
-    pulse_state ^= pulse_state << 5;
+    pulse_state = xorshift(pulse_state);
     return low + pulse_state % (high - low + 1);
   endfunction
 
