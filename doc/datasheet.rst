@@ -461,8 +461,8 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - 105
      - 10.5 us
    * - recovery (RECOVER_CYCLES), from alive's return, restarted while alive is low
-     - 90
-     - 9 us
+     - 96
+     - 9.6 us
 
 ::
 
@@ -685,7 +685,7 @@ hoats_alive draws 0.65 to 0.84 uA from vdd at 3.63 V, most of it in the divider 
 After a dip
 ~~~~~~~~~~~
 
-alive's fall clears the sequencer's synchroniser at once, and ready falls at the next clock edge. Once alive returns, ready waits for the start-up count (30 us) and the recovery count (9 us), which both restart with alive's return, and then for the settle count if the select changed. The start-up count is the longer, so ready comes back 30 us after alive returns. In the sequenced bench that is 36.5 to 39.3 us after the bottom of a dip to 0.5 V ends, and 32.0 to 33.5 us after the bottom of the dip to 2.3 V (scratch runs of `signoff sim signoff/hoats_multi.toml sequenced` at each corner on the tree of commit b174f2c). The recovery count is sized from the partial_dip bench, in which vdd falls to 2.0, 2.3 or 2.6 V for 1, 3 or 8 us at the slew of the 10 us ramp, with site 0 and the hub's own core selected. vout returns to 0.5 mV of its value before the dip within 6.6, 6.5 and 7.4 us (tt, ss_cold, ff_hot) of the end of the dip's bottom (`signoff sim signoff/hoats_multi.toml partial_dip` at each corner on commit 4d0b84b, drawn leaves extracted). The count is 1.2 times the worst of these, rounded up.
+alive's fall clears the sequencer's synchroniser at once, and ready falls at the next clock edge. Once alive returns, ready waits for the start-up count (30 us) and the recovery count (9.6 us), which both restart with alive's return, and then for the settle count if the select changed. The start-up count is the longer, so ready comes back 30 us after alive returns. In the sequenced bench that is 36.5 to 39.3 us after the bottom of a dip to 0.5 V ends, and 32.0 to 33.5 us after the bottom of the dip to 2.3 V (scratch runs of `signoff sim signoff/hoats_multi.toml sequenced` at each corner on the tree of commit b174f2c). The recovery count is sized from the partial_dip bench, in which vdd falls to 2.0, 2.3 or 2.6 V for 1, 3 or 8 us at the slew of the 10 us ramp, with site 0 and the hub's own core selected. vout returns to 0.5 mV of its value before the dip within 4.7, 7.9 and 6.0 us (tt, ss_cold, ff_hot) of the end of the dip's bottom, the worst a dip to 2.0 V for 8 us (CI run of commit 7a14531, drawn leaves extracted, interface leaves as schematics). The count is 1.2 times the worst of these, rounded up.
 
 The sequenced bench drops vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us, each while ready is high. ready falls on every dip and rises again only after its counts, 18 windows in all at each corner, and vout is within 0.15 to 0.28 mV of the selected core's settled output at every rising ready (ready_accuracy below).
 

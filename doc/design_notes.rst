@@ -273,7 +273,8 @@ Recovery after a dip
 After alive returns, ready now waits RECOVER_CYCLES of its own (R26), and alive's fall clears both synchroniser flops at once (R25). The count is sized on benches/multi/partial_dip.sp, which drops vdd to 2.0, 2.3 and 2.6 V for 1, 3 and 8 us and times vout back to 0.5 mV of its value before the dip, from the end of the dip's bottom, with site 0 and the hub's own core selected. These came up on the way.
 
 * Windows that ran into the next dip. The first partial-dip deck looked for vout outside its band over 90 us after each dip, 100 us apart, so the window took in the start of the next fall and three dips read 90 us at tt (scratch run). Fix: the window is 75 us and ends ahead of the next dip.
-* Count sized on the circuit before the cascode. On the first cut the worst return was 8.9 us (ff_hot, a dip to 2.0 V for 8 us), and the count was 110 cycles. With Q12 on the offset generator the worst is 7.4 us at the same dip, so the count is 90 cycles (9 us) and the dip_recovery row holds the bench to 7.5 us (scratch runs of partial_dip at the three corners on commit 4d0b84b).
+* Count sized on a circuit that then changed, twice. On the first cut the worst return was 8.9 us (ff_hot, a dip to 2.0 V for 8 us), and the count was 110 cycles. With Q12 on the offset generator the worst fell to 7.4 us at the same dip (scratch runs of partial_dip at the three corners on commit 4d0b84b), and the count became 90 cycles. The supply-good alive then took vs and pbias of the hub's core, and the CI run of commit 7a14531 read 7.93 us at ss_cold against the row's 7.5 us, so the count is now 96 cycles (9.6 us) and the row holds the bench to 8.0 us. Fix for the process: the count is sized from the CI run of the landed circuit, with every leaf that loads the hub's core in place.
 * Partial dip unseen by the first alive. With alive on the release and a threshold voltage of vdd, the sequenced bench's dip to 2.3 V for 3 us left ready high, and the bench counted 17 ready windows where 18 are due (sequenced at tt, scratch run). Fix: the supply-good alive above, which takes ready low on every dip of the bench at the three corners.
 * Not a failure: the start-up count restarts with alive too, so after a dip ready comes back 30 us after alive returns and the recovery count is not the longer one. It guards the reading should the start-up count be cut.
 * Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so at ff_hot ready stands for about 3.3 us over a reading more than 0.5 mV off, and up to 3.4 mV off (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).
+* Rejection lost to alive's bias. With the supply-good alive in the hub, the band rejection through the mux fell from 45.0 to 43.3 dB at ff_hot and the sag moved vout by 2.30 mV against 2.03 mV (CI run of commit 7a14531 against the runs of runs/psrr_band_attempts.md). Scratch runs of multi_psrr_band at ff_hot with alive's inputs fed through ideal buffers found the cause: with vs buffered it read 43.3 dB, with pbias buffered 45.0 dB. alive's local copy of pbias (RP1 to RP4, 2.2 MOhm, into CP, 0.3 pF to vdd) draws vdd's ripple through CP into the hub's pbias. Not fixed. A larger RP slows alive's bias at power-up, where alive_delay already reads 14.3 us against 20 us at ss_cold, and CP to vss would starve the comparator's tail during a fast dip. The rows stay open with the rest of the band (signoff/pending).

@@ -7,7 +7,7 @@ module sequencer_harness #(
     parameter int BBM = 10,
     parameter int STARTUP = 300,
     parameter int SETTLE = 105,
-    parameter int RECOVER = 90,
+    parameter int RECOVER = 96,
     parameter int unsigned SEED = 32'h1b873593
 ) (
     input  logic clk,

@@ -14,7 +14,7 @@ hoats_alive compares a divided vdd with vs of the hub's own core, with the relea
 
 ## Attempt 3: the same alive with the offset generator's cascode Q12
 
-Q12 raises the extracted band rejection by 4 to 5 dB (runs/psrr_band_attempts.md), and the sequencer waits its recovery count of 90 cycles after alive returns. With the five dips to 0.5 V and the partial dip to 2.3 V:
+Q12 raises the extracted band rejection by 4 to 5 dB (runs/psrr_band_attempts.md), and the sequencer waits its recovery count after alive returns. With the five dips to 0.5 V and the partial dip to 2.3 V:
 
 | Corner | ready_accuracy_dip | ready_accuracy, supplies steady |
 |---|---|---|
