@@ -266,6 +266,7 @@ hoats_alive now compares a divided vdd with vs of the hub's own core and keeps t
 * Bench trap. A measure that fails leaves the vector of the same name untouched in ngspice, so the brownout deck sets t_trip to 0 first and counts a fall missed down to 2.0 V as a trip at 2.0 V. The planted fault then gives a failing figure instead of a void run.
 * Not a failure: alive now also waits for good, which charges CS from the core's bias once the core runs, so alive's delay at ss_cold is 14.3 us against 10.6 us before (power_up). The row allows 20 us. The mux step at ss_cold settles in 8.75 us against 8.70 us, and the whole version draws 24.4 uA at tt against 23.7 uA, and 123 nA with en low at ff_hot (mux_step and multi_current). The first ready at ss_cold comes at 48.7 us against 45.5 us, and the sequenced bench still sees its ten ready windows at every corner.
 * Not met: a dip to 2.0 V of 100 ns leaves alive high at ff_hot, 125 C, and one of 30 ns at tt and at ff_hot (alive_dips). cmp moves on the tail's current alone, and at ff_hot the trip lies closest to 2.0 V, so the overdrive is least there. A larger tail would catch them, but the whole leaf already draws 0.84 uA at ff_hot, -40 C against its 1 uA row.
+* Rejection lost to alive's bias. With the supply-good alive in the hub, the band rejection through the mux fell from 45.0 to 43.3 dB at ff_hot and the sag moved vout by 2.30 mV against 2.03 mV (CI run of commit 7a14531 against the runs of runs/psrr_band_attempts.md). Scratch runs of multi_psrr_band at ff_hot with alive's inputs fed through ideal buffers found the cause: with vs buffered it read 43.3 dB, with pbias buffered 45.0 dB. alive's local copy of pbias (RP1 to RP4, 2.2 MOhm, into CP, 0.3 pF to vdd) draws vdd's ripple through CP into the hub's pbias. Not fixed. A larger RP slows alive's bias at power-up, where alive_delay already reads 14.3 us against 20 us at ss_cold, and CP to vss would starve the comparator's tail during a fast dip. The rows stay open with the rest of the band (signoff/pending).
 
 Recovery after a dip
 --------------------
@@ -277,4 +278,3 @@ After alive returns, ready now waits RECOVER_CYCLES of its own (R26), and alive'
 * Partial dip unseen by the first alive. With alive on the release and a threshold voltage of vdd, the sequenced bench's dip to 2.3 V for 3 us left ready high, and the bench counted 17 ready windows where 18 are due (sequenced at tt, scratch run). Fix: the supply-good alive above, which takes ready low on every dip of the bench at the three corners.
 * Not a failure: the start-up count restarts with alive too, so after a dip ready comes back 30 us after alive returns and the recovery count is not the longer one. It guards the reading should the start-up count be cut.
 * Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so at ff_hot ready stands for about 3.3 us over a reading more than 0.5 mV off, and up to 3.4 mV off (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).
-* Rejection lost to alive's bias. With the supply-good alive in the hub, the band rejection through the mux fell from 45.0 to 43.3 dB at ff_hot and the sag moved vout by 2.30 mV against 2.03 mV (CI run of commit 7a14531 against the runs of runs/psrr_band_attempts.md). Scratch runs of multi_psrr_band at ff_hot with alive's inputs fed through ideal buffers found the cause: with vs buffered it read 43.3 dB, with pbias buffered 45.0 dB. alive's local copy of pbias (RP1 to RP4, 2.2 MOhm, into CP, 0.3 pF to vdd) draws vdd's ripple through CP into the hub's pbias. Not fixed. A larger RP slows alive's bias at power-up, where alive_delay already reads 14.3 us against 20 us at ss_cold, and CP to vss would starve the comparator's tail during a fast dip. The rows stay open with the rest of the band (signoff/pending).
