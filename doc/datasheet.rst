@@ -458,8 +458,8 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
      - 300
      - 30 us
    * - settle (SETTLE_CYCLES), from the switch closing, restarted while alive is low
-     - 105
-     - 10.5 us
+     - 106
+     - 10.6 us
    * - recovery (RECOVER_CYCLES), from alive's return, restarted while alive is low
      - 96
      - 9.6 us
@@ -473,9 +473,9 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     switch_on0 _____|1us|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________
     switch_on1 ____________________________________|1us|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
-    ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.5 us ->|/‾‾‾‾\___________
+    ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.6 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises a few microseconds after the later of the supply and sensor_en. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.6 to 8.7 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.5 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 45.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 
 Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 

@@ -275,6 +275,7 @@ After alive returns, ready now waits RECOVER_CYCLES of its own (R26), and alive'
 
 * Windows that ran into the next dip. The first partial-dip deck looked for vout outside its band over 90 us after each dip, 100 us apart, so the window took in the start of the next fall and three dips read 90 us at tt (scratch run). Fix: the window is 75 us and ends ahead of the next dip.
 * Count sized on a circuit that then changed, twice. On the first cut the worst return was 8.9 us (ff_hot, a dip to 2.0 V for 8 us), and the count was 110 cycles. With Q12 on the offset generator the worst fell to 7.4 us at the same dip (scratch runs of partial_dip at the three corners on commit 4d0b84b), and the count became 90 cycles. The supply-good alive then took vs and pbias of the hub's core, and the CI run of commit 7a14531 read 7.93 us at ss_cold against the row's 7.5 us, so the count is now 96 cycles (9.6 us) and the row holds the bench to 8.0 us. Fix for the process: the count is sized from the CI run of the landed circuit, with every leaf that loads the hub's core in place.
+* Settle count's margin eroded. With the cascode Q12 and the supply-good alive the worst mux settling rose from 8.7 to 8.80 us (ss_cold, a step up onto the hub's own core, CI run of commit 7a14531), and the settle count of 105 cycles was 1.19 times that. Fix: 106 cycles (10.6 us).
 * Partial dip unseen by the first alive. With alive on the release and a threshold voltage of vdd, the sequenced bench's dip to 2.3 V for 3 us left ready high, and the bench counted 17 ready windows where 18 are due (sequenced at tt, scratch run). Fix: the supply-good alive above, which takes ready low on every dip of the bench at the three corners.
 * Not a failure: the start-up count restarts with alive too, so after a dip ready comes back 30 us after alive returns and the recovery count is not the longer one. It guards the reading should the start-up count be cut.
 * Not met: on a fall of vdd at the slew of the 10 us ramp, vout has moved 0.8 mV at ff_hot when vdd is 0.2 V below its level, long before any trip below 2.97 V, so at ff_hot ready stands for about 3.3 us over a reading more than 0.5 mV off, and up to 3.4 mV off (ready_accuracy_dip, runs/ready_accuracy_dip_attempts.md).

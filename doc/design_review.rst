@@ -237,7 +237,7 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - serious
      - A filter at every core ahead of its switch, the buffer's own filter serving the hub's core, mux_settle at most 10 us, and a coupling bench on the route.
      - mux_settle row at every corner (bench mux_step, compared with the selected core's filtered output before its switch closes plus the buffer's offset); route_coupling row at every corner; the multi-site crossings record.
-     - Met. Every site carries hoats_filter and the hub's core reads through the buffer's own filter, so a select moves the selected core's v by at most 12 mV and no injector fires. vout settles in 6.6 to 8.7 us at the three corners (ss_cold, a step up onto the hub's own core, whose pbias also biases the buffer) and in 5.3 to 8.5 us at the eight crossings, against 48.9 us before. The settle count is 10.5 us. A 10 MHz clock through 5 fF onto a route shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings. Figures from the CI run of commit 6471fac and runs/crossings_multi_extracted.md.
+     - Met. Every site carries hoats_filter and the hub's core reads through the buffer's own filter, so a select moves the selected core's v by at most 12 mV and no injector fires. vout settles in 6.6 to 8.7 us at the three corners (ss_cold, a step up onto the hub's own core, whose pbias also biases the buffer) and in 5.3 to 8.5 us at the eight crossings, against 48.9 us before. The settle count was 10.5 us then, and is 10.6 us since the cascode Q12 and the supply-good alive brought the worst settling to 8.8 us (CI run of commit 7a14531). A 10 MHz clock through 5 fF onto a route shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings. Figures from the CI run of commit 6471fac and runs/crossings_multi_extracted.md.
    * - R24
      - An in-range sag at 0.33 V/us moves vout by 0.9 mV before vdd leaves 2.97 V, because the rejection is 38.4 to 41.6 dB near 200 kHz.
      - serious

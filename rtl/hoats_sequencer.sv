@@ -2,7 +2,7 @@
 module hoats_sequencer #(
     parameter int BBM_CYCLES = 10,       // 1 us break before make
     parameter int STARTUP_CYCLES = 300,  // 30 us of enable and alive, longer than the 20 us wake-up
-    parameter int SETTLE_CYCLES = 105,   // 10.5 us, 1.2 times the worst mux settling of 8.7 us
+    parameter int SETTLE_CYCLES = 106,   // 10.6 us, 1.2 times the worst mux settling of 8.8 us
     parameter int RECOVER_CYCLES = 96    // 9.6 us, 1.2 times the worst return after a partial dip of 7.9 us
 ) (
     input  logic       clk,

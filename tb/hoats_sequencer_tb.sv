@@ -6,7 +6,7 @@ module sequencer_harness #(
     parameter bit DEFAULTS = 1'b1,  // the RTL's own counts, which must equal those below
     parameter int BBM = 10,
     parameter int STARTUP = 300,
-    parameter int SETTLE = 105,
+    parameter int SETTLE = 106,
     parameter int RECOVER = 96,
     parameter int unsigned SEED = 32'h1b873593
 ) (

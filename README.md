@@ -126,7 +126,7 @@ rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on on
 |---|---|---|---|
 | BBM_CYCLES | 10 | 1 us | every switch open before the next closes |
 | STARTUP_CYCLES | 300 | 30 us | runs only while enable and alive are both high, longer than the 20 us wake-up |
-| SETTLE_CYCLES | 105 | 10.5 us | 1.2 times the worst mux_settle figure, 8.7 us (ss_cold, a step up onto the hub's own core) |
+| SETTLE_CYCLES | 106 | 10.6 us | 1.2 times the worst mux_settle figure, 8.8 us (ss_cold, a step up onto the hub's own core) |
 | RECOVER_CYCLES | 96 | 9.6 us | from alive's return, 1.2 times the worst return to 0.5 mV after a partial dip of vdd, 7.9 us (partial_dip, ss_cold) |
 
 In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count, the recovery count and the settle count since the switch closed have all passed, and falls on the next edge when enable falls, a select changes or alive falls. alive's fall clears both synchroniser flops at once, so a fall shorter than a clock period still counts, and only its rise passes through the two stages. The start-up, recovery and settle counts start again while alive is low, so after a dip of vdd ready waits all three once alive returns. A select of 5 to 7 holds ready low and closes the hub's own switch after the gap, as enable low does, because the mux node alone would drift on the open switches' leakage. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
