@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 6471fac, finished 2026-12-24 19:07 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 8e3c657, finished 2026-12-25 01:50 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -120,118 +120,124 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - Status
    * - Output against the reference threshold
      - tt, 27 C, before trim
-     - 0.5741 % (tt)
+     - 0.5853 % (tt)
      - at most 4
      - extracted
      - met
    * - Output against the reference threshold
      - every corner, -40, 27 and 125 C, before trim
-     - 0.8553 % (ff_hot temp=125)
+     - 0.8779 % (ff_hot temp=125)
      - at most 4
      - extracted
      - met
    * - Output against the reference threshold
      - tt, 10 mismatch samples
-     - 1.1033 % (tt sample 1)
+     - 1.0621 % (tt sample 1)
      - at most 4
      - extracted
      - met
    * - Output against the reference threshold, tight target
      - every corner and temperature
-     - 0.8553 % (ff_hot temp=125)
+     - 0.8779 % (ff_hot temp=125)
      - at most 2
      - extracted
      - met (stretch)
    * - Output change
      - 2.97 to 3.63 V, every corner
-     - 0.2547 mV (ss_cold)
+     - 0.2251 mV (ss_cold)
      - at most 3
      - extracted
      - met
    * - Supply current
      - tt, 3.3 V, 27 C, switch clocked
-     - 8.5457 uA (tt)
+     - 8.4279 uA (tt)
      - at most 12
      - extracted
      - met
    * - Supply rejection
      - 1 MHz, every corner
-     - 50.571 dB (ff_hot)
+     - 49.856 dB (ff_hot)
      - at least 30
      - extracted
      - met (stretch)
    * - Output error 20 us after a 10 us ramp passes 2.97 V
      - every corner
-     - 0.062278 % (ss_cold)
+     - 0.063058 % (ss_cold)
      - at most 1
      - extracted
      - met
    * - Output error 20 us after a 1 ms ramp passes 2.97 V
      - -40 C, every corner
-     - 0.02124 % (ff_hot temp=-40)
+     - 0.020248 % (ff_hot temp=-40)
      - at most 1
      - extracted
      - met
    * - Buffer phase margin
      - switch and 2 pF, every corner
-     - 76.471 deg (ff_hot)
+     - 76.337 deg (ff_hot)
      - at least 55
      - extracted
      - met
    * - Temperature error after the trim, with noise
      - -40 to 125 C, every corner
-     - 0.3955 C (ff_hot)
+     - 0.3837 C (ff_hot)
      - at most 5
      - model
      - met
    * - Temperature error after the trim, with noise
      - -40 to 125 C, 5 mismatch samples at each corner
-     - 0.4982 C (ff_hot sample 3)
+     - 0.6011 C (ss_cold sample 5)
      - at most 5
      - model
      - met
    * - Model against the transistors
      - vout, -40 to 125 C, every corner
-     - 0.0189 mV (ff_hot)
+     - 0.0168 mV (ff_hot)
      - at most 4
      - model against extracted
      - met
    * - Core ring 5 us after a 50 mV supply step
      - every corner
-     - 1.7767 % (ss_cold)
+     - 1.7308 % (ss_cold)
      - at most 5
      - extracted
      - met
    * - Output noise, one reading
      - 1 Hz to 1 GHz with kT/C of 2 pF, worst over -40 to 125 C, every corner
-     - 135.06 uV (ff_hot)
+     - 135.71 uV (ff_hot)
      - at most 150
      - .noise estimate, extracted
      - met
    * - Supply current with en low
      - 30 to 50 us after en falls, every corner
-     - 1.5431 nA (ff_hot)
+     - 1.1926 nA (ff_hot)
      - at most 100
      - extracted
      - met
    * - Output error 20 us after en rises
      - from the off state, every corner
-     - 0.26805 % (ss_cold)
+     - 0.25521 % (ss_cold)
      - at most 1
      - extracted
      - met
    * - Output error 20 us after a 100 ns pulse low on en
      - every corner
-     - 0.0091314 % (ss_cold)
+     - 0.0094582 % (ss_cold)
      - at most 1
      - extracted
      - met
    * - Output error 20 us after a 2 us pulse low on en
      - every corner
-     - 0.132 % (ss_cold)
+     - 0.11376 % (ss_cold)
      - at most 1
      - extracted
      - met
+   * - Lowest supply rejection
+     - 10 Hz to 10 MHz, every corner
+     - 44.6 dB (ff_hot)
+     - at least 50
+     - extracted
+     - missed
    * - Output slope
      - tt, -40 to 125 C
      - -1.425 mV/K
@@ -240,7 +246,7 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - printed
    * - Output
      - tt, -40 C and 125 C
-     - 0.8669 V and 0.6319 V
+     - 0.8669 V and 0.6318 V
      - -
      - extracted
      - printed
@@ -252,7 +258,7 @@ From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and
      - printed
    * - Output against the reference threshold
      - whole macro, every corner, -40, 27 and 125 C, before trim
-     - 0.8553 %
+     - 0.8779 %
      - 4 %
      - macro, extracted
      - met
@@ -475,13 +481,13 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.6 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.17 to 0.29 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.15 to 0.27 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 
 Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
 .. begin: multi-site results, written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, SIGNOFF PASS. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
+From `signoff run signoff/hoats_multi.toml` in the same run of commit 8e3c657, SIGNOFF OPEN. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -491,51 +497,51 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, S
      - Limit
      - Status
    * - Worst site through the mux against the reference threshold, typical, 3.3 V, 27 C
-     - 0.5776 % (tt)
+     - 0.5886 % (tt)
      - at most 4
      - met on the schematic
    * - Worst site through the mux against the reference threshold, every corner, -40 to 125 C
-     - 0.8579 % (ff_hot temp=125)
+     - 0.8804 % (ff_hot temp=125)
      - at most 4
      - met on the schematic
    * - Worst site through the mux against the reference threshold with mismatch, typical
-     - 1.6511 % (tt sample 2)
+     - 1.582 % (tt sample 2)
      - at most 4
      - met on the schematic
    * - Output change from 2.97 V to 3.63 V, worst site through the mux
-     - 0.25649 mV (ss_cold)
+     - 0.22672 mV (ss_cold)
      - at most 3
      - met on the schematic
    * - Error of vout, of every core's vo and of every filtered output 20 us after a 10 us supply ramp passes 2.97 V, site 0 selected
-     - 0.41088 % (ss_cold)
+     - 0.45297 % (ss_cold)
      - at most 1
      - met on the schematic
    * - Error of vout, of every core's vo and of every filtered output 20 us after a 1 ms supply ramp passes 2.97 V, -40 C
-     - 0.027011 % (ff_hot temp=-40)
+     - 0.024872 % (ff_hot temp=-40)
      - at most 1
      - met on the schematic
    * - Hub buffer phase margin with the switch and filter, into the ADC switch and 2 pF
-     - 76.32 deg (ff_hot)
+     - 76.19 deg (ff_hot)
      - at least 55
      - met on the schematic
    * - Select to vout within 0.5 mV of the selected core's filtered output before its switch closed plus the buffer's offset, full-scale steps onto a site and the hub's core
-     - 8.699 us (ss_cold)
+     - 8.7968 us (ss_cold)
      - at most 10
      - met on the schematic
    * - Largest shift of the ADC's held samples for a 1.8 V 10 MHz clock coupled through 5 fF onto the selected site's route, 8 phases
-     - 0.0144 mV (ff_hot)
+     - 0.0137 mV (ff_hot)
      - at most 0.1
      - met on the schematic
    * - vout's move for a 5 mV lift of a site's local ground
-     - 0.078765 mV (ff_hot)
+     - 0.078766 mV (ff_hot)
      - at most 0.5
      - met on the schematic
    * - Highest of vout, every core's vo and every filtered output 10 us after en falls
-     - 14.613 mV (ss_cold)
+     - 14.627 mV (ss_cold)
      - at most 50
      - met on the schematic
    * - Supply passing 2.97 V to alive, worst order of power-up
-     - 10.618 us (ss_cold)
+     - 14.273 us (ss_cold)
      - at most 20
      - met on the schematic
    * - Time with alive high while en is low or vdd is off, every order of power-up
@@ -546,22 +552,50 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, S
      - 0 ns (tt)
      - at most 0
      - met on the schematic
+   * - vdd at which alive falls on a 10 mV/us fall from 3.63 V
+     - 2.8042 V (ss_cold temp=-40)
+     - at most 2.97
+     - met on the schematic
+   * - vdd at which alive falls less the highest vdd at which vout is 0.5 mV off its value at 3.3 V, on a 10 mV/us fall
+     - 220.88 mV (ff_hot temp=-40)
+     - at least 0
+     - met on the schematic
+   * - vdd at which alive falls on a 10 mV/us fall from 3.63 V, with mismatch, typical
+     - 2.7407 V (tt sample 5)
+     - at most 2.97
+     - met on the schematic
+   * - Current of hoats_alive from vdd at 3.63 V
+     - 0.83803 uA (ff_hot temp=-40)
+     - at most 1
+     - met on the schematic
    * - vout from the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high, supplies steady, sequencer in the loop
-     - 0.2897 mV (ss_cold)
+     - 0.2742 mV (ss_cold)
      - at most 0.5
      - met on the schematic
    * - Later supply passing its lowest level to the first ready, both orders of power-up and after a dip of vdd
-     - 45.481 us (ss_cold)
+     - 48.481 us (ss_cold)
      - at most 100
+     - met on the schematic
+   * - Return of vout to 0.5 mV of its value before a dip of vdd to 2.0, 2.3 or 2.6 V for 1, 3 or 8 us, from the end of the dip's bottom, site 0 and the hub's own core
+     - 7.9346 us (ss_cold)
+     - at most 8
      - met on the schematic
    * - Time with two switch gates above 1 V together, sequencer in the loop
      - 0 ns (tt)
      - at most 0
      - met on the schematic
-   * - vout from the selected core's settled filtered output plus the buffer's offset while ready is high, the dip of vdd included
-     - 164.04 mV (ff_hot)
+   * - vout from the selected core's settled filtered output plus the buffer's offset while ready is high, over the whole trace with its dips of vdd to 0.5 V and 2.3 V
+     - 3.3729 mV (ff_hot)
      - at most 0.5
-     - missed on the schematic (stretch)
+     - missed on the schematic
+   * - Lowest supply rejection from 10 Hz to 10 MHz through the mux, site 0 selected, the ADC switch's gate on the rail
+     - 43.254 dB (ff_hot)
+     - at least 50
+     - missed on the schematic
+   * - Largest move of vout while vdd sags from 3.63 V to 2.97 V at 0.33 V/us and back, site 0 selected
+     - 2.2981 mV (ff_hot)
+     - at most 0.25
+     - missed on the schematic
    * - Outputs of the select sequencer that differ from the cycle model of its rules, and broken invariants (two switches closed, a close without the gap, ready without its conditions, a select of 5 to 7 without the hub's own switch closed), in the self-checking bench
      - 0 (tt)
      - at most 0
@@ -575,15 +609,15 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 6471fac, S
      - at most 0
      - met
    * - Worst setup and hold slack of the sequencer at 50 MHz, slow and fast corners with a 5% derate
-     - 0.1567 ns (tt)
+     - 0.1593 ns (tt)
      - at least 0
      - met
    * - Supply current of the whole version, four sites and the hub, typical
-     - 23.731 uA (tt)
+     - 24.102 uA (tt)
      - at most 30
      - met on the schematic
    * - Current of the whole version from vdd and vccd with en low
-     - 122.91 nA (ff_hot)
+     - 121.28 nA (ff_hot)
      - at most 500
      - met on the schematic
 
@@ -594,7 +628,7 @@ Brown-out
 
 alive falls once vdd drops below a trip that lies between the supply at which vout leaves its 0.5 mV band and 2.97 V. hoats_alive compares a divided vdd with vs of the hub's own core on a pair of nfets. vs falls with temperature and moves with process much as the core's headroom does, so the trip follows the supply at which vout fails. The release on vogen stays in series, so alive is high only while the hub's core conducts and vdd is above the trip. With sensor_en low the divider is open and draws nothing.
 
-The figures below come from the brownout bench (`signoff sim signoff/hoats_multi.toml brownout` at each corner on commit 551eb06, hoats_alive as a schematic and the drawn leaves extracted). vdd falls from 3.63 V to 2.0 V at 10 mV/us and rises again to the corner's own supply at the same rate. vout is compared with its value at 3.3 V on the fall.
+The figures below come from the brownout bench in the CI run of commit 8e3c657 (hoats_alive as a schematic, the drawn leaves extracted). vdd falls from 3.63 V to 2.0 V at 10 mV/us and rises again to the corner's own supply at the same rate. vout is compared with its value at 3.3 V on the fall.
 
 .. list-table::
    :header-rows: 1
@@ -605,54 +639,54 @@ The figures below come from the brownout bench (`signoff sim signoff/hoats_multi
      - vout 0.5 mV off at
      - Margin
    * - tt, -40 C
-     - 2.693 V
-     - 2.747 V
-     - 2.418 V
-     - 275 mV
-   * - tt, 27 C
-     - 2.679 V
-     - 2.734 V
-     - 2.403 V
-     - 276 mV
-   * - tt, 125 C
-     - 2.636 V
      - 2.691 V
-     - 2.329 V
-     - 307 mV
-   * - ss, -40 C
-     - 2.807 V
-     - 2.864 V
-     - 2.451 V
-     - 356 mV
-   * - ss, 27 C
-     - 2.792 V
-     - 2.850 V
-     - 2.437 V
-     - 355 mV
-   * - ss, 125 C
      - 2.743 V
-     - 2.802 V
-     - 2.364 V
-     - 379 mV
+     - 2.398 V
+     - 293 mV
+   * - tt, 27 C
+     - 2.676 V
+     - 2.730 V
+     - 2.384 V
+     - 292 mV
+   * - tt, 125 C
+     - 2.633 V
+     - 2.686 V
+     - 2.315 V
+     - 317 mV
+   * - ss, -40 C
+     - 2.804 V
+     - 2.860 V
+     - 2.433 V
+     - 371 mV
+   * - ss, 27 C
+     - 2.789 V
+     - 2.846 V
+     - 2.419 V
+     - 370 mV
+   * - ss, 125 C
+     - 2.739 V
+     - 2.797 V
+     - 2.351 V
+     - 387 mV
    * - ff, -40 C
-     - 2.586 V
-     - 2.638 V
-     - 2.387 V
-     - 199 mV
+     - 2.584 V
+     - 2.635 V
+     - 2.363 V
+     - 221 mV
    * - ff, 27 C
-     - 2.573 V
-     - 2.625 V
-     - 2.370 V
-     - 202 mV
+     - 2.570 V
+     - 2.621 V
+     - 2.349 V
+     - 221 mV
    * - ff, 125 C
-     - 2.535 V
-     - 2.587 V
-     - 2.295 V
-     - 240 mV
+     - 2.531 V
+     - 2.583 V
+     - 2.280 V
+     - 251 mV
 
-Over five mismatch samples the trip spans 2.616 to 2.709 V at tt, 27 C, 2.742 to 2.838 V at ss, -40 C and 2.476 to 2.564 V at ff, 125 C, and the margin is at least 180 mV. alive rises again at 2.895 V at most, so it stays high at 2.97 V at every corner and sample that was run. The rise lies 52 to 59 mV above the fall on this ramp. Of that, 21 mV is the divider's hysteresis and the rest is the delay of the comparator and of the stretch.
+Over five mismatch samples at tt, 27 C the trip spans 2.668 to 2.741 V, and the margin is at least 266 mV (same run). Five samples at ss, -40 C and at ff, 125 C, run before the cascode Q12 (scratch runs on commit 551eb06), spanned 2.742 to 2.838 V and 2.476 to 2.564 V. alive rises again at 2.860 V at most in the CI run, so it stays high at 2.97 V at every corner and sample that was run. The rise lies 51 to 58 mV above the fall on this ramp. Of that, 21 mV is the divider's hysteresis and the rest is the delay of the comparator and of the stretch.
 
-Every fall of alive lasts at least 200 ns, so that the sequencer's 10 MHz clock always sees it. The alive_dips bench (same commit) drops vdd from the corner's supply for 30 ns, 100 ns, 300 ns and 1 us with 5 ns edges.
+Every fall of alive lasts at least 200 ns, so that the sequencer's 10 MHz clock always sees it. The alive_dips bench (run outside CI, on commit 551eb06 before the cascode Q12) drops vdd from the corner's supply for 30 ns, 100 ns, 300 ns and 1 us with 5 ns edges.
 
 .. list-table::
    :header-rows: 1
@@ -680,14 +714,14 @@ Every fall of alive lasts at least 200 ns, so that the sequencer's 10 MHz clock 
 
 The figures are the time alive stays low. A dip to 2.0 V that is not seen leaves alive high, and a reading taken during it is not flagged.
 
-hoats_alive draws 0.65 to 0.84 uA from vdd at 3.63 V, most of it in the divider (alive_current).
+hoats_alive draws 0.65 to 0.84 uA from vdd at 3.63 V, most of it in the divider (alive_current, CI run of commit 8e3c657).
 
 After a dip
 ~~~~~~~~~~~
 
 alive's fall clears the sequencer's synchroniser at once, and ready falls at the next clock edge. Once alive returns, ready waits for the start-up count (30 us) and the recovery count (9.6 us), which both restart with alive's return, and then for the settle count if the select changed. The start-up count is the longer, so ready comes back 30 us after alive returns. In the sequenced bench that is 36.5 to 39.3 us after the bottom of a dip to 0.5 V ends, and 32.0 to 33.5 us after the bottom of the dip to 2.3 V (scratch runs of `signoff sim signoff/hoats_multi.toml sequenced` at each corner on the tree of commit b174f2c). The recovery count is sized from the partial_dip bench, in which vdd falls to 2.0, 2.3 or 2.6 V for 1, 3 or 8 us at the slew of the 10 us ramp, with site 0 and the hub's own core selected. vout returns to 0.5 mV of its value before the dip within 4.7, 7.9 and 6.0 us (tt, ss_cold, ff_hot) of the end of the dip's bottom, the worst a dip to 2.0 V for 8 us (CI run of commit 7a14531, drawn leaves extracted, interface leaves as schematics). The count is 1.2 times the worst of these, rounded up.
 
-The sequenced bench drops vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us, each while ready is high. ready falls on every dip and rises again only after its counts, 18 windows in all at each corner, and vout is within 0.15 to 0.28 mV of the selected core's settled output at every rising ready (ready_accuracy below).
+The sequenced bench drops vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us, each while ready is high. ready falls on every dip and rises again only after its counts, 18 windows in all at each corner, and vout is within 0.15 to 0.27 mV of the selected core's settled output at every rising ready (ready_accuracy below, CI run of commit 8e3c657).
 
 Curves
 ------

@@ -255,7 +255,7 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - serious
      - A recovery count of its own after alive returns, sized from a partial-dip bench with a 20% margin.
      - ready_accuracy_dip at every rising ready after a dip.
-     - Met on the schematic. RECOVER_CYCLES is 96 (9.6 us), 1.2 times the worst return to 0.5 mV of 7.9 us (ss_cold, a dip to 2.0 V for 8 us) on the partial_dip bench, held by the dip_recovery row. The recoveries were 4.7 to 7.9 us rather than 25 to 40 us (CI run of commit 7a14531). ready_accuracy, which judges every rising ready after the sequenced bench's six dips, reads 0.15 to 0.28 mV (same run).
+     - Met on the schematic. RECOVER_CYCLES is 96 (9.6 us), 1.2 times the worst return to 0.5 mV of 7.9 us (ss_cold, a dip to 2.0 V for 8 us) on the partial_dip bench, held by the dip_recovery row. The recoveries were 4.7 to 7.9 us rather than 25 to 40 us (CI run of commit 7a14531). ready_accuracy, which judges every rising ready after the sequenced bench's six dips, reads 0.15 to 0.27 mV (CI run of commit 8e3c657).
    * - R27
      - The hub macro's pins dropped en, fb and the star returns.
      - serious

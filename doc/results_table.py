@@ -27,6 +27,7 @@ SHEET_ROWS = {  # row: parameter, condition, source
     "line_regulation": ("Output change", "2.97 to 3.63 V, every corner", "extracted"),
     "supply_current": ("Supply current", "tt, 3.3 V, 27 C, switch clocked", "extracted"),
     "psrr_1mhz": ("Supply rejection", "1 MHz, every corner", "extracted"),
+    "psrr_band": ("Lowest supply rejection", "10 Hz to 10 MHz, every corner", "extracted"),
     "startup": ("Output error 20 us after a 10 us ramp passes 2.97 V", "every corner", "extracted"),
     "startup_slow_cold": ("Output error 20 us after a 1 ms ramp passes 2.97 V", "-40 C, every corner", "extracted"),
     "buffer_phase_margin": ("Buffer phase margin", "switch and 2 pF, every corner", "extracted"),

@@ -141,18 +141,18 @@ signoff/hoats_multi.toml judges the multi-site version at the three corners of t
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 6471fac, finished 2026-12-24 19:07 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF PASS, SIGNOFF PASS and SIGNOFF PASS.
+These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 8e3c657, finished 2026-12-25 01:50 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF OPEN.
 
 The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
-The output falls by 1.425 mV/K at tt, from 0.8669 V at -40 C to 0.6319 V at 125 C (accuracy bench, extracted).
+The output falls by 1.425 mV/K at tt, from 0.8669 V at -40 C to 0.6318 V at 125 C (accuracy bench, extracted).
 
 Drawn leaves, each with its own rows at the three corners (signoff/hoats_core.toml), and the planted layout fault (q4_drain_open caught):
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) | Own row | Worst | Limit |
 |---|---|---|---|---|---|---|---|
 | hoats_extractor | pass | pass | 644 | 51 | extractor_vo_shift | 2.7027 mV | at most 5 |
-| hoats_offset | pass | pass | 2690 | 204 | offset_shift | 9.723544 UT | at least 8, at most 12 |
+| hoats_offset | pass | pass | 2690 | 208 | offset_shift | 9.650548 UT | at least 8, at most 12 |
 | hoats_feedback | pass | pass | 1533 | 119 | feedback_mirror | -1.151391 % | at least -2, at most 2 |
 | hoats_startup | pass | pass | 399 | 69 | startup_release | 0.01941732 nA | at least -2, at most 2 |
 | hoats_startup | pass | pass | 399 | 69 | startup_fire | 39.9063 uA | at least 10 |
@@ -168,127 +168,140 @@ The macro (signoff/hoats_macro.toml) and its planted layout fault (buffer_input_
 | LVS | pass |
 | LEF | pass |
 | Area | 15382 um2 (target at most 12000, printed only) |
-| Wiring | 2141 fF, leaves and the wiring between them |
-| macro_extraction | 0.8553 % (at most 4), pass |
+| Wiring | 2146 fF, leaves and the wiring between them |
+| macro_extraction | 0.8779 % (at most 4), pass |
 
 Channel rows (signoff/hoats.toml):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| extraction_tt | at most 4 | 0.5741 | % | tt | met |
-| extraction | at most 4 | 0.8553 | % | ff_hot temp=125 | met |
-| extraction_mismatch | at most 4 | 1.1033 | % | tt sample 1 | met |
-| extraction_2pct | at most 2 | 0.8553 | % | ff_hot temp=125 | met (stretch) |
-| line_regulation | at most 3 | 0.2547 | mV | ss_cold | met |
-| supply_current | at most 12 | 8.5457 | uA | tt | met |
-| psrr_1mhz | at least 30 | 50.571 | dB | ff_hot | met (stretch) |
-| startup | at most 1 | 0.062278 | % | ss_cold | met |
-| startup_slow_cold | at most 1 | 0.02124 | % | ff_hot temp=-40 | met |
-| buffer_phase_margin | at least 55 | 76.471 | deg | ff_hot | met |
-| model_temp_error | at most 5 | 0.3955 | C | ff_hot | met |
-| model_temp_error_mismatch | at most 5 | 0.4982 | C | ff_hot sample 3 | met |
-| model_match | at most 4 | 0.0189 | mV | ff_hot | met |
-| core_damping | at most 5 | 1.7767 | % | ss_cold | met |
-| reading_noise | at most 150 | 135.06 | uV | ff_hot | met |
-| off_current | at most 100 | 1.5431 | nA | ff_hot | met |
-| wake_up | at most 1 | 0.26805 | % | ss_cold | met |
-| pulse_100ns | at most 1 | 0.0091314 | % | ss_cold | met |
-| pulse_2us | at most 1 | 0.132 | % | ss_cold | met |
+| extraction_tt | at most 4 | 0.5853 | % | tt | met |
+| extraction | at most 4 | 0.8779 | % | ff_hot temp=125 | met |
+| extraction_mismatch | at most 4 | 1.0621 | % | tt sample 1 | met |
+| extraction_2pct | at most 2 | 0.8779 | % | ff_hot temp=125 | met (stretch) |
+| line_regulation | at most 3 | 0.2251 | mV | ss_cold | met |
+| supply_current | at most 12 | 8.4279 | uA | tt | met |
+| psrr_1mhz | at least 30 | 49.856 | dB | ff_hot | met (stretch) |
+| startup | at most 1 | 0.063058 | % | ss_cold | met |
+| startup_slow_cold | at most 1 | 0.020248 | % | ff_hot temp=-40 | met |
+| buffer_phase_margin | at least 55 | 76.337 | deg | ff_hot | met |
+| model_temp_error | at most 5 | 0.3837 | C | ff_hot | met |
+| model_temp_error_mismatch | at most 5 | 0.6011 | C | ss_cold sample 5 | met |
+| model_match | at most 4 | 0.0168 | mV | ff_hot | met |
+| core_damping | at most 5 | 1.7308 | % | ss_cold | met |
+| reading_noise | at most 150 | 135.71 | uV | ff_hot | met |
+| off_current | at most 100 | 1.1926 | nA | ff_hot | met |
+| wake_up | at most 1 | 0.25521 | % | ss_cold | met |
+| pulse_100ns | at most 1 | 0.0094582 | % | ss_cold | met |
+| pulse_2us | at most 1 | 0.11376 | % | ss_cold | met |
+| psrr_band | at least 50 | 44.6 | dB | ff_hot | missed |
 
 Planted circuit faults: startup_gate_at_vdd caught; q4_five_units caught.
 
-Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge for the wake-up: startup ff_hot 9.2 us, startup ss_cold 14.0 us, startup tt 11.6 us, startup_slow ff_hot at -40 -262.7 us, startup_slow ss_cold at -40 -293.8 us, startup_slow tt at -40 -277.1 us, wake_up ff_hot 12.5 us, wake_up ss_cold 17.3 us, wake_up tt 15.0 us.
+Settle time into the 1% band, printed beside each start-up and wake-up figure, from t0 for the supply ramps (negative where vout settles before the supply passes 2.97 V) and from the start of the en edge for the wake-up: startup ff_hot 9.3 us, startup ss_cold 14.1 us, startup tt 11.7 us, startup_slow ff_hot at -40 -263.2 us, startup_slow ss_cold at -40 -293.8 us, startup_slow tt at -40 -277.5 us, wake_up ff_hot 12.4 us, wake_up ss_cold 17.2 us, wake_up tt 14.9 us.
 
 Model bench at each corner, sweeping -40 to 125 C (temperature error after the trim at 27 C with 3 sigma of the reading's and the trim mean's noise, the same without noise, the noise of one reading and of the trim's mean of 16 readings, and the model against the whole channel on transistors):
 
 | Corner | Temp error (C) | Without noise (C) | Noise, one reading (uV rms) | Noise, trim mean (uV rms) | Noise with trim, 3 sigma (K) | Model - transistors (mV) | Model slope (mV/K) | Q4 drain at v (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.2973 | 0.0128 | 130 | 45.14 | 0.2845 | 0.0164 | -1.425 | 1.271 |
-| ss_cold | 0.3629 | -0.0862 | 126 | 45.26 | 0.2768 | 0.0177 | -1.423 | 1.221 |
-| ff_hot | 0.3955 | 0.1009 | 135.1 | 45.24 | 0.2945 | 0.0189 | -1.426 | 1.329 |
+| tt | 0.2908 | 0.0053 | 130.5 | 45.25 | 0.2857 | 0.0165 | -1.425 | 1.267 |
+| ss_cold | 0.3683 | -0.0905 | 126.5 | 45.35 | 0.2778 | 0.0165 | -1.423 | 1.218 |
+| ff_hot | 0.3837 | 0.0878 | 135.7 | 45.36 | 0.2959 | 0.0168 | -1.426 | 1.323 |
 
-Multi-site rows (signoff/hoats_multi.toml), with the five drawn leaves extracted and the level shifters, the alive leaf and the filter as schematics, and its planted faults (bbm_count_zero caught; shifter_pull_removed caught):
+Multi-site rows (signoff/hoats_multi.toml), with the five drawn leaves extracted and the level shifters, the alive leaf and the filter as schematics, and its planted faults (shifter_pull_removed caught; supply_sense_removed caught; bbm_count_zero caught):
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| site_extraction_tt | at most 4 | 0.5776 | % | tt | met on the schematic |
-| site_extraction | at most 4 | 0.8579 | % | ff_hot temp=125 | met on the schematic |
-| site_extraction_mismatch | at most 4 | 1.6511 | % | tt sample 2 | met on the schematic |
-| line_regulation | at most 3 | 0.25649 | mV | ss_cold | met on the schematic |
-| startup | at most 1 | 0.41088 | % | ss_cold | met on the schematic |
-| startup_slow_cold | at most 1 | 0.027011 | % | ff_hot temp=-40 | met on the schematic |
-| buffer_phase_margin | at least 55 | 76.32 | deg | ff_hot | met on the schematic |
-| mux_settle | at most 10 | 8.699 | us | ss_cold | met on the schematic |
-| route_coupling | at most 0.1 | 0.0144 | mV | ff_hot | met on the schematic |
-| ground_shift | at most 0.5 | 0.078765 | mV | ff_hot | met on the schematic |
-| off_reads_zero | at most 50 | 14.613 | mV | ss_cold | met on the schematic |
-| alive_delay | at most 20 | 10.618 | us | ss_cold | met on the schematic |
+| site_extraction_tt | at most 4 | 0.5886 | % | tt | met on the schematic |
+| site_extraction | at most 4 | 0.8804 | % | ff_hot temp=125 | met on the schematic |
+| site_extraction_mismatch | at most 4 | 1.582 | % | tt sample 2 | met on the schematic |
+| line_regulation | at most 3 | 0.22672 | mV | ss_cold | met on the schematic |
+| startup | at most 1 | 0.45297 | % | ss_cold | met on the schematic |
+| startup_slow_cold | at most 1 | 0.024872 | % | ff_hot temp=-40 | met on the schematic |
+| buffer_phase_margin | at least 55 | 76.19 | deg | ff_hot | met on the schematic |
+| mux_settle | at most 10 | 8.7968 | us | ss_cold | met on the schematic |
+| route_coupling | at most 0.1 | 0.0137 | mV | ff_hot | met on the schematic |
+| ground_shift | at most 0.5 | 0.078766 | mV | ff_hot | met on the schematic |
+| off_reads_zero | at most 50 | 14.627 | mV | ss_cold | met on the schematic |
+| alive_delay | at most 20 | 14.273 | us | ss_cold | met on the schematic |
 | alive_false | at most 0 | 0 | ns | tt | met on the schematic |
 | power_up_overlap | at most 0 | 0 | ns | tt | met on the schematic |
-| ready_accuracy | at most 0.5 | 0.2897 | mV | ss_cold | met on the schematic |
-| first_ready | at most 100 | 45.481 | us | ss_cold | met on the schematic |
+| brownout_trip | at most 2.97 | 2.8042 | V | ss_cold temp=-40 | met on the schematic |
+| brownout_margin | at least 0 | 220.88 | mV | ff_hot temp=-40 | met on the schematic |
+| brownout_trip_mismatch | at most 2.97 | 2.7407 | V | tt sample 5 | met on the schematic |
+| alive_current | at most 1 | 0.83803 | uA | ff_hot temp=-40 | met on the schematic |
+| ready_accuracy | at most 0.5 | 0.2742 | mV | ss_cold | met on the schematic |
+| first_ready | at most 100 | 48.481 | us | ss_cold | met on the schematic |
+| dip_recovery | at most 8 | 7.9346 | us | ss_cold | met on the schematic |
 | select_overlap | at most 0 | 0 | ns | tt | met on the schematic |
-| ready_accuracy_dip | at most 0.5 | 164.04 | mV | ff_hot | missed on the schematic (stretch) |
+| ready_accuracy_dip | at most 0.5 | 3.3729 | mV | ff_hot | missed on the schematic |
+| psrr_band | at least 50 | 43.254 | dB | ff_hot | missed on the schematic |
+| sag_response | at most 0.25 | 2.2981 | mV | ff_hot | missed on the schematic |
 | sequencer_bench | at most 0 | 0 |  | tt | met |
 | sequencer_reset | at most 0 | 0 |  | tt | met |
 | flow_violations | at most 0 | 0 |  | tt | met |
-| flow_slack | at least 0 | 0.1567 | ns | tt | met |
-| multi_current | at most 30 | 23.731 | uA | tt | met on the schematic |
-| multi_off_current | at most 500 | 122.91 | nA | ff_hot | met on the schematic |
+| flow_slack | at least 0 | 0.1593 | ns | tt | met |
+| multi_current | at most 30 | 24.102 | uA | tt | met on the schematic |
+| multi_off_current | at most 500 | 121.28 | nA | ff_hot | met on the schematic |
 
 Operating points from the accuracy bench of the same run (the reference is the tangent threshold of a lone unit at the extractor's density):
 
 | Corner | Temp (C) | v (V) | vs (V) | vout (V) | Reference (V) | Error (%) | Overdrive (mV) | Buffer offset (mV) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | -40 | 2.172 | 1.086 | 0.8892 | 0.8856 | 0.415 | 196.3 | -0.584 |
-| ss_cold | 27 | 2.095 | 1.048 | 0.7948 | 0.7902 | 0.5753 | 252.1 | -0.759 |
-| ss_cold | 125 | 1.97 | 0.9849 | 0.6544 | 0.649 | 0.8317 | 329.4 | -1.108 |
-| tt | -40 | 2.134 | 1.067 | 0.8669 | 0.8634 | 0.4106 | 199.3 | -0.605 |
-| tt | 27 | 2.057 | 1.028 | 0.7724 | 0.768 | 0.5741 | 255.2 | -0.787 |
-| tt | 125 | 1.932 | 0.9659 | 0.6319 | 0.6266 | 0.8406 | 332.8 | -1.167 |
-| ff_hot | -40 | 2.095 | 1.047 | 0.8446 | 0.8412 | 0.408 | 202.2 | -0.627 |
-| ff_hot | 27 | 2.018 | 1.009 | 0.75 | 0.7457 | 0.5756 | 258.3 | -0.816 |
-| ff_hot | 125 | 1.894 | 0.9468 | 0.6094 | 0.6042 | 0.8553 | 336.2 | -1.235 |
+| ss_cold | -40 | 2.17 | 1.085 | 0.8892 | 0.8855 | 0.4208 | 195.2 | -0.581 |
+| ss_cold | 27 | 2.093 | 1.046 | 0.7947 | 0.7901 | 0.5837 | 250.8 | -0.756 |
+| ss_cold | 125 | 1.966 | 0.9832 | 0.6543 | 0.6489 | 0.8459 | 327.7 | -1.103 |
+| tt | -40 | 2.131 | 1.065 | 0.8669 | 0.8632 | 0.4187 | 197.8 | -0.601 |
+| tt | 27 | 2.053 | 1.027 | 0.7723 | 0.7678 | 0.5853 | 253.5 | -0.782 |
+| tt | 125 | 1.927 | 0.9637 | 0.6318 | 0.6264 | 0.8591 | 330.7 | -1.158 |
+| ff_hot | -40 | 2.091 | 1.045 | 0.8445 | 0.841 | 0.4178 | 200.3 | -0.622 |
+| ff_hot | 27 | 2.014 | 1.007 | 0.7499 | 0.7456 | 0.5893 | 256.1 | -0.809 |
+| ff_hot | 125 | 1.888 | 0.9441 | 0.6093 | 0.604 | 0.8779 | 333.6 | -1.224 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 89 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 253 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 226 |
+| accuracy | 20 | 286 |
 | core_step | 3 | 9 |
-| idd | 1 | 4 |
+| idd | 1 | 3 |
 | line | 3 | 17 |
-| model | 18 | 324 |
+| model | 18 | 1266 |
 | off_current | 3 | 9 |
 | psrr | 3 | 2 |
-| pulse_100ns | 3 | 9 |
-| pulse_2us | 3 | 9 |
+| psrr_band | 3 | 2 |
+| pulse_100ns | 3 | 11 |
+| pulse_2us | 3 | 12 |
 | stability | 3 | 2 |
-| startup | 3 | 4 |
+| startup | 3 | 3 |
 | startup_slow | 3 | 2 |
-| wake_up | 3 | 7 |
-| all | | 626 |
+| wake_up | 3 | 8 |
+| all | | 1633 |
 
 Time of each multi-site bench in the same run:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| enable_fall | 3 | 9 |
-| ground_shift | 3 | 5 |
-| multi_current | 3 | 29 |
-| multi_line | 3 | 12 |
-| multi_stability | 3 | 6 |
-| multi_startup | 3 | 11 |
-| multi_startup_slow | 3 | 6 |
-| mux_step | 3 | 87 |
-| power_up | 3 | 92 |
-| route_coupling | 3 | 2730 |
-| sequenced | 3 | 514 |
-| sequencer_bench | 3 | 106 |
-| sequencer_flow | 3 | 253 |
-| sequencer_reset | 3 | 0 |
-| site_accuracy | 15 | 40 |
-| all | | 3901 |
+| brownout | 14 | 189 |
+| enable_fall | 3 | 11 |
+| ground_shift | 3 | 8 |
+| multi_current | 3 | 35 |
+| multi_line | 3 | 20 |
+| multi_psrr_band | 3 | 5 |
+| multi_stability | 3 | 8 |
+| multi_startup | 3 | 17 |
+| multi_startup_slow | 3 | 10 |
+| mux_step | 3 | 90 |
+| partial_dip | 3 | 386 |
+| power_up | 3 | 100 |
+| route_coupling | 3 | 2497 |
+| sag | 3 | 97 |
+| sequenced | 3 | 708 |
+| sequencer_bench | 3 | 144 |
+| sequencer_flow | 3 | 307 |
+| sequencer_reset | 3 | 1 |
+| site_accuracy | 15 | 70 |
+| all | | 4703 |
 
 <!-- end: written by doc/results_table.py -->
 
