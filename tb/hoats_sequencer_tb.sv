@@ -347,8 +347,9 @@ module hoats_sequencer_tb;
 
   // A changed default in the RTL shows as a failure of the product's harness, which keeps the counts
   // of the rules. The short counts give many more sequences in the same run. Their settle count is
-  // longer than the start-up count, so it decides when ready rises after enable and after alive
-  // returns, which the product's counts never let it do.
+  // longer than the start-up count, so it decides when ready rises after enable, and their recovery
+  // count is longer still, so it decides after alive returns. The product's counts let the start-up
+  // count decide both.
   int product_failures, short_failures;
 
   sequencer_harness #(.NAME("product")) product (.clk, .rst_n, .failures(product_failures));
@@ -359,7 +360,7 @@ module hoats_sequencer_tb;
       .BBM(3),
       .STARTUP(12),
       .SETTLE(30),
-      .RECOVER(20),
+      .RECOVER(40),
       .SEED(32'hcc9e2d51)
   ) short (
       .clk,

@@ -131,7 +131,7 @@ rtl/hoats_sequencer.sv is synthesisable SystemVerilog in the 1.8 V domain, on on
 
 In reset every switch is open, and the hub's own closes after the gap. With enable low, sensor_en and ready are low and only the hub's own switch is closed, so the filter rests at 0 V. enable raises sensor_en, opens the hub's switch for the gap and closes the selected one. A new select, or enable falling, opens every switch for the gap first. ready rises once the start-up count, the recovery count and the settle count since the switch closed have all passed, and falls on the next edge when enable falls, a select changes or alive falls. alive's fall clears both synchroniser flops at once, so a fall shorter than a clock period still counts, and only its rise passes through the two stages. The start-up, recovery and settle counts start again while alive is low, so after a dip of vdd ready waits all three once alive returns. A select of 5 to 7 holds ready low and closes the hub's own switch after the gap, as enable low does, because the mux node alone would drift on the open switches' leakage. The counts are parameters, and the flow closes at 50 MHz, so a faster clock needs only new counts.
 
-tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model of these rules, written apart from the RTL, over a million cycles of random selects, enables and alive from a fixed seed, and checks the invariants directly (never two switches closed, the gap before every close, the conditions for ready). A second instance with short counts lets the settle count decide ready, where the product's counts let the start-up count decide it after enable and after alive returns. tb/hoats_sequencer_reset_tb.sv starts from unknown and random inputs and counts the output bits still unknown after reset. hoats/logic_bench.py compiles and runs both in Icarus as signoff's command benches. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at a 50 MHz clock, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, into a work folder outside the tree, and prints the routing and antenna violations and the worst setup and hold slack at each corner. flow/sequencer_plot.py draws doc/sequencer_layout.png from the flow's GDS.
+tb/hoats_sequencer_tb.sv compares every output at every cycle with a cycle model of these rules, written apart from the RTL, over a million cycles of random selects, enables and alive from a fixed seed, and checks the invariants directly (never two switches closed, the gap before every close, the conditions for ready). A second instance with short counts lets the settle count decide ready after enable and the recovery count decide it after alive returns, where the product's counts let the start-up count decide both. tb/hoats_sequencer_reset_tb.sv starts from unknown and random inputs and counts the output bits still unknown after reset. hoats/logic_bench.py compiles and runs both in Icarus as signoff's command benches. flow/run_flow.py takes the RTL through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc) at a 50 MHz clock, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, into a work folder outside the tree, and prints the routing and antenna violations and the worst setup and hold slack at each corner. flow/sequencer_plot.py draws doc/sequencer_layout.png from the flow's GDS.
 
 benches/multi/sequenced.sp runs the multi-site version with the sequencer in the loop: the compiled RTL in ngspice's d_cosim through Icarus (benches/multi/sequencer_cosim.sv puts it behind one input and one output vector), a 10 MHz clock, and 1.8 V output drivers on vccd between the sequencer and the level shifters. One transient powers vccd first, then vdd, visits site 0, a stand-in for site 1 at 0.55 V and at 1.0 V, sites 2 and 3, the hub's own core and an invalid select, dips vdd to 0.5 V for 100 ns, 300 ns, 1 us, 5 us and 20 us and to 2.3 V for 3 us at the slew of the 10 us ramp, each while ready is high, powers both down, and then powers vdd first and vccd 40 us later. benches/multi/partial_dip.sp drops vdd to 2.0, 2.3 and 2.6 V for 1, 3 and 8 us and times vout back to 0.5 mV on site 0 and on the hub's own core, which sizes the recovery count. benches/multi/brownout.sp lowers vdd from 3.63 to 2.0 V at 10 mV/us at -40, 27 and 125 C and gives the supply at which alive falls, the highest supply at which vout is 0.5 mV off its value at 3.3 V, their difference and alive's current. benches/multi/alive_dips.sp, outside CI, times alive's fall for short dips of vdd to 0.5 V and 2.0 V. The deck also writes the five filtered outputs at the hub and the mux node. hoats/ready_check.py reads the trace and gives vout's distance from the selected core's filtered output, where it has settled at the end of the window, plus the buffer's offset, at every rising ready and while ready is high. The selected core follows from the switch gates, and the offset is one figure for the run, vout less the mux node at the end of the longest ready window with steady supplies. The check also gives the time from the later supply passing its lowest level to the first ready, and the time with two switch gates above 1 V together.
 
