@@ -197,7 +197,7 @@ The input filter moved from behind the switches to every core (hoats_filter at e
 Supply rejection across the band
 --------------------------------
 
-The rows psrr_band (single channel and through the mux, at least 50 dB from 10 Hz to 10 MHz) and sag_response (vout's largest move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back, at most 0.25 mV) were added with benches/psrr_band.sp, benches/multi/psrr_band.sp and benches/multi/sag.sp. Neither is met, and both stay in signoff/pending. We traced the paths first, on the circuit as it stood before the cascode Q12 below. The figures below come from `signoff sim` of the new benches, and the path figures from scratch copies of the psrr_sweep deck of `signoff sim signoff/hoats.toml psrr_sweep` at one corner, with ideal capacitors added to the netlist. Those scratch runs were not kept.
+The rows psrr_band (single channel and through the mux, at least 50 dB from 10 Hz to 10 MHz) and sag_response (vout's largest move while vdd sags from 3.63 to 2.97 V at 0.33 V/us and back, at most 0.25 mV) were added with benches/multi/sag.sp, and psrr_band reads the lowest point from 10 Hz to 10 MHz of the rejection sweeps (benches/psrr_sweep.sp and benches/multi/psrr_sweep.sp, now at 40 points a decade). Copies of the sweeps first served the band row and were folded back into them. Neither is met, and both stay in signoff/pending. We traced the paths first, on the circuit as it stood before the cascode Q12 below. The figures below come from `signoff sim` of the new benches, and the path figures from scratch copies of the psrr_sweep deck of `signoff sim signoff/hoats.toml psrr_sweep` at one corner, with ideal capacitors added to the netlist. Those scratch runs were not kept.
 
 The new rows read as follows.
 

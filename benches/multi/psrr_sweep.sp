@@ -29,15 +29,16 @@ let level = v(vout)
 set vout_dc = $&level
 let level = v(xdut.xsite0.v)
 set v_dc = $&level
-ac dec 20 10 100meg
+* 40 points a decade, so that the narrow dip near 200 kHz is not stepped over
+ac dec 40 10 100meg
 let rejection = -db(v(vout))
 wrdata psrr_sweep.dat rejection
 
 * no figure from a dead core
 if ($vout_dc > 0.4) & ($vout_dc < 1.2) & ($v_dc > 1.2) & ($v_dc < 2.8)
   meas ac psrr_1mhz_db find rejection at=1meg
-  meas ac psrr_min_db min rejection
-  print psrr_1mhz_db psrr_min_db
+  meas ac psrr_band_db min rejection from=10 to=10meg
+  print psrr_1mhz_db psrr_band_db
 end
 .endc
 .end
