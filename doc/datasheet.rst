@@ -330,7 +330,7 @@ Wake-up and off state
 
 With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 47 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout falls below 50 mV within about 0.3 us of en falling (scratch run), and the off_current row checks that it reads below 50 mV while the current is read.
 
-After en rises, vout is within 1% of its final value 12.5 to 17.3 us after the edge at the three corners and at most 17.8 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
+After en rises, vout is within 1% of its final value 12.5 to 17.3 us after the edge at the three corners and at most 17.7 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
 
 ADC tracking time
 -----------------

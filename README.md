@@ -356,9 +356,9 @@ Longer runs are make targets whose results are committed in runs/ by runs/record
 | make multi-crossings | runs/crossings_multi_extracted.md | site_accuracy, mux_step, multi_startup, multi_startup_slow, power_up and route_coupling of the multi-site version at the eight crossings of runs/crossings_multi.toml (those of runs/crossings.toml, vccd at 1.62 V with vdd at 2.97 V and at 1.98 V with 3.63 V) |
 | make multi-mismatch-300 | runs/site_mismatch_300_extracted.md | site_accuracy over 300 fixed-seed samples at tt and at ff_hot 125 C, every core's own error and the spread between the cores |
 
-The records of this state of the design say the following. Each figure names its record. The channel's records simulate every leaf extracted (capacitance only). The crossings, the 300 samples and the macro's wiring were rerun at commit fab620a or 5bda038 with the buffer's filter output and gate on pins of their own, and read as before. The other channel records are of commit 1df62fc, except the noise terms (commit 797ceeb, the same circuit with the filter's resistors traced in the extracted buffer), and the channel's circuit has not changed since.
+The records of this state of the design say the following. Each figure names its record. The channel's records simulate every leaf extracted (capacitance only). The offset generator gained the cascode Q12 at commit 726d9e1. The crossings and the rejection sweep were rerun on it (commits 9f55212 and 0fe5608). The 300-sample records, the model sweep, the noise terms, the tracking and the other channel records are of the circuit before the cascode (commits fab620a, 5bda038, 1df62fc and 797ceeb as each names) and were not rerun. The cascode moves the extraction error by at most 0.03 points of percent and the noise of one reading by at most 0.7 uV at the crossings, so we expect those records to read much as they do.
 
-* Every row is met at the eight crossings. The worst extraction error is 0.91% (ff at 125 C and 2.97 V), the longest start-up settle time is 14.2 us after t0 (ss at -40 C and 3.63 V) and the longest wake-up 17.8 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.2 us of margin to the 20 us window. The least phase margin is 76.2 degrees, the largest core ring 2.3%, the largest off current 1.55 nA and the largest noise of one reading 137.5 uV (runs/crossings_extracted.md).
+* Every row is met at the eight crossings. The worst extraction error is 0.92% (ff at 125 C and 2.97 V), the longest start-up settle time is 14.4 us after t0 (ss at -40 C and 3.63 V) and the longest wake-up 17.7 us after en rises (ss at 125 C and 2.97 V), so both keep at least 2.3 us of margin to the 20 us window. The least phase margin is 76.1 degrees, the largest core ring 2.3%, the largest off current 1.20 nA and the largest noise of one reading 138.2 uV (runs/crossings_extracted.md, commit 9f55212, with the cascode Q12).
 * Over 300 samples the error is +0.62% +/- 0.54% (one sigma) at tt and +0.91% +/- 0.69% at ff_hot 125 C, with a worst sample of 2.96% and a mean plus three sigma of 2.98% against the 4% limit. The output's sigma is 5.1 mV, of which the buffer offset is 1.7 mV, down from 2.1 mV now that each side of the input pair is two 7.2 um by 11.52 um units (runs/mismatch_300_extracted.md).
 * The extracted channel draws the schematic's 8.55 uA and keeps its phase margin within 0.03 degree. Its 1 MHz rejection is 52.1 to 56.3 dB, against 61.4 to 62.7 dB for the schematics, because the buffer's bias node couples to vss, out and vdd in the layout (doc/design_notes.rst). The core's ring 5 us after a supply step grows from 0.5 to 0.6% on the schematics to 1.4 to 1.8% extracted, against the 5% row (runs/extracted_against_schematic.md).
 * The kit's deep n-well diodes, added to a copy of the extracted netlist, move the 1 MHz rejection by less than 0.1 dB (runs/psrr_junctions.md). The same diode standing in for every n-well's junction, which the models leave out, raises the off current at ff_hot from 1.5 to about 47 nA, under the 100 nA row (runs/off_current_junctions.md).
@@ -368,7 +368,7 @@ The records of this state of the design say the following. Each figure names its
 * The model follows the whole channel on transistors within 19 uV at every 5 C step from -40 to 125 C at the three corners, against the 4 mV limit, and its temperature error after the trim stays within 0.11 C without noise (runs/model_sweep.md).
 * Over 300 samples the model's temperature error after the trim, with 3 sigma of the noise of one reading and of the trim's mean, is 0.36 +/- 0.05 C at tt and 0.40 +/- 0.07 C at ff_hot, with a worst sample of 0.70 C against 5 C. Without noise the worst sample reads 0.41 C off, and the noise adds 0.28 to 0.29 K, so the 0.5 C target holds at the nominal corners (0.30 to 0.40 C) but not in every sample (runs/model_mismatch_300_extracted.md).
 * The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
-* The supply rejection is lowest near 200 kHz, 39.6 to 41.6 dB for the single channel and 40.0 to 42.0 dB through the mux with the filter at every core, peaks near 700 kHz, and is 50.1 to 54.7 dB at 1 MHz (runs/psrr_sweep.md, commit 5bda038, extracted leaves, the filter and the interface leaves as schematics).
+* The supply rejection from 10 Hz to 10 MHz is lowest at 44.6 to 45.7 dB for the single channel and 43.3 to 44.2 dB through the mux, near 200 kHz or near 6 MHz, peaks near 800 kHz, and is 49.9 to 52.6 dB at 1 MHz (runs/psrr_sweep.md, commit 0fe5608, with the cascode Q12 and the supply-good alive, extracted leaves, the filter and the interface leaves as schematics).
 * Over 300 samples the worst of the five cores read through the mux is 1.13% +/- 0.34% (one sigma) from its reference at tt and 1.57% +/- 0.44% at ff_hot 125 C, with a worst sample of 3.08% and a mean plus three sigma of 2.90% against 4%. Each core alone reads +0.57% to +0.63% at tt and +0.85% to +0.93% at ff_hot 125 C on average, with a sigma of 0.49 to 0.67%. The cores of one part spread by 10.0 mV on average and 23.5 mV at worst (highest vout less the lowest), which each core's own trim offset removes (runs/site_mismatch_300_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
 * At the eight crossings every multi-site row is met: the worst core through the mux reads 0.91% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.50 us, vout and every vo and filtered output are within 0.97% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.9 us into the 1% band, so little margin is left there) and within 0.027% after a 1 ms ramp, alive rises 5.8 to 9.5 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit a9dd4f2, the five drawn leaves extracted, the filter and the interface leaves as schematics).
 
