@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 8e3c657, finished 2026-12-25 01:50 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 3ea633e, finished 2026-12-25 02:50 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -481,13 +481,13 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.6 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.5 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.15 to 0.27 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.6 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md, commit 98d4989). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.15 to 0.27 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
 
-Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
+Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md, commit 5bda038, before the cascode Q12), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
 .. begin: multi-site results, written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_multi.toml` in the same run of commit 8e3c657, SIGNOFF OPEN. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
+From `signoff run signoff/hoats_multi.toml` in the same run of commit 3ea633e, SIGNOFF OPEN. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
 
 .. list-table::
    :header-rows: 1

@@ -141,7 +141,7 @@ signoff/hoats_multi.toml judges the multi-site version at the three corners of t
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 8e3c657, finished 2026-12-25 01:50 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF OPEN.
+These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 3ea633e, finished 2026-12-25 02:50 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF OPEN.
 
 The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
@@ -258,50 +258,50 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.014 | 1.007 | 0.7499 | 0.7456 | 0.5893 | 256.1 | -0.809 |
 | ff_hot | 125 | 1.888 | 0.9441 | 0.6093 | 0.604 | 0.8779 | 333.6 | -1.224 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 253 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 336 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 286 |
-| core_step | 3 | 9 |
-| idd | 1 | 3 |
-| line | 3 | 17 |
-| model | 18 | 1266 |
-| off_current | 3 | 9 |
-| psrr | 3 | 2 |
-| psrr_band | 3 | 2 |
-| pulse_100ns | 3 | 11 |
-| pulse_2us | 3 | 12 |
-| stability | 3 | 2 |
-| startup | 3 | 3 |
-| startup_slow | 3 | 2 |
-| wake_up | 3 | 8 |
-| all | | 1633 |
+| accuracy | 20 | 490 |
+| core_step | 3 | 15 |
+| idd | 1 | 4 |
+| line | 3 | 30 |
+| model | 18 | 1715 |
+| off_current | 3 | 16 |
+| psrr | 3 | 3 |
+| psrr_sweep | 3 | 3 |
+| pulse_100ns | 3 | 16 |
+| pulse_2us | 3 | 16 |
+| stability | 3 | 3 |
+| startup | 3 | 6 |
+| startup_slow | 3 | 3 |
+| wake_up | 3 | 14 |
+| all | | 2333 |
 
 Time of each multi-site bench in the same run:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| brownout | 14 | 189 |
-| enable_fall | 3 | 11 |
+| brownout | 14 | 364 |
+| enable_fall | 3 | 20 |
 | ground_shift | 3 | 8 |
-| multi_current | 3 | 35 |
-| multi_line | 3 | 20 |
-| multi_psrr_band | 3 | 5 |
-| multi_stability | 3 | 8 |
-| multi_startup | 3 | 17 |
-| multi_startup_slow | 3 | 10 |
-| mux_step | 3 | 90 |
-| partial_dip | 3 | 386 |
-| power_up | 3 | 100 |
-| route_coupling | 3 | 2497 |
-| sag | 3 | 97 |
-| sequenced | 3 | 708 |
-| sequencer_bench | 3 | 144 |
-| sequencer_flow | 3 | 307 |
+| multi_current | 3 | 29 |
+| multi_line | 3 | 28 |
+| multi_psrr_sweep | 3 | 7 |
+| multi_stability | 3 | 14 |
+| multi_startup | 3 | 21 |
+| multi_startup_slow | 3 | 16 |
+| mux_step | 3 | 167 |
+| partial_dip | 3 | 529 |
+| power_up | 3 | 199 |
+| route_coupling | 3 | 2799 |
+| sag | 3 | 118 |
+| sequenced | 3 | 908 |
+| sequencer_bench | 3 | 140 |
+| sequencer_flow | 3 | 320 |
 | sequencer_reset | 3 | 1 |
-| site_accuracy | 15 | 70 |
-| all | | 4703 |
+| site_accuracy | 15 | 89 |
+| all | | 5776 |
 
 <!-- end: written by doc/results_table.py -->
 
@@ -370,7 +370,7 @@ The records of this state of the design say the following. Each figure names its
 * The macro is 142.1 um by 108.2 um, and its wiring adds 30.5 fF to vo, 0.9 fF to vs, 10.6 fF to v, 12.3 fF to vogen and 9.1 fF to pbias (runs/macro_wiring.md).
 * The supply rejection from 10 Hz to 10 MHz is lowest at 44.6 to 45.7 dB for the single channel and 43.3 to 44.2 dB through the mux, near 200 kHz or near 6 MHz, peaks near 800 kHz, and is 49.9 to 52.6 dB at 1 MHz (runs/psrr_sweep.md, commit 0fe5608, with the cascode Q12 and the supply-good alive, extracted leaves, the filter and the interface leaves as schematics).
 * Over 300 samples the worst of the five cores read through the mux is 1.13% +/- 0.34% (one sigma) from its reference at tt and 1.57% +/- 0.44% at ff_hot 125 C, with a worst sample of 3.08% and a mean plus three sigma of 2.90% against 4%. Each core alone reads +0.57% to +0.63% at tt and +0.85% to +0.93% at ff_hot 125 C on average, with a sigma of 0.49 to 0.67%. The cores of one part spread by 10.0 mV on average and 23.5 mV at worst (highest vout less the lowest), which each core's own trim offset removes (runs/site_mismatch_300_extracted.md, commit 5bda038, the five drawn leaves extracted, the filter and the interface leaves as schematics).
-* At the eight crossings every multi-site row is met: the worst core through the mux reads 0.91% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.50 us, vout and every vo and filtered output are within 0.97% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.9 us into the 1% band, so little margin is left there) and within 0.027% after a 1 ms ramp, alive rises 5.8 to 9.5 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit a9dd4f2, the five drawn leaves extracted, the filter and the interface leaves as schematics).
+* At the eight crossings every multi-site row is met: the worst core through the mux reads 0.92% from its reference (ff, 125 C, 2.97 V), the mux settles within 8.63 us, vout and every vo and filtered output are within 0.94% of final 20 us after a 10 us ramp (ss, 125 C, 2.97 V, 19.8 us into the 1% band, so little margin is left there) and within 0.029% after a 1 ms ramp, alive rises 6.0 to 11.8 us after the later of the supply and the enable and is never high falsely, no two switch gates overlap, and the route coupling shifts the held samples by at most 0.019 mV (runs/crossings_multi_extracted.md, commit 98d4989, with the cascode Q12 and the supply-good alive, the five drawn leaves extracted, the filter and the interface leaves as schematics).
 
 ## Use
 
