@@ -1,7 +1,7 @@
 HOATS hot-spot temperature sensor
 =================================
 
-HOATS reads the local temperature of a SKY130 transceiver through the threshold voltage of its own nfet_g5v0d10v5 devices. A self-biased extractor of four unit devices settles at the zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. One channel sits beside each PA and synthesizer. The output falls by about 1.43 mV/K, and process spread moves it by an offset only, so the ADC's firmware needs one trim point at 27 C. The channel runs from the 3.3 V rail, draws about 8.5 uA, and draws under 2 nA with its enable pin low.
+HOATS reads the local temperature of a SKY130 transceiver through the threshold voltage of its own nfet_g5v0d10v5 devices. A self-biased extractor of four unit devices settles at the zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. One channel sits beside each PA and synthesizer. The output falls by about 1.43 mV/K, and process spread moves it by an offset only, so the ADC's firmware needs one trim point at 27 C. The channel runs from the 3.3 V rail, draws about 8.5 uA, and draws under 2 nA with its enable pin low on the transistor models, which leave out the n-well junctions (Wake-up and off state).
 
 The extractor's Q1 and Q2 carry one current, so vs = v/2. Q3 sits on Q4, which is four units wide with its gate at vs, and square law then gives vo = 2 vs - VGS3 = VT0 for any v between 2 VT0 and 4 VT0. The offset generator returns vogen = vo + n UT ln(24) in weak inversion, and the current feedback moves v until vs = vogen. Q2 and Q4 therefore run at an overdrive that grows with absolute temperature, from about 196 mV at -40 C to 336 mV at 125 C. A static start-up circuit removes the all-off state, and the buffer is a two-stage Miller amplifier biased from the core's own pbias. An RC filter of 200 kOhm and 7.3 pF ahead of the buffer and a 7.3 pF Miller capacitor narrow the output's noise bandwidth to near 110 to 160 kHz, which keeps one reading's noise below 140 uV rms.
 
@@ -328,9 +328,9 @@ The trim takes the mean of 16 readings 10 us apart. Flicker and the noise below 
 Wake-up and off state
 ---------------------
 
-With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 47 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout falls below 50 mV within about 0.3 us of en falling (scratch run), and the off_current row checks that it reads below 50 mV while the current is read.
+With en low the channel draws 0.46 to 1.54 nA at the three corners, read 30 to 50 us after en falls (off_current row). The transistor models leave out the n-well junctions to the substrate, and an estimate with the kit's deep n-well diode in their place gives about 47 nA at ff, 3.63 V, 125 C (runs/off_current_junctions.md). vout then falls to vss, and the off_current row checks that it reads below 50 mV while the current is read.
 
-After en rises, vout is within 1% of its final value 12.5 to 17.3 us after the edge at the three corners and at most 17.7 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output. A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
+After en rises, vout is within 1% of its final value 12.5 to 17.3 us after the edge at the three corners and at most 17.7 us at the eight crossings of the supply, temperature and process ranges (wake_up row and runs/crossings_extracted.md). A firmware that waits 20 us after raising en reads a settled output at the three corners and the eight crossings. With fs transistors at 125 C and mismatch, some parts are still outside 1% 20 us after en rises (failing). A pulse low on en of 100 ns or 2 us ends in the live state, with vout within 1% of final 20 us after en rises again.
 
 ADC tracking time
 -----------------
@@ -401,7 +401,7 @@ Four sites share one buffer. Each site is the channel's core and start-up with a
      - 3.3 V rail, 2.97 to 3.63 V, for the sites and the hub
    * - vccd
      - supply
-     - 1.8 V logic rail, 1.62 to 1.98 V
+     - 1.8 V logic rail, 1.62 to 1.98 V. With fs transistors, vdd at 3.63 V and vccd at 1.62 V the level shifters do not switch at -40 C and 27 C, so the sensor does not turn on (failing).
    * - vss
      - ground
      - the hub's ground. Each site's vss returns to it alone, and a site's substrate taps are its only contact with the local ground.
@@ -481,7 +481,7 @@ The select sequencer (rtl/hoats_sequencer.sv, 1.8 V domain) drives sensor_en and
     alive      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
     ready      ________|<- 30 us of alive ->|/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_|<- 1 us + 10.6 us ->|/‾‾‾‾\___________
 
-The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.6 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md, commit 98d4989). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.15 to 0.27 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below about 1.45 V, in any order of power-up.
+The select is break-before-make. Every switch_on output goes low for 1 us before the new one rises, and at most one is high at a time. With sensor_en low, or with a select of 5 to 7, only switch_on4 is high, so the mux node rests on the hub's own filter and never floats. With a site selected from power-up, vout and every core's vo and filtered output are within 1% of final 20 us after the supply passes 2.97 V (startup rows below), and alive rises 4.9 to 14.3 us after the later of the supply and sensor_en, once the hub's core conducts and the supply sense reads good. After a new select, vout is within 0.5 mV of the new core's filtered output plus the buffer's offset within the mux_settle figure below: 6.7 to 8.8 us at the three corners, the worst a step up from 0.55 V onto the hub's own core at ss_cold, whose pbias also biases the buffer, and 5.3 to 8.6 us at the eight crossings of the supply, temperature and process ranges (runs/crossings_multi_extracted.md, commit 98d4989). The sequencer's settle count of 10.6 us is 1.2 times the worst of these, and the firmware reads while ready is high. With the sequencer in the loop, vout is within 0.15 to 0.27 mV of the selected core's settled filtered output plus the buffer's offset at every rising ready and while ready is high with the supplies steady, and the first ready comes 41.8 to 48.5 us after the later supply passes its lowest level, set by the start-up count after alive (ready_accuracy and first_ready below). When vdd sags out of its range, ready stays high until alive falls near 2.7 V (see Brown-out below). On a sag at the slew of the 10 us ramp, vout has already moved 0.8 mV when vdd is 0.2 V below its level, and it is up to 1.2 to 3.4 mV off before ready falls, so a reading taken while vdd sags is not valid even with ready high (ready_accuracy_dip, open, runs/ready_accuracy_dip_attempts.md). Each level shifter holds its switch open and the sensor off while vccd is below 1.2 V, in any order of power-up, and switches once vccd passes a level that rises with vdd (see vccd in the pins table for the case in which it does not switch).
 
 Each core has its own offset, because the cores of one part spread by 10 mV on average and by up to 23.5 mV over 300 mismatch samples (runs/site_mismatch_300_extracted.md, commit 5bda038, before the cascode Q12), about 7 to 17 K. The one-point trim of the conversion above is therefore taken and stored for every core. At test, at 27 C, select each core in turn, wait for ready, take the mean of 16 readings while ready stays high, and store that core's trim offset. In operation, subtract the offset of the core that the select names. A 10 MHz clock line coupled onto a route through 5 fF shifts the held samples by at most 0.014 mV at the three corners and 0.019 mV at the crossings (route_coupling).
 
@@ -626,7 +626,7 @@ From `signoff run signoff/hoats_multi.toml` in the same run of commit 3ea633e, S
 Brown-out
 ---------
 
-alive falls once vdd drops below a trip that lies between the supply at which vout leaves its 0.5 mV band and 2.97 V. hoats_alive compares a divided vdd with vs of the hub's own core on a pair of nfets. vs falls with temperature and moves with process much as the core's headroom does, so the trip follows the supply at which vout fails. The release on vogen stays in series, so alive is high only while the hub's core conducts and vdd is above the trip. With sensor_en low the divider is open and draws nothing.
+alive falls once vdd drops below a trip that lies between the supply at which vout leaves its 0.5 mV band and 2.97 V at tt, ss and ff. With fs transistors at -40 C and 27 C the trip can lie above 2.97 V in mismatch samples, so alive stays low at the lowest supply and ready never rises (failing). hoats_alive compares a divided vdd with vs of the hub's own core on a pair of nfets. vs falls with temperature and moves with process much as the core's headroom does, so the trip follows the supply at which vout fails. The release on vogen stays in series, so alive is high only while the hub's core conducts and vdd is above the trip. With sensor_en low the divider is open and draws nothing.
 
 The figures below come from the brownout bench in the CI run of commit 8e3c657 (hoats_alive as a schematic, the drawn leaves extracted). vdd falls from 3.63 V to 2.0 V at 10 mV/us and rises again to the corner's own supply at the same rate. vout is compared with its value at 3.3 V on the fall.
 

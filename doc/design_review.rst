@@ -286,3 +286,9 @@ With the multi-site version and its sequencer built on the five drawn leaves, st
      - The trip is set by the brown-out bench's vout, not by a replica of Q11.
      - The brown-out bench to come.
      - Met on the schematic. The trip is judged against vout on the brownout bench, and alive falls 199 to 379 mV above the supply at which vout leaves its 0.5 mV band at the three corners and temperatures (brownout on commit 551eb06).
+   * - R32
+     - Five statements overreached: the shifters and alive's trip at fs, the 20 us wait after en at fs with mismatch, vout's fall after en, the off current.
+     - serious
+     - Narrowed in the datasheet and README.
+     - none
+     - Open. Three cases fail.

@@ -1,6 +1,6 @@
 # HOATS
 
-HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, draws 8.5 uA at typical and under 2 nA with its enable pin low (results below). The channel is delivered as one hard macro, hoats, with its GDS, LEF abstract, xschem symbol and netlist. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise, the wake-up and the ADC's tracking time.
+HOATS is a hot-spot temperature sensor for SKY130 transceivers. One channel sits beside each PA and synthesizer. A self-biased extractor of four unit nfet_g5v0d10v5 devices settles at the local zero-bias threshold VT0, and a unity-gain buffer delivers it to the housekeeping ADC. Temperature follows from the threshold slope, -1.42 mV/K at tt (results below). Process spread moves the output by an offset, so the ADC needs only a one-point trim at 27 C. The channel runs from the 3.3 V rail (2.97 to 3.63 V) over -40 to 125 C, draws 8.5 uA at typical (results below), and under 2 nA with its enable pin low on the transistor models, which leave out the n-well junctions (the datasheet's Wake-up and off state). The channel is delivered as one hard macro, hoats, with its GDS, LEF abstract, xschem symbol and netlist. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the characteristics, the conversion and trim procedure for the ADC's firmware, the noise, the wake-up and the ADC's tracking time.
 
 ## Design
 
@@ -105,7 +105,7 @@ Four sites share one buffer. A site (hoats_site) is the drawn core and start-up,
 | hoats_route | spice/hoats_multi.spice | site_vo vo site_vss vss | 2 mm of metal3 from a site to the hub: vo (300 Ohm) and the star return (8 Ohm) |
 | hoats_multi | spice/hoats_multi.spice | vdd vccd sensor_en switch_on0..4 vout alive vss | the hub with fb on vout, four sites and their routes |
 
-With sensor_en low every site and the hub are off, every filter rests at 0 V through its core's vo pull-down, the hub's own switch is closed and the others open, so the mux node rests at 0 V as well. When sensor_en rises the selected switch closes after the break-before-make gap, and every core starts with its filter as the single channel wakes. alive goes high once the hub's core conducts, and is low while vdd is off or en is low. A new select opens every switch for the gap and closes the new one. The switch then shares charge only between the mux node (about 0.15 pF, mostly the input pair's gate) and the selected filter's 7.7 pF, a step of a few millivolts that the filter's 200 kOhm restores without moving the core. vout comes within 0.5 mV of the selected core's filtered output, plus the buffer's offset, within the mux_settle figure (at most 10 us at every corner), so a reading must wait at least that long after a select. Each level shifter holds its output low (switch open, sensor off) while vccd is down, and switches only once vccd passes about 1.45 V.
+With sensor_en low every site and the hub are off, every filter rests at 0 V through its core's vo pull-down, the hub's own switch is closed and the others open, so the mux node rests at 0 V as well. When sensor_en rises the selected switch closes after the break-before-make gap, and every core starts with its filter as the single channel wakes. alive goes high once the hub's core conducts, and is low while vdd is off or en is low. A new select opens every switch for the gap and closes the new one. The switch then shares charge only between the mux node (about 0.15 pF, mostly the input pair's gate) and the selected filter's 7.7 pF, a step of a few millivolts that the filter's 200 kOhm restores without moving the core. vout comes within 0.5 mV of the selected core's filtered output, plus the buffer's offset, within the mux_settle figure (at most 10 us at every corner), so a reading must wait at least that long after a select. Each level shifter holds its output low (switch open, sensor off) while vccd is down, and switches only once vccd passes about 1.45 V, a level that rises with vdd, and with fs transistors at vdd 3.63 V and vccd 1.62 V it does not switch at -40 C and 27 C (failing).
 
 ### The select sequencer
 
