@@ -107,7 +107,7 @@ Every figure below says where it comes from. "Extracted" means that all five lea
 
 .. begin: written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit 3ea633e, finished 2026-12-25 02:50 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
+From `signoff run signoff/hoats_core.toml`, `signoff run signoff/hoats.toml` and `signoff run signoff/hoats_macro.toml` in .ci/run on a fresh clone of commit ce1153c, finished 2026-12-25 10:54 UTC. The worst value of each row is given with where it occurred. The status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +487,7 @@ Each core has its own offset, because the cores of one part spread by 10 mV on a
 
 .. begin: multi-site results, written by doc/results_table.py from a signoff run; do not edit by hand
 
-From `signoff run signoff/hoats_multi.toml` in the same run of commit 3ea633e, SIGNOFF OPEN. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
+From `signoff run signoff/hoats_multi.toml` in the same run of commit ce1153c, SIGNOFF OPEN. The drawn leaves are extracted, and the filter and the interface leaves are schematics.
 
 .. list-table::
    :header-rows: 1

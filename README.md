@@ -141,7 +141,7 @@ signoff/hoats_multi.toml judges the multi-site version at the three corners of t
 
 <!-- begin: written by doc/results_table.py from a signoff run; do not edit by hand -->
 
-These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit 3ea633e, finished 2026-12-25 02:50 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF OPEN.
+These figures come from `signoff run` on signoff/hoats_core.toml, signoff/hoats.toml, signoff/hoats_macro.toml and signoff/hoats_multi.toml as run by .ci/run in a fresh clone of commit ce1153c, finished 2026-12-25 10:54 UTC on this machine, with the verdicts SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PASS and SIGNOFF OPEN.
 
 The five leaves are simulated as extracted from their layout with capacitance, and the status column gives signoff's own word on each channel row. The macro's row simulates the whole macro extracted as one cell, the wiring between the leaves included. The model rows come from hoats/model.py, built in each run from block sweeps of that same extracted channel.
 
@@ -258,50 +258,50 @@ Operating points from the accuracy bench of the same run (the reference is the t
 | ff_hot | 27 | 2.014 | 1.007 | 0.7499 | 0.7456 | 0.5893 | 256.1 | -0.809 |
 | ff_hot | 125 | 1.888 | 0.9441 | 0.6093 | 0.604 | 0.8779 | 333.6 | -1.224 |
 
-Time of each bench in the same run, summed over its runs. The spec check took 336 s of wall time.
+Time of each bench in the same run, summed over its runs. The spec check took 246 s of wall time.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| accuracy | 20 | 490 |
-| core_step | 3 | 15 |
-| idd | 1 | 4 |
-| line | 3 | 30 |
-| model | 18 | 1715 |
-| off_current | 3 | 16 |
-| psrr | 3 | 3 |
-| psrr_sweep | 3 | 3 |
-| pulse_100ns | 3 | 16 |
-| pulse_2us | 3 | 16 |
-| stability | 3 | 3 |
-| startup | 3 | 6 |
-| startup_slow | 3 | 3 |
-| wake_up | 3 | 14 |
-| all | | 2333 |
+| accuracy | 20 | 279 |
+| core_step | 3 | 11 |
+| idd | 1 | 3 |
+| line | 3 | 17 |
+| model | 18 | 1270 |
+| off_current | 3 | 9 |
+| psrr | 3 | 2 |
+| psrr_sweep | 3 | 2 |
+| pulse_100ns | 3 | 10 |
+| pulse_2us | 3 | 11 |
+| stability | 3 | 2 |
+| startup | 3 | 3 |
+| startup_slow | 3 | 2 |
+| wake_up | 3 | 9 |
+| all | | 1628 |
 
 Time of each multi-site bench in the same run:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| brownout | 14 | 364 |
-| enable_fall | 3 | 20 |
-| ground_shift | 3 | 8 |
-| multi_current | 3 | 29 |
-| multi_line | 3 | 28 |
-| multi_psrr_sweep | 3 | 7 |
-| multi_stability | 3 | 14 |
-| multi_startup | 3 | 21 |
-| multi_startup_slow | 3 | 16 |
-| mux_step | 3 | 167 |
+| brownout | 14 | 240 |
+| enable_fall | 3 | 14 |
+| ground_shift | 3 | 7 |
+| multi_current | 3 | 49 |
+| multi_line | 3 | 16 |
+| multi_psrr_sweep | 3 | 6 |
+| multi_stability | 3 | 7 |
+| multi_startup | 3 | 18 |
+| multi_startup_slow | 3 | 10 |
+| mux_step | 3 | 100 |
 | partial_dip | 3 | 529 |
-| power_up | 3 | 199 |
-| route_coupling | 3 | 2799 |
-| sag | 3 | 118 |
-| sequenced | 3 | 908 |
-| sequencer_bench | 3 | 140 |
-| sequencer_flow | 3 | 320 |
+| power_up | 3 | 122 |
+| route_coupling | 3 | 2766 |
+| sag | 3 | 100 |
+| sequenced | 3 | 751 |
+| sequencer_bench | 3 | 127 |
+| sequencer_flow | 3 | 326 |
 | sequencer_reset | 3 | 1 |
-| site_accuracy | 15 | 89 |
-| all | | 5776 |
+| site_accuracy | 15 | 51 |
+| all | | 5239 |
 
 <!-- end: written by doc/results_table.py -->
 
